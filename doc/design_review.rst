@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
+second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled. Each row says what fails, how bad it is, what we changed,
+and which test or run covers it now. A part that is not built yet is named as such, and its row in
+``signoff/pending`` keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The first stack put the rings 0.25 um from the device Activ, under pSD.j1 and pSD.i1 (0.40 um plus
+       0.03 um), so every cell failed both rules along both rails.
+     - serious
+     - The outer rows are 0.43 um. ``errorguard/template.py`` computes the stack from the rule table and refuses a
+       template that breaks pSD.j1, pSD.i1, NW.e1, NW.f1 or Gat.d. The height is 24 tracks (see T1).
+     - ``tests/test_template.py`` (limit cases), signoff drc and abutment on eghv_inv_1 and eghv_tap
+   * - R2
+     - The flow buffers the 1.2 V ports with 3.3 V cells, which drive the shifters' thin-oxide gates to 3.3 V.
+     - serious
+     - DONT_BUFFER_PORTS, dont_touch on the port nets, and a block test. The block is not built yet.
+     - ``plan:block:shift_register``
+   * - R3
+     - VDDL straps drawn before the last legalisation can miss a shifter that clock tree synthesis moved.
+     - serious
+     - Shifters placed FIRM in the floorplan, VDDL drawn afterwards, block test of every VDDL pin. Not built yet.
+     - ``plan:block:shift_register``
+   * - R4
+     - Searches that never simulate the ends of their range print a bench setting as a figure.
+     - serious
+     - One bounded search that simulates both ends first and reports a bound. Not built yet.
+     - ``plan:search:bounded``, ``plan:bench:critical_charge``
+   * - R5
+     - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
+     - serious
+     - SLEEP is a 3.3 V port, and a transistor-level bench ramps VDDL with SLEEP high. Not built yet.
+     - ``plan:bench:vddl_collapse``, ``plan:cell:eghv_lsup_sleep_1``
+   * - R6
+     - A hardening check that loops over the rings and pairs it finds passes when they are missing.
+     - serious
+     - The check starts from the gates and counts the listed pairs. Not built yet. The layout tests already find a
+       ring open when one side has a gap and when there is no ring at all.
+     - ``plan:study:hardening``, ``tests/test_layout.py``
+   * - R7
+     - The NH/NL feedback cut can't be planted through the recipe, and a router told to skip a net stops the build.
+     - serious
+     - The fault's build step removes the contact in the built GDS and must fail lvs. Not built yet.
+     - ``plan:fault:nh_nl_cut``
+   * - R8
+     - Nothing checks the voltage across thin-oxide devices.
+     - serious
+     - ``levels = {A = [0, "vddl"]}`` on the shifters and a stress bench held to 1.32 V. Not built yet.
+     - ``plan:bench:thin_oxide_stress``, ``plan:spec:thin_oxide_stress``
+   * - R9
+     - Characterisation at the kit's grids takes CI past 60 minutes.
+     - serious
+     - 5 by 5 delay grids, one thread a run, measured times in the README. The characteriser is not built yet.
+     - ``plan:views:liberty``, README timings
+   * - R10
+     - A Metal2 jumper on the track next to VDDL comes 0.175 um from a VDDL wire (Mn.b).
+     - minor
+     - The rule table reserves the VDDL track and one free track on each side. The channel never reaches the
+       band, and the generator refuses a cell with Metal2 in it.
+     - ``tests/test_vddl_drc.py`` (the kit's deck with a VDDL wire over each cell), ``tests/test_layout.py``
+   * - R11
+     - ThickGateOx and NWell stopping at the cell edge fail TGO.a and NW.e1 in every single-cell DRC.
+     - minor
+     - ThickGateOx reaches 0.45 um and NWell 0.80 um past the edges, as rule-table entries.
+     - ``tests/test_template.py``, signoff drc and abutment
+   * - R12
+     - The benches run twice in CI, in the spec check and again for the study.
+     - minor
+     - Benches run only as ``[[bench]]`` entries, and ``make study`` reads signoff's report. Not built yet.
+     - ``plan:study:tables``
+   * - R13
+     - The kit comparison fed from 3.3 V raises the kit cells' critical charge about 2.8 times.
+     - minor
+     - Kit cells run through our own runner at 1.2 V and 1.08 V. Not built yet.
+     - ``plan:bench:kit_comparison``
+   * - R14
+     - The clock mux is not glitch-free, and S switching while GATE is high passes a runt.
+     - minor
+     - S changes only while GATE is low, stated in the block's document. S2 tightens this rule. Not built yet.
+     - ``plan:block:clock_mux_rule``
+   * - T1
+     - With 22 tracks, the adaptive shifter's VDDL NWell island has no room for its own ntap1 ring 1.8 um (NW.b1)
+       below the VDD NWell.
+     - serious
+     - The template was raised to 24 tracks before any other cell exists. The island sketch in
+       ``doc/template.rst`` ends 0.01 um inside its limit.
+     - ``doc/template.rst`` (written from the rule table by ``doc/template_tables.py``)
+   * - S1
+     - A strike on the clock gate's output stage or on a latch's internal clock node opens the latch, and D
+       overwrites the bit. The critical charge study only injects on storage nodes, so it misses this.
+     - serious
+     - The study also injects on every internal clock node and on the GCLK output stage, with D opposite to the
+       stored bit. A GCLK pulse that can write a loaded eghv_dlhq_1 counts as an upset. Not built yet, and held
+       only by reading the plan.
+     - ``plan:bench:critical_charge_clock``
+   * - S2
+     - GATE falls while CLK is high and S changes right after. The clock gate's latch still holds 1, so GCLK follows
+       the mux down and gives a runt, although the plan's rule is kept.
+     - serious
+     - S changes only after GATE has been low through one full low phase of the old clock. GATE rises again only
+       with setup time to the new clock. Not built yet, and held only by reading the plan.
+     - ``plan:block:clock_mux_rule``
+   * - S3
+     - The locked limits hold no ``[[spec]]`` row, so no bench figure can fail sign-off.
+     - serious
+     - The specification's owner has to add rows with numbers for delay, static current, thin-oxide stress, sleep
+       clamp and VDDL collapse. Until then each stays on the pending list.
+     - ``plan:spec:*`` rows in ``signoff/pending``

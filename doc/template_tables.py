@@ -1,0 +1,226 @@
+"""Write doc/template.rst from rules/template.toml: python doc/template_tables.py > doc/template.rst"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from errorguard import cell, template as rules  # noqa: E402
+
+KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_tap": (None, None)}
+
+# Sketch sizes of cells that are not built yet
+LV_PMOS_WIDTH = 0.50
+LATCH_COLUMNS = 22
+
+
+def table(header, rows):
+    widths = [max(len(str(row[at])) for row in [header] + rows) for at in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, ""])
+
+
+def um(value):
+    return f"{value:.2f}"
+
+
+def entries(template):
+    raw = template.raw
+    tracks = template.tracks
+    return [
+        ("site", f"{raw['site']['name']}, {um(raw['site']['width'])} um wide, symmetry {raw['site']['symmetry']}"),
+        ("row height", f"{tracks} tracks of {raw['row']['track_pitch']} um, {um(template.height)} um"),
+        ("rails", f"Metal1, {um(raw['row']['rail_width'])} um wide, centred on the cell edges"),
+        ("pin tracks", f"x = {raw['pins']['offset']} + k x {raw['pins']['pitch']} um, at least "
+                       f"{raw['pins']['access_points']} access points a pin"),
+        ("VDDL track", f"track {raw['vddl']['track']} (y = {um(template.y(raw['vddl']['track']))} um), "
+                       f"{raw['vddl']['free_each_side']} free track each side, no Metal2 from "
+                       f"{um(template.vddl_band[0])} to {um(template.vddl_band[1])} um"),
+        ("NWell", f"from y = {um(raw['edges']['nwell_bottom'])} um to {um(raw['edges']['nwell_past_vdd'])} um past the VDD edge"),
+        ("ThickGateOx", f"whole cell, {um(raw['edges']['thick_oxide_past_edge'])} um past every edge"),
+        ("pSD", f"ptap rings plus {raw['kit_rules']['pSD.c1']} um; PMOS from y = {um(raw['edges']['pmos_psd_bottom'])} "
+                f"to {um(template.height - template.ring_half - template.rule('pSD.d1'))} um"),
+        ("ring", f"closed loop of {raw['ring']['nmos_tie']} (NMOS) or {raw['ring']['pmos_tie']} (PMOS) Activ, "
+                 f"{um(raw['ring']['width'])} um wide, contacted at most every {raw['ring']['contact_pitch']} um"),
+        ("tap", f"{raw['tap']['cell']}, {raw['tap']['sites']} sites, ends every row, at most every "
+                f"{raw['tap']['spacing']:.0f} um (LU.a, LU.b: {template.rule('LU.a'):.0f} um)"),
+        ("pair distance", f"{raw['hardening']['pair_distance']} um edge to edge; pairs listed: "
+                          f"{sum(len(pairs) for pairs in raw['hardening']['pairs'].values())}"),
+        ("sg13_hv_nmos", f"L at least {raw['devices']['sg13_hv_nmos']['min_length']} um"),
+        ("sg13_hv_pmos", f"L at least {raw['devices']['sg13_hv_pmos']['min_length']} um"),
+    ]
+
+
+def stack(template):
+    rule = template.rule
+    channel = template.raw["channel"]
+    edges = template.raw["edges"]
+    bottom_contact = template.y(channel["bottom"]) + rule("Cnt.a") / 2
+    top_contact = template.y(channel["top"]) - rule("Cnt.a") / 2
+    ptap_low, ptap_high = template.ptap_row - template.ring_half, template.ptap_row + template.ring_half
+    ntap_low, ntap_high = template.ntap_row - template.ring_half, template.ntap_row + template.ring_half
+    inside_n = [track for track in channel["trunks"] if track < channel["ring_rows"][0]]
+    between = [track for track in channel["trunks"] if channel["ring_rows"][0] < track < channel["ring_rows"][1]]
+    inside_p = [track for track in channel["trunks"] if track > channel["ring_rows"][1]]
+    rows = [
+        ("half of the shared ptap1 ring under VSS", 0, template.ring_half, "ring width / 2"),
+        ("ring to NMOS Activ", template.ring_half, template.nmos_bottom, "pSD.c1 + pSD.j1"),
+        ("NMOS Activ band", template.nmos_bottom, template.nmos_top, ""),
+        ("NMOS Activ to gate contact", template.nmos_top, bottom_contact - rule("Cnt.a"), "Cnt.e"),
+        (f"gate contact on track {channel['bottom']}", bottom_contact - rule("Cnt.a"), bottom_contact, "Cnt.a"),
+        (f"channel, trunk tracks {', '.join(map(str, inside_n))}", bottom_contact, ptap_low, "M1.b"),
+        (f"inner ptap1 ring side on track {channel['ring_rows'][0]}", ptap_low, ptap_high, ""),
+        ("ptap1 ring to NWell", ptap_high, edges["nwell_bottom"], "NW.f1"),
+        ("NWell to ntap1 ring", edges["nwell_bottom"], ntap_low, "NW.e1"),
+        (f"inner ntap1 ring side on track {channel['ring_rows'][1]}", ntap_low, ntap_high, ""),
+        (f"channel, trunk tracks {', '.join(map(str, inside_p))}", ntap_high, top_contact, "M1.b"),
+        (f"gate contact on track {channel['top']}", top_contact, top_contact + rule("Cnt.a"), "Cnt.a"),
+        ("gate contact to PMOS Activ", top_contact + rule("Cnt.a"), template.pmos_bottom, "Cnt.e"),
+        ("PMOS Activ band", template.pmos_bottom, template.pmos_top, ""),
+        ("PMOS Activ to ring", template.pmos_top, template.height - template.ring_half, "pSD.i1 + pSD.d1"),
+        ("half of the shared ntap1 ring under VDD", template.height - template.ring_half, template.height, "ring width / 2"),
+    ]
+    total = sum(high - low for _, low, high, _ in rows)
+    assert abs(total - template.height) < 1e-6, total
+    body = [(name, um(low), um(high), um(high - low), why) for name, low, high, why in rows]
+    return table(("part", "from", "to", "height", "rule"), body), between
+
+
+def tracks(template):
+    raw = template.raw
+    channel, vddl = raw["channel"], raw["vddl"]
+    uses = {0: "VSS rail", template.tracks: "VDD rail", channel["bottom"]: "NMOS gate contacts (bottom terminals)",
+            channel["top"]: "PMOS gate contacts (top terminals)", channel["ring_rows"][0]: "inner ptap1 ring side",
+            channel["ring_rows"][1]: "inner ntap1 ring side"}
+    uses.update({track: "channel trunk (Metal1)" for track in channel["trunks"]})
+    for track in range(vddl["track"] - vddl["free_each_side"], vddl["track"] + vddl["free_each_side"] + 1):
+        uses.setdefault(track, "over the NMOS band")
+    uses[vddl["track"]] = "VDDL (Metal2, reserved), over the NMOS band"
+    rows = []
+    for track in range(template.tracks + 1):
+        use = uses.get(track)
+        if use is None:
+            y = template.y(track)
+            use = "over the NMOS band" if y < template.nmos_top else "over the PMOS band" if y > template.pmos_bottom else ""
+        if track in range(vddl["track"] - vddl["free_each_side"], vddl["track"] + vddl["free_each_side"] + 1) and track != vddl["track"]:
+            use = "free Metal2 track beside VDDL, over the NMOS band"
+        rows.append((track, um(template.y(track)), use))
+    return table(("track", "y (um)", "use"), rows)
+
+
+def shifter_sketch(template):
+    """The VDDL NWell island of the adaptive shifter, stacked in the NMOS half."""
+    rule, ring = template.rule, template.raw["ring"]["width"]
+    rows, y = [], template.ring_half
+    steps = [("VSS ptap1 ring (inside ThickGateOx) to island NWell", rule("NW.f1"), "NW.f1"),
+             ("island NWell to its ntap1 ring (outside ThickGateOx)", rule("NW.e"), "NW.e"),
+             ("island ntap1 ring side", ring, ""),
+             ("ring to sg13_lv_pmos Activ", rule("pSD.d1") + rule("pSD.i"), "pSD.d1 + pSD.i"),
+             ("sg13_lv_pmos Activ (sketch width)", LV_PMOS_WIDTH, ""),
+             ("gate contact row", rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d") + rule("Gat.d"), "Cnt.e, Cnt.d, Gat.d"),
+             ("island ntap1 ring side", ring, ""),
+             ("ring to island NWell edge", rule("NW.e"), "NW.e")]
+    for name, height, why in steps:
+        rows.append((name, um(y), um(y + height), why))
+        y += height
+    limit = template.raw["edges"]["nwell_bottom"] - rule("NW.b1")
+    rows.append(("island NWell to VDD NWell", um(y), um(template.raw["edges"]["nwell_bottom"]), "NW.b1"))
+    return table(("part", "from", "to", "rule"), rows), y, limit
+
+
+def latch_sketch(template):
+    pitch, distance = template.raw["pins"]["pitch"], template.raw["hardening"]["pair_distance"]
+    edge = template.rule("Cnt.a") / 2 + template.rule("Cnt.c")
+    columns = 1
+    while (columns * pitch - 2 * edge) < distance:
+        columns += 1
+    return columns, columns * pitch - 2 * edge
+
+
+def main():
+    template = rules.load()
+    stack_table, between = stack(template)
+    island_table, island_top, island_limit = shifter_sketch(template)
+    fits = island_top <= island_limit + 1e-9
+    latch_columns, latch_gap = latch_sketch(template)
+    trunk_count = len(template.raw["channel"]["trunks"])
+    areas = []
+    for name, (kit_cell, kit_area) in KIT_CELLS.items():
+        drawing = cell.build(name, template)
+        area = drawing.width * drawing.height
+        areas.append((name, f"{um(drawing.width)} x {um(drawing.height)}", um(area),
+                      kit_cell or "none", um(kit_area) if kit_area else "", f"{area / kit_area:.1f}" if kit_area else ""))
+
+    out = [
+        ".. Generated by doc/template_tables.py from rules/template.toml; run make commit-views after a change.",
+        "",
+        "Row template",
+        "============",
+        "",
+        "Every hvrows cell is drawn on one row template, which lives in ``rules/template.toml``. "
+        "This page is written from that file, so the numbers below are the ones the generator uses. "
+        "Rule names refer to the SG13G2 Layout Rules.",
+        "",
+        "Entries",
+        "-------",
+        "",
+        table(("entry", "value"), entries(template)),
+        "Vertical stack",
+        "--------------",
+        "",
+        "The stack below runs from the VSS edge (y = 0) to the VDD edge. The rings' outer sides are centred on the "
+        "rails and shared with the flipped row, and their left and right sides are centred on the cell edges and "
+        f"shared with the neighbours. Trunk tracks {', '.join(map(str, between))} cross the well gap between the two "
+        "inner ring sides.",
+        "",
+        stack_table,
+        "Tracks",
+        "------",
+        "",
+        tracks(template),
+        "Cells that are not drawn yet",
+        "----------------------------",
+        "",
+        "The height was raised from 22 to 24 tracks for the adaptive shifter. Its sg13_lv_pmos sits in a VDDL NWell "
+        "island in the NMOS half, cut out of ThickGateOx, and that island must stay 1.8 um (NW.b1) below the VDD "
+        "NWell. With 22 tracks the VDD NWell started at 4.20 um, which left the island no room for its own closed "
+        "ntap1 ring. The sketch below stacks the island from the VSS ring upwards, with a "
+        f"{LV_PMOS_WIDTH:.2f} um wide input PMOS.",
+        "",
+        island_table,
+        f"The island ends at {um(island_top)} um and may reach {um(island_limit)} um, so it "
+        + ("fits." if fits else "does NOT fit.")
+        + " In x it sits beside the NMOS group, and the ThickGateOx cut-out around it stays "
+          f"{um(template.raw['edges']['thick_oxide_past_edge'])} um plus {um(template.rule('TGO.b'))} um (TGO.b) clear "
+          "of the cell edges, which is what the neighbours' oxide reaches.",
+        "",
+        "The hardened latch keeps its four storage nodes in two charge-sharing pairs. Each pair's drains must be "
+        f"{template.raw['hardening']['pair_distance']} um apart, edge to edge. A diffusion column is "
+        f"{um(2 * (template.rule('Cnt.a') / 2 + template.rule('Cnt.c')))} um wide, so the two drains of a pair sit "
+        f"{latch_columns} pin columns apart ({um(latch_gap)} um edge to edge). The latch places one node of each pair in "
+        "its left half and the other in its right half, in both device rows:",
+        "",
+        "::",
+        "",
+        "    NMOS row   | X1 X2 | clock and input devices | X3 X4 |",
+        "    PMOS row   | X1 X2 | clock and input devices | X3 X4 |",
+        f"                 <----- at least {latch_columns} columns ----->",
+        "",
+        f"About {LATCH_COLUMNS} columns ({um(LATCH_COLUMNS * template.raw['pins']['pitch'])} um) hold its devices. Its "
+        f"nets (D, GATE and its inverse, four storage nodes, Q) need about nine trunks, and the channel has "
+        f"{trunk_count}, so the latch fits the height, and its width is set by the pair distance.",
+        "",
+        "Cell areas",
+        "----------",
+        "",
+        "Areas are those of the cells built by ``make cells`` from this template. The kit's 1.2 V cell is shown for "
+        "scale. It has thin-oxide devices, no guard rings and a 3.78 um row.",
+        "",
+        table(("cell", "size (um)", "area (um2)", "kit cell", "kit area (um2)", "ratio"), areas),
+    ]
+    print("\n".join(out).rstrip())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,263 @@
+"""One row cell: frame, devices, channel routing, tie contacts and pins."""
+
+from pathlib import Path
+
+from errorguard import layers
+from errorguard.devices import Drawing, Rect, contact, contact_column, mos_row, tie_ring, via1
+from errorguard.place import place_row, read_recipe
+from errorguard.route import Channel, Level, route
+from errorguard.schematic import read as read_schematic
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class CellError(ValueError):
+    pass
+
+
+def build(name, template, folder=CELLS):
+    schematic = read_schematic(Path(folder) / f"{name}.spice")
+    recipe = read_recipe(Path(folder) / f"{name}.py")
+    if schematic.name != name:
+        raise CellError(f"{name}: the schematic holds {schematic.name}")
+    missing = set(SUPPLY.values()) - set(schematic.ports)
+    if missing:
+        raise CellError(f"{name}: no port {', '.join(sorted(missing))}")
+    if recipe.ties:
+        return _ties(name, schematic, recipe, template)
+    return _logic(name, schematic, recipe, template)
+
+
+# frame shared by every cell
+
+def _frame(drawing, template, has_pmos):
+    width, height = drawing.width, drawing.height
+    rule, half_rail = template.rule, template.raw["row"]["rail_width"] / 2
+    edges = template.raw["edges"]
+    sites = round(width / template.site)
+
+    drawing.rect(layers.prBoundary, 0, 0, width, height)
+    oxide = edges["thick_oxide_past_edge"]
+    drawing.rect(layers.ThickGateOx, -oxide, -oxide, width + oxide, height + oxide)
+    well = edges["nwell_past_vdd"]
+    drawing.rect(layers.NWell, -well, edges["nwell_bottom"], width + well, height + well)
+    if has_pmos:
+        inset = template.ring_half + rule("pSD.d1")
+        drawing.rect(layers.pSD, inset, edges["pmos_psd_bottom"], width - inset, height - inset)
+
+    # rails and their contacts
+    drawing.rect(layers.Metal1, 0, -half_rail, width, half_rail, "VSS")
+    drawing.rect(layers.Metal1, 0, height - half_rail, width, height + half_rail, "VDD")
+    for site in range(sites + 1):
+        contact(drawing, template, site * template.site, 0)
+        contact(drawing, template, site * template.site, height)
+    drawing.label("VSS", width / 2, 0)
+    drawing.label("VDD", width / 2, height)
+
+
+def _side_straps(drawing, template):
+    """Metal1 on the ring sides, from each rail to its inner tie row, contacted every other track."""
+    half_rail, half = template.raw["row"]["rail_width"] / 2, template.rule("M1.a") / 2
+    pad = template.raw["ring"]["pad"]
+    rows = template.raw["channel"]["ring_rows"]
+    for x in (0, drawing.width):
+        for net, first, last, rail in (("VSS", 0, rows[0], 0), ("VDD", rows[1], template.tracks, template.height)):
+            low, high = template.y(first), template.y(last)
+            drawing.rect(layers.Metal1, x - half, min(low, rail - half_rail), x + half, max(high, rail + half_rail), net)
+            inner = range(last, 0, -2) if net == "VSS" else range(first, template.tracks, 2)
+            for track in inner:
+                contact(drawing, template, x, template.y(track))
+            corner = high if net == "VSS" else low
+            drawing.centred(layers.Metal1, x, corner, pad, pad, net)
+
+
+# logic cells
+
+def _logic(name, schematic, recipe, template):
+    placed = {item.partition(":")[0] for item in recipe.nmos + recipe.pmos}
+    unplaced = {device.name for device in schematic.devices} - placed
+    if unplaced or len(placed) != len(recipe.nmos + recipe.pmos):
+        raise CellError(f"{name}: every device must be placed exactly once ({', '.join(sorted(unplaced)) or 'twice'})")
+    rows = {"nmos": place_row(schematic, recipe.nmos, "nmos"), "pmos": place_row(schematic, recipe.pmos, "pmos")}
+    last = max(finger.gate_column + 1 for fingers in rows.values() for finger in fingers)
+    sites = max(last + 2, recipe.sites or 0)
+    drawing = Drawing(name, round(sites * template.site, 4), template.height)
+
+    _frame(drawing, template, bool(rows["pmos"]))
+    tie_ring(drawing, template, "ptap1", 0, template.ptap_row, drawing.width)
+    tie_ring(drawing, template, "ntap1", template.ntap_row, template.height, drawing.width)
+    _side_straps(drawing, template)
+
+    widths = {device.name: device.width / device.fingers for device in schematic.devices}
+    lengths = {device.name: device.length for device in schematic.devices}
+    for device in schematic.devices:
+        minimum = template.raw["devices"].get(device.model)
+        if minimum is None:
+            raise CellError(f"{name}: {device.model} has no entry in the rule table")
+        if device.length < minimum["min_length"] - 1e-9 or widths[device.name] < minimum["min_width"] - 1e-9:
+            raise CellError(f"{name}: {device.name} is under the minimum size of {device.model}")
+
+    # devices and their channel terminals
+    terminals, diffusions = {}, {}
+    for kind, fingers in rows.items():
+        nets, gates, spans = mos_row(drawing, template, kind, fingers, widths, lengths)
+        side = terminals.setdefault(kind, {})
+        for column, net in gates.items():
+            if net in SUPPLY.values():
+                raise CellError(f"{name}: gate tied to {net} is not supported")
+            side[column] = net
+        for column, net in nets.items():
+            if net == SUPPLY["nmos" if kind == "pmos" else "pmos"]:
+                raise CellError(f"{name}: {net} on an {kind.upper()} diffusion")
+            if net != SUPPLY[kind]:
+                side[column] = net
+        diffusions[kind] = (nets, spans)
+
+    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
+    channel = Channel(sites, tuple(Level(f"track{track}", track in template.raw["channel"]["trunks"]) for track in levels))
+    routing = route(channel, terminals["nmos"], terminals["pmos"])
+    ys = {-1: template.y(template.raw["channel"]["bottom"]), len(levels): template.y(template.raw["channel"]["top"])}
+    ys.update({index: template.y(track) for index, track in enumerate(levels)})
+    routed = {piece.net for piece in routing.pieces} | {trunk.net for trunk in routing.trunks}
+
+    # source and drain straps
+    half = template.rule("M1.a") / 2
+    cap = template.rule("Cnt.a") / 2 + template.rule("M1.c1")
+    for kind, (nets, spans) in diffusions.items():
+        for column, net in nets.items():
+            x = template.x(column)
+            centres = contact_column(template, *spans[column])
+            low, high = centres[0] - cap, centres[-1] + cap
+            if net == SUPPLY[kind]:
+                low, high = (0, high) if kind == "nmos" else (low, template.height)
+            elif net in routed:
+                low, high = (low, max(high, ys[-1])) if kind == "nmos" else (min(low, ys[len(levels)]), high)
+            drawing.rect(layers.Metal1, x - half, low, x + half, high, net)
+
+    # channel wiring
+    for trunk in routing.trunks:
+        drawing.rect(layers.Metal1, template.x(trunk.first) - half, ys[trunk.level] - half,
+                     template.x(trunk.last) + half, ys[trunk.level] + half, trunk.net)
+    for piece in routing.pieces:
+        x, low, high = template.x(piece.column), ys[piece.low], ys[piece.high]
+        if piece.layer == 1:
+            drawing.rect(layers.Metal1, x - half, low - half, x + half, high + half, piece.net)
+        else:
+            via1(drawing, template, x, low, piece.net)
+            via1(drawing, template, x, high, piece.net)
+            cap2 = template.rule("V1.a") / 2 + template.rule("M2.c1")
+            drawing.rect(layers.Metal2, x - template.rule("M2.a") / 2, low - cap2, x + template.rule("M2.a") / 2, high + cap2,
+                         piece.net)
+
+    _inner_ties(drawing, template, routing, levels, sites)
+    _pins(drawing, template, schematic)
+    _check_vddl(drawing, template)
+    return drawing
+
+
+def _inner_ties(drawing, template, routing, levels, sites):
+    """Contacts on the inner ring sides, on every column that no wire of the channel needs there."""
+    pad, pitch = template.raw["ring"]["pad"], template.raw["ring"]["contact_pitch"]
+    for track in template.raw["channel"]["ring_rows"]:
+        row = levels.index(track)
+        taken = set()
+        for piece in routing.pieces:
+            if piece.layer == 1 and piece.low <= row <= piece.high:
+                taken.add(piece.column)
+            if piece.layer == 2 and ({piece.low, piece.high} & {row - 1, row, row + 1}):
+                taken.add(piece.column)
+        free = [column for column in range(1, sites - 1) if column not in taken]
+        stops = [0.0] + [template.x(column) for column in free] + [drawing.width]
+        gap = max(right - left for left, right in zip(stops, stops[1:]))
+        if gap > pitch + 1e-9:
+            raise CellError(f"{drawing.name}: ring contacts {gap:.2f} um apart on track {track}, over {pitch} um")
+        for column in free:
+            contact(drawing, template, template.x(column), template.y(track))
+            drawing.centred(layers.Metal1, template.x(column), template.y(track), pad, pad, None)
+
+
+def _pins(drawing, template, schematic):
+    """Pin shapes and labels; every signal pin needs its access points on the pin tracks."""
+    for port in schematic.ports:
+        if port in SUPPLY.values():
+            continue
+        metal = [shape for shape in drawing.on(layers.Metal1) if shape.net == port]
+        if not metal:
+            raise CellError(f"{drawing.name}: port {port} has no Metal1")
+        points = access_points(drawing, template, port)
+        if len(points) < template.raw["pins"]["access_points"]:
+            raise CellError(f"{drawing.name}: port {port} has {len(points)} access points, "
+                            f"{template.raw['pins']['access_points']} are needed")
+        drawing.label(port, *points[len(points) // 2])
+
+
+def _distance(first, second):
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def access_points(drawing, template, net):
+    """Grid points on the pin tracks where the block router can drop a Via1 onto the net's Metal1."""
+    width, height = template.via_pad
+    others1 = [shape for shape in drawing.on(layers.Metal1) if shape.net != net]
+    others2 = [shape for shape in drawing.on(layers.Metal2) if shape.net != net]
+    band_low, band_high = template.vddl_band
+    points = []
+    for column in range(round(drawing.width / template.site)):
+        x = template.x(column)
+        for track in range(template.tracks + 1):
+            y = template.y(track)
+            if band_low < y + height / 2 and y - height / 2 < band_high:
+                continue
+            on_net = any(shape.net == net and shape.x0 <= x - template.rule("M1.a") / 2 + 1e-9
+                         and x + template.rule("M1.a") / 2 <= shape.x1 + 1e-9 and shape.y0 <= y - template.rule("V1.a") / 2
+                         and y + template.rule("V1.a") / 2 <= shape.y1 for shape in drawing.on(layers.Metal1))
+            if not on_net:
+                continue
+            pad1 = Rect(layers.Metal1, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+            pad2 = Rect(layers.Metal2, x - template.rule("M2.a") / 2, y - height / 2, x + template.rule("M2.a") / 2, y + height / 2)
+            if all(_distance(pad1, shape) >= template.rule("M1.b") - 1e-9 or shape.touches(pad1) and shape.net == net
+                   for shape in others1) and all(_distance(pad2, shape) >= template.rule("M2.b") - 1e-9 for shape in others2):
+                points.append((x, y))
+    return points
+
+
+def _check_vddl(drawing, template):
+    low, high = template.vddl_band
+    for shape in drawing.on(layers.Metal2):
+        if shape.y0 < high and shape.y1 > low:
+            raise CellError(f"{drawing.name}: Metal2 in the VDDL band at y {shape.y0:.3f} to {shape.y1:.3f}")
+
+
+# tie cell
+
+def _ties(name, schematic, recipe, template):
+    if schematic.devices:
+        raise CellError(f"{name}: a tie cell holds no devices")
+    sites = recipe.sites or template.raw["tap"]["sites"]
+    drawing = Drawing(name, round(sites * template.site, 4), template.height)
+    _frame(drawing, template, False)
+
+    half, ring_half = template.rule("M1.a") / 2, template.ring_half
+    half_rail = template.raw["row"]["rail_width"] / 2
+    rows = template.raw["channel"]["ring_rows"]
+    width, height = drawing.width, drawing.height
+    grow = template.rule("pSD.c1")
+    cap = template.rule("Cnt.a") / 2 + template.rule("M1.c1")
+
+    low, high = -ring_half, template.ptap_row + ring_half
+    drawing.rect(layers.Activ, -ring_half, low, width + ring_half, high)
+    drawing.rect(layers.pSD, -ring_half - grow, low - grow, width + ring_half + grow, high + grow)
+    drawing.rect(layers.Activ, -ring_half, template.ntap_row - ring_half, width + ring_half, height + ring_half)
+
+    for site in range(sites + 1):
+        x = site * template.site
+        drawing.rect(layers.Metal1, x - half, -half_rail, x + half, template.ptap_row + cap, "VSS")
+        drawing.rect(layers.Metal1, x - half, template.ntap_row - cap, x + half, height + half_rail, "VDD")
+        for track in range(1, rows[0] + 1):
+            contact(drawing, template, x, template.y(track))
+        for track in range(rows[1], template.tracks):
+            contact(drawing, template, x, template.y(track))
+    return drawing

@@ -1,0 +1,246 @@
+"""Two-layer channel router between the NMOS and PMOS rows."""
+
+from __future__ import annotations
+
+from collections.abc import Iterable, Mapping
+from dataclasses import dataclass
+
+
+class Unrouted(Exception):
+    def __init__(self, nets: Iterable[str]) -> None:
+        self.nets = tuple(sorted(set(nets)))
+        super().__init__("unrouted: " + ", ".join(self.nets))
+
+
+@dataclass(frozen=True)
+class Level:
+    name: str
+    trunk: bool
+
+
+@dataclass(frozen=True)
+class Channel:
+    columns: int
+    levels: tuple[Level, ...]
+    blocked: frozenset[tuple[int, int]] = frozenset()
+
+
+@dataclass(frozen=True, order=True)
+class Trunk:
+    net: str
+    level: int
+    first: int
+    last: int
+
+
+@dataclass(frozen=True, order=True)
+class Piece:
+    net: str
+    column: int
+    low: int
+    high: int
+    layer: int
+
+
+@dataclass(frozen=True)
+class Routing:
+    trunks: tuple[Trunk, ...]
+    pieces: tuple[Piece, ...]
+
+
+@dataclass(frozen=True, order=True)
+class _Span:
+    net: str
+    first: int
+    last: int
+    taps: tuple[int, ...]
+
+
+def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> Routing:
+    _check(channel, bottom, top)
+    top_row = len(channel.levels)
+
+    # nets and their terminal columns
+    nets: dict[str, tuple[set[int], set[int]]] = {}
+    for column, net in bottom.items():
+        nets.setdefault(net, (set(), set()))[0].add(column)
+    for column, net in top.items():
+        nets.setdefault(net, (set(), set()))[1].add(column)
+    nets = {net: sides for net, sides in nets.items() if len(sides[0]) + len(sides[1]) > 1}
+    straight = {net for net, (low, high) in nets.items() if len(low) == 1 and low == high}
+
+    # trunk spans, split into doglegs where the constraints loop
+    spans = _spans(nets, straight, set())
+    below = _constraints(spans, bottom, top)
+    looped = {span.net for span in _cyclic(below)}
+    if looped:
+        spans = _spans(nets, straight, looped)
+        below = _constraints(spans, bottom, top)
+
+    # trunk levels and the columns they cover
+    placed = _place(channel, spans, below)
+    cover: dict[tuple[int, int], str] = {}
+    for span, level in placed.items():
+        for column in range(span.first, span.last + 1):
+            cover[(level, column)] = span.net
+
+    # branches with their jumpers
+    pieces: list[Piece] = []
+    for net in sorted(nets):
+        low_columns, high_columns = nets[net]
+        for column in sorted(low_columns | high_columns):
+            ends = [
+                level for span, level in placed.items() if span.net == net and column in span.taps
+            ]
+            if column in low_columns:
+                ends.append(-1)
+            if column in high_columns:
+                ends.append(top_row)
+            pieces.extend(_branch(net, column, min(ends), max(ends), cover))
+    _check_vias(pieces)
+
+    trunks = sorted(Trunk(span.net, level, span.first, span.last) for span, level in placed.items())
+    return Routing(tuple(_merge(trunks)), tuple(sorted(pieces)))
+
+
+def _check(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> None:
+    if channel.columns < 1:
+        raise ValueError(f"channel needs at least one column, got {channel.columns}")
+    for side, terminals in (("bottom", bottom), ("top", top)):
+        for column, net in terminals.items():
+            if isinstance(column, bool) or not isinstance(column, int):
+                raise ValueError(f"{side} terminal column {column!r} is not an integer")
+            if not 0 <= column < channel.columns:
+                limit = channel.columns - 1
+                raise ValueError(f"{side} terminal column {column} outside 0..{limit}")
+            if not isinstance(net, str) or not net.strip():
+                raise ValueError(f"{side} terminal at column {column} has no net name")
+
+
+def _spans(
+    nets: Mapping[str, tuple[set[int], set[int]]], straight: set[str], split: set[str]
+) -> list[_Span]:
+    spans = []
+    for net, (low, high) in sorted(nets.items()):
+        if net in straight:
+            continue
+        columns = sorted(low | high)
+        if net in split:
+            spans.extend(_Span(net, a, b, (a, b)) for a, b in zip(columns, columns[1:]))
+        else:
+            spans.append(_Span(net, columns[0], columns[-1], tuple(columns)))
+    return spans
+
+
+def _constraints(
+    spans: list[_Span], bottom: Mapping[int, str], top: Mapping[int, str]
+) -> dict[_Span, set[_Span]]:
+    below: dict[_Span, set[_Span]] = {span: set() for span in spans}
+    for column in sorted(set(bottom) & set(top)):
+        if bottom[column] == top[column]:
+            continue
+        lower = [span for span in spans if span.net == bottom[column] and column in span.taps]
+        upper = [span for span in spans if span.net == top[column] and column in span.taps]
+        for span in upper:
+            below[span].update(lower)
+    return below
+
+
+def _cyclic(below: dict[_Span, set[_Span]]) -> set[_Span]:
+    looped = set()
+    for start in below:
+        seen: set[_Span] = set()
+        stack = list(below[start])
+        while stack:
+            span = stack.pop()
+            if span == start:
+                looped.add(start)
+                break
+            if span not in seen:
+                seen.add(span)
+                stack.extend(below[span])
+    return looped
+
+
+def _place(
+    channel: Channel, spans: list[_Span], below: dict[_Span, set[_Span]]
+) -> dict[_Span, int]:
+    placed: dict[_Span, int] = {}
+    waiting = sorted(spans, key=lambda span: (span.first, span.last, span.net))
+    for level, kind in enumerate(channel.levels):
+        if not kind.trunk:
+            continue
+        here: list[_Span] = []
+        for span in list(waiting):
+            columns = range(span.first, span.last + 1)
+            # an unplaced predecessor counts as not below
+            if any(placed.get(lower, level) >= level for lower in below[span]):
+                continue
+            if any(other.net != span.net and _overlap(other, span) for other in here):
+                continue
+            if any((level, column) in channel.blocked for column in columns):
+                continue
+            placed[span] = level
+            here.append(span)
+            waiting.remove(span)
+    if waiting:
+        raise Unrouted(span.net for span in waiting)
+    return placed
+
+
+def _overlap(one: _Span, other: _Span) -> bool:
+    return one.first <= other.last and other.first <= one.last
+
+
+def _branch(
+    net: str, column: int, low: int, high: int, cover: Mapping[tuple[int, int], str]
+) -> list[Piece]:
+    def crossed(level: int) -> bool:
+        return cover.get((level, column), net) != net
+
+    pieces = []
+    start = low
+    level = low + 1
+    while level < high:
+        if not crossed(level):
+            level += 1
+            continue
+        end = level
+        while crossed(end + 1):
+            end += 1
+        if level - 1 > start:
+            pieces.append(Piece(net, column, start, level - 1, 1))
+        pieces.append(Piece(net, column, level - 1, end + 1, 2))
+        start = end + 1
+        level = end + 2
+    if high > start:
+        pieces.append(Piece(net, column, start, high, 1))
+    return pieces
+
+
+def _check_vias(pieces: list[Piece]) -> None:
+    # Via pads of two nets one level apart on a column are too close to draw.
+    vias = [
+        (piece.column, level, piece.net)
+        for piece in pieces
+        if piece.layer == 2
+        for level in (piece.low, piece.high)
+    ]
+    clashes = set()
+    for column, level, net in vias:
+        for other_column, other_level, other_net in vias:
+            if column == other_column and net != other_net and abs(level - other_level) <= 1:
+                clashes.update((net, other_net))
+    if clashes:
+        raise Unrouted(clashes)
+
+
+def _merge(trunks: list[Trunk]) -> list[Trunk]:
+    merged: list[Trunk] = []
+    for trunk in trunks:
+        last = merged[-1] if merged else None
+        if last and (last.net, last.level) == (trunk.net, trunk.level) and trunk.first <= last.last:
+            merged[-1] = Trunk(last.net, last.level, last.first, max(last.last, trunk.last))
+        else:
+            merged.append(trunk)
+    return merged

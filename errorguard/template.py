@@ -1,0 +1,263 @@
+"""The row template, read from rules/template.toml."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "rules" / "template.toml"
+GRID = 0.005
+
+NUMBER, VALUE, COUNT, TEXT, COUNTS, PAIRS = "number", "value", "count", "text", "counts", "pairs"
+
+SCHEMA = {
+    "site": {"name": TEXT, "width": NUMBER, "symmetry": TEXT},
+    "row": {"height": NUMBER, "track_pitch": NUMBER, "rail_width": NUMBER},
+    "pins": {"offset": NUMBER, "pitch": NUMBER, "access_points": COUNT},
+    "vddl": {"track": COUNT, "free_each_side": COUNT},
+    "channel": {"bottom": COUNT, "top": COUNT, "trunks": COUNTS, "ring_rows": COUNTS},
+    "edges": {"nwell_bottom": NUMBER, "nwell_past_vdd": NUMBER, "thick_oxide_past_edge": NUMBER,
+              "pmos_psd_bottom": NUMBER},
+    "ring": {"width": NUMBER, "pad": NUMBER, "contact_pitch": NUMBER, "nmos_tie": TEXT, "pmos_tie": TEXT},
+    "tap": {"cell": TEXT, "sites": COUNT, "spacing": NUMBER},
+    "hardening": {"pair_distance": NUMBER, "pairs": PAIRS},
+    "devices": {"sg13_hv_nmos": {"min_length": NUMBER, "min_width": NUMBER},
+                "sg13_hv_pmos": {"min_length": NUMBER, "min_width": NUMBER}},
+}
+
+KIT_RULES = ("Act.b Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
+             "M2.a M2.b M2.c M2.c1 M2.d pSD.c1 pSD.d pSD.d1 pSD.i1 pSD.j1 NW.b1 NW.e NW.e1 NW.f1 TGO.a TGO.b pSD.i "
+             "LU.a LU.b").split()
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def _check_value(where, kind, value):
+    if kind in (NUMBER, VALUE):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TemplateError(f"{where}: expected a positive number, got {value!r}")
+        if kind == NUMBER and abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise TemplateError(f"{where}: {value} is off the {GRID} um grid")
+        return float(value)
+    if kind == COUNT:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise TemplateError(f"{where}: expected a whole number, got {value!r}")
+        return value
+    if kind == TEXT:
+        if not isinstance(value, str) or not value.strip():
+            raise TemplateError(f"{where}: expected a name, got {value!r}")
+        return value
+    if kind == COUNTS:
+        if not isinstance(value, list):
+            raise TemplateError(f"{where}: expected a list of track numbers, got {value!r}")
+        return tuple(_check_value(f"{where}[{at}]", COUNT, item) for at, item in enumerate(value))
+    if kind == PAIRS:
+        if not isinstance(value, dict):
+            raise TemplateError(f"{where}: expected a table of cells, got {value!r}")
+        pairs = {}
+        for cell, listed in value.items():
+            if not isinstance(listed, list) or not all(
+                    isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
+                    and pair[0] != pair[1] for pair in listed):
+                raise TemplateError(f"{where}.{cell}: expected a list of [net, net] pairs, got {listed!r}")
+            pairs[cell] = tuple(tuple(pair) for pair in listed)
+        return pairs
+    raise AssertionError(kind)
+
+
+def _check_table(where, schema, table):
+    if not isinstance(table, dict):
+        raise TemplateError(f"{where}: expected a table, got {table!r}")
+    unknown = sorted(set(table) - set(schema))
+    if unknown:
+        raise TemplateError(f"{where}: unknown entry {', '.join(unknown)}")
+    missing = sorted(set(schema) - set(table))
+    if missing:
+        raise TemplateError(f"{where}: missing entry {', '.join(missing)}")
+    out = {}
+    for key, kind in schema.items():
+        name = f"{where}.{key}" if where else key
+        out[key] = _check_table(name, kind, table[key]) if isinstance(kind, dict) else _check_value(name, kind, table[key])
+    return out
+
+
+@dataclass(frozen=True)
+class Template:
+    raw: dict
+    rules: dict
+
+    def __getitem__(self, section):
+        return self.raw[section]
+
+    def rule(self, name):
+        return self.rules[name]
+
+    # rows and columns
+    @property
+    def height(self):
+        return self.raw["row"]["height"]
+
+    @property
+    def tracks(self):
+        return round(self.height / self.raw["row"]["track_pitch"])
+
+    def y(self, track):
+        return round(track * self.raw["row"]["track_pitch"], 4)
+
+    def x(self, column):
+        return round(self.raw["pins"]["offset"] + column * self.raw["pins"]["pitch"], 4)
+
+    @property
+    def site(self):
+        return self.raw["site"]["width"]
+
+    # contact and via pads
+    @property
+    def via_pad(self):
+        """Metal1 pad under a contact or a Via1, square, large enough to stand alone (M1.d)."""
+        side = max(self.rule("V1.a") + 2 * self.rule("V1.c1"), math.sqrt(self.rule("M1.d")))
+        side = math.ceil(round(side / GRID, 6)) * GRID
+        return round(side, 4), round(side, 4)
+
+    # vertical stack
+    @property
+    def ring_half(self):
+        return self.raw["ring"]["width"] / 2
+
+    @property
+    def nmos_bottom(self):
+        """Lowest NMOS Activ edge, set by pSD.j1 against the VSS ring's implant."""
+        return round(self.ring_half + self.rule("pSD.c1") + self.rule("pSD.j1"), 4)
+
+    @property
+    def nmos_top(self):
+        return round(self.y(self.raw["channel"]["bottom"]) - self.rule("Cnt.a") / 2 - self.rule("Cnt.e"), 4)
+
+    @property
+    def pmos_bottom(self):
+        return round(self.y(self.raw["channel"]["top"]) + self.rule("Cnt.a") / 2 + self.rule("Cnt.e"), 4)
+
+    @property
+    def pmos_top(self):
+        """Highest PMOS Activ edge, set by pSD.i1 under the VDD ring."""
+        return round(self.height - self.ring_half - self.rule("pSD.d1") - self.rule("pSD.i1"), 4)
+
+    @property
+    def ptap_row(self):
+        return self.y(self.raw["channel"]["ring_rows"][0])
+
+    @property
+    def ntap_row(self):
+        return self.y(self.raw["channel"]["ring_rows"][1])
+
+    @property
+    def vddl_band(self):
+        """Metal2 keep-out around the VDDL track: the reserved track and one free track on each side."""
+        vddl = self.raw["vddl"]
+        half = self.rule("M2.a") / 2
+        low = self.y(vddl["track"] - vddl["free_each_side"]) - half
+        high = self.y(vddl["track"] + vddl["free_each_side"]) + half
+        return round(low, 4), round(high, 4)
+
+
+def _check_stack(template):
+    """Refuse a template whose stack breaks a kit rule or leaves no room."""
+    rule, raw = template.rule, template.raw
+    channel, edges, ring = raw["channel"], raw["edges"], raw["ring"]
+    problems = []
+
+    def need(condition, text):
+        if not condition:
+            problems.append(text)
+
+    ratio = raw["row"]["height"] / raw["row"]["track_pitch"]
+    need(abs(ratio - round(ratio)) < 1e-6, f"row.height {raw['row']['height']} is not a whole number of "
+                                           f"{raw['row']['track_pitch']} um tracks")
+    need(abs(raw["site"]["width"] - raw["pins"]["pitch"]) < 1e-9, "site.width must equal pins.pitch")
+    need(raw["site"]["symmetry"] in ("Y", "X Y"), "site.symmetry must be Y or X Y")
+    need(ring["nmos_tie"] == "ptap1" and ring["pmos_tie"] == "ntap1", "ring ties must be ptap1 and ntap1")
+
+    levels = sorted(channel["trunks"] + channel["ring_rows"])
+    need(len(set(levels)) == len(levels), "channel: a track is listed twice")
+    need(len(channel["ring_rows"]) == 2, "channel.ring_rows: expected the ptap row and the ntap row")
+    need(all(channel["bottom"] < level < channel["top"] for level in levels) and channel["top"] < template.tracks,
+         "channel: levels must lie between bottom and top, inside the row")
+    vddl = raw["vddl"]
+    need(0 < vddl["track"] - vddl["free_each_side"] and vddl["track"] + vddl["free_each_side"] < template.tracks,
+         "vddl: the track and its free neighbours must lie between the rails")
+    if problems:
+        raise TemplateError("; ".join(problems))
+
+    half_track = rule("M1.a") / 2
+    pad_w, pad_h = template.via_pad
+    pitch = raw["row"]["track_pitch"]
+    need(pitch - half_track - pad_h / 2 >= rule("M1.b") - 1e-9, "track pitch leaves no room between a trunk and a via pad")
+    need(pitch - pad_h >= 0 and raw["pins"]["pitch"] - pad_w >= rule("M1.b") - 1e-9, "pin pitch too small for via pads")
+
+    # tie rows against their neighbouring trunks
+    for row in channel["ring_rows"]:
+        for neighbour in (row - 1, row + 1):
+            gap = abs(template.y(neighbour) - template.y(row)) - ring["pad"] / 2 - half_track
+            need(gap >= rule("M1.b") - 1e-9, f"ring row {row}: pad {gap:.3f} um from track {neighbour} (M1.b)")
+
+    # device bands
+    nmos_width = template.nmos_top - template.nmos_bottom
+    pmos_width = template.pmos_top - template.pmos_bottom
+    need(nmos_width >= 1.0 - 1e-9, f"NMOS band {nmos_width:.2f} um is under 1.00 um")
+    need(pmos_width >= 2.0 - 1e-9, f"PMOS band {pmos_width:.2f} um is under 2.00 um")
+    ptap_low = template.ptap_row - template.ring_half
+    ptap_high = template.ptap_row + template.ring_half
+    ntap_low = template.ntap_row - template.ring_half
+    ntap_high = template.ntap_row + template.ring_half
+    poly_top = template.nmos_top + rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d")
+    need(ptap_low - rule("pSD.c1") - template.nmos_top >= rule("pSD.j1") - 1e-9, "inner ptap ring too close to NMOS gates (pSD.j1)")
+    need(ptap_low - poly_top >= rule("Gat.d") - 1e-9, "inner ptap ring too close to NMOS gate poly (Gat.d)")
+    poly_bottom = template.pmos_bottom - rule("Cnt.e") - rule("Cnt.a") - rule("Cnt.d")
+    need(poly_bottom - ntap_high >= rule("Gat.d") - 1e-9, "inner ntap ring too close to PMOS gate poly (Gat.d)")
+
+    # wells and implant
+    need(edges["nwell_bottom"] - ptap_high >= rule("NW.f1") - 1e-9, "NWell too close to the inner ptap ring (NW.f1)")
+    need(ntap_low - edges["nwell_bottom"] >= rule("NW.e1") - 1e-9, "NWell encloses the inner ntap ring by too little (NW.e1)")
+    need(edges["nwell_past_vdd"] >= template.ring_half + rule("NW.e1") - 1e-9, "edges.nwell_past_vdd is under half the ring plus NW.e1")
+    need(edges["thick_oxide_past_edge"] >= template.ring_half + rule("TGO.a") - 1e-9,
+         "edges.thick_oxide_past_edge is under half the ring plus TGO.a")
+    need(template.pmos_bottom - edges["pmos_psd_bottom"] >= rule("pSD.i1") - 1e-9, "PMOS pSD edge too close to the gates (pSD.i1)")
+    need(edges["pmos_psd_bottom"] - ntap_high >= rule("pSD.d1") - 1e-9, "PMOS pSD edge too close to the inner ntap ring (pSD.d1)")
+
+    # VDDL band stays out of the channel
+    low, high = template.vddl_band
+    need(high <= template.y(channel["bottom"]) - pad_h / 2 + 1e-9 or low > template.y(channel["top"]) + pad_h / 2,
+         "the VDDL band overlaps the channel's Metal2")
+    need(raw["hardening"]["pair_distance"] > 0, "hardening.pair_distance must be positive")
+    if problems:
+        raise TemplateError("; ".join(problems))
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot read ({error.strerror})") from error
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: garbled TOML ({error})") from error
+
+    if data.get("kit") != KIT:
+        raise TemplateError(f"{path}: kit must be {KIT}, not {data.get('kit')!r}")
+    top_schema = dict(SCHEMA, kit=TEXT, kit_rules={name: VALUE for name in KIT_RULES})
+    try:
+        checked = _check_table("", top_schema, data)
+    except TemplateError as error:
+        raise TemplateError(f"{path}: {error}") from None
+    template = Template(raw=checked, rules=checked["kit_rules"])
+    try:
+        _check_stack(template)
+    except TemplateError as error:
+        raise TemplateError(f"{path}: {error}") from None
+    return template

@@ -1,0 +1,63 @@
+"""LEF abstracts of the row cells and their site."""
+
+from pathlib import Path
+
+from errorguard import layers
+
+HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+
+
+def _number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") if value else "0"
+
+
+def _rect(shape):
+    return f"RECT {_number(shape.x0)} {_number(shape.y0)} {_number(shape.x1)} {_number(shape.y1)} ;"
+
+
+def site(template):
+    raw = template.raw["site"]
+    return (f"{HEADER}\nSITE {raw['name']}\n  CLASS CORE ;\n  SYMMETRY {raw['symmetry']} ;\n"
+            f"  SIZE {_number(raw['width'])} BY {_number(template.height)} ;\nEND {raw['name']}\n\nEND LIBRARY\n")
+
+
+def macro(drawing, template, schematic, tap=False):
+    lines = [HEADER, f"MACRO {drawing.name}",
+             f"  CLASS CORE{' WELLTAP' if tap else ''} ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {drawing.name} 0 0 ;",
+             f"  SIZE {_number(drawing.width)} BY {_number(drawing.height)} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {template.raw['site']['name']} ;"]
+    pins = set(schematic.ports)
+    for port in schematic.ports:
+        shapes = [shape for shape in drawing.on(layers.Metal1) if shape.net == port]
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
+        lines += [f"  PIN {port}", f"    DIRECTION {schematic.directions[port]} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"] + [f"        {_rect(shape)}" for shape in _sorted(shapes)]
+        lines += ["    END", f"  END {port}"]
+
+    obstructions = {layer: [shape for shape in drawing.on(layer) if shape.net not in pins or layer != layers.Metal1]
+                    for layer in layers.LEF_NAMES}
+    if any(obstructions.values()):
+        lines.append("  OBS")
+        for layer, shapes in obstructions.items():
+            if shapes:
+                lines.append(f"    LAYER {layers.LEF_NAMES[layer]} ;")
+                lines += [f"      {_rect(shape)}" for shape in _sorted(shapes)]
+        lines.append("  END")
+    lines += [f"END {drawing.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def _sorted(shapes):
+    unique = {(shape.x0, shape.y0, shape.x1, shape.y1): shape for shape in shapes}
+    return [unique[key] for key in sorted(unique)]
+
+
+def write(text, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)

@@ -1,0 +1,2 @@
+nmos = ["XMN"]
+pmos = ["XMP"]

@@ -1,0 +1,81 @@
+import re
+
+import pytest
+
+from errorguard.template import DEFAULT, TemplateError, load
+
+
+def variant(tmp_path, changes):
+    """The committed table with each line that starts with a key of changes replaced by its value."""
+    text = DEFAULT.read_text()
+    for start, line in changes.items():
+        pattern = re.compile(rf"^{re.escape(start)}.*$", re.MULTILINE)
+        assert len(pattern.findall(text)) == 1, f"{start!r} is not on exactly one line of {DEFAULT}"
+        text = pattern.sub(lambda match: line, text)
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    return path
+
+
+def test_committed_table():
+    template = load()
+    assert template.tracks == 24
+    assert template.height == pytest.approx(10.08)
+
+
+@pytest.mark.parametrize("start, line, message", [
+    ("rail_width = ", "", r"row: missing entry rail_width"),
+    ("rail_width = ", "rail_width = 0.44\ncolour = 1", r"row: unknown entry colour"),
+    ("rail_width = ", 'rail_width = "0.44"', r"row\.rail_width: expected a positive number"),
+    ("rail_width = ", "rail_width = -0.44", r"row\.rail_width: expected a positive number"),
+    ("rail_width = ", "rail_width = 0.443", r"row\.rail_width: 0\.443 is off the 0\.005 um grid"),
+    ("trunks = ", 'trunks = [6, 7, "8", 9]', r"channel\.trunks\[2\]: expected a whole number"),
+    ("height = ", "height = 10.0", r"row\.height 10\.0 is not a whole number of 0\.42 um tracks"),
+    ("kit = ", 'kit = "nokit"', r"kit must be ihp-sg13g2, not 'nokit'"),
+])
+def test_bad_entry(tmp_path, start, line, message):
+    with pytest.raises(TemplateError, match=message):
+        load(variant(tmp_path, {start: line}))
+
+
+def test_no_channel_levels(tmp_path):
+    with pytest.raises(TemplateError, match=r"channel\.ring_rows"):
+        load(variant(tmp_path, {"trunks = ": "trunks = []", "ring_rows = ": "ring_rows = []"}))
+
+
+def test_vddl_track_outside_the_row(tmp_path):
+    with pytest.raises(TemplateError, match="vddl: the track"):
+        load(variant(tmp_path, {"track = ": "track = 30"}))
+
+
+# stack limits, each at its legal edge and one grid step past it
+@pytest.mark.parametrize("start, legal, past, rule", [
+    ("nwell_bottom = ", "5.08", "5.085", "NW.e1"),
+    ("nwell_bottom = ", "5.00", "4.995", "NW.f1"),
+    ("pmos_psd_bottom = ", "6.96", "6.965", "pSD.i1"),
+])
+def test_stack_limit(tmp_path, start, legal, past, rule):
+    load(variant(tmp_path, {start: start + legal}))
+    with pytest.raises(TemplateError, match=re.escape(f"({rule})")):
+        load(variant(tmp_path, {start: start + past}))
+
+
+# The pad side is the greater of the Via1 enclosure and the Metal1 minimum area.
+@pytest.mark.parametrize("area, side", [("0.09", 0.30), ("0.04", 0.29)])
+def test_via_pad_takes_greater_limit(tmp_path, area, side):
+    template = load(variant(tmp_path, {'"M1.d" = ': f'"M1.d" = {area}'}))
+    assert template.via_pad == (pytest.approx(side), pytest.approx(side))
+
+
+def test_unreadable_file(tmp_path):
+    with pytest.raises(TemplateError, match="cannot read"):
+        load(tmp_path / "absent.toml")
+    with pytest.raises(TemplateError, match="cannot read"):
+        load(tmp_path)
+
+
+def test_not_toml(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text('kit = "ihp-sg13g2"\n[row\nheight = 10.08\n')
+    with pytest.raises(TemplateError, match="garbled TOML"):
+        load(path)

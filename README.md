@@ -1,0 +1,56 @@
+# hvrows
+
+hvrows is an upset-hardened row library for the 3.3 V thick-oxide domain of IHP SG13G2. Detector chips keep their slow
+control and configuration logic in that domain, fed from a 1.2 V core through level shifters. Every cell is generated
+in Python with gdstk from our own device primitives (sg13_hv_nmos and sg13_hv_pmos in closed ptap1 and ntap1 guard
+rings) and wired by our own channel router. No kit cell or PCell is used.
+
+The cells built so far:
+
+| cell | function | size (um) | notes |
+|---|---|---|---|
+| eghv_inv_1 | Y = !A | 2.40 x 10.08 | NMOS 1.0/0.45 um, PMOS 2.0/0.40 um |
+| eghv_tap | well and substrate ties | 0.96 x 10.08 | also the row end cap |
+
+The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is described in
+[doc/template.rst](doc/template.rst), and the design review with the cases it found in
+[doc/design_review.rst](doc/design_review.rst). Everything that is not built or not met yet is listed in
+`signoff/pending`.
+
+## Set-up on a fresh machine
+
+```
+make        # builds every cell and view from source into build/
+make test   # unit tests, then signoff run signoff/hvrows.toml whole
+```
+
+Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice and the IHP
+SG13G2 kit under `$PDK_ROOT`. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+`build/venv`. `.ci/run` installs the Debian packages it uses, runs both commands on a clean build folder and prints
+`signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the built views against the kit's DRC and LVS, the LEF, the
+models and the project's planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. `make test` fails when signoff says
+`FAIL` or `ERROR`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| rules/ | `template.toml`, the one rule table |
+| errorguard/ | the generator: template reader, primitives, placement, channel router, GDS and LEF writers |
+| cells/ | `NAME.spice` (schematic) and `NAME.py` (recipe) for every cell |
+| lef/ | committed LEF views, equal to the ones that `make` builds |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
+| doc/ | the template page and its generator, the design review |
+
+After a change that moves a view, `make commit-views` copies the rebuilt LEF files and `doc/template.rst` over the
+committed ones.
+
+## Run times
+
+TIMES
