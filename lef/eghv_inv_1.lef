@@ -65,9 +65,7 @@ MACRO eghv_inv_1
       RECT 1.53 4.05 1.83 4.35 ;
       RECT 1.53 5.73 1.83 6.03 ;
     LAYER Metal2 ;
-      RECT 1.1 1.955 1.3 2.245 ;
       RECT 1.1 1.955 1.3 3.085 ;
-      RECT 1.1 2.795 1.3 3.085 ;
   END
 END eghv_inv_1
 

@@ -53,8 +53,11 @@ def macro(drawing, template, schematic, tap=False):
 
 
 def _sorted(shapes):
+    """Shapes in a fixed order, leaving out any that lies within another."""
     unique = {(shape.x0, shape.y0, shape.x1, shape.y1): shape for shape in shapes}
-    return [unique[key] for key in sorted(unique)]
+    kept = [key for key in unique if not any(other != key and other[0] <= key[0] and other[1] <= key[1]
+                                             and key[2] <= other[2] and key[3] <= other[3] for other in unique)]
+    return [unique[key] for key in sorted(kept)]
 
 
 def write(text, path):

@@ -53,4 +53,14 @@ committed ones.
 
 ## Run times
 
-TIMES
+Wall times of `.ci/run` on a clean clone of the first commit (af10114), with an empty HOME, on this machine
+(8 cores by `nproc`) and limited to two cores with `taskset -c 0,1`. The signoff rows are separate runs of
+`signoff run signoff/hvrows.toml` on the same build.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| whole `.ci/run`, including the virtual environment | 1 min 16 s | 1 min 57 s |
+| pytest (most of it the three kit DRC runs of the VDDL test) | 32 s | 55 s |
+| `signoff run signoff/hvrows.toml` | 18 s | 36 s |
+
+No characterisation runs yet, so there is no worker pool to limit.
