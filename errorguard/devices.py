@@ -68,7 +68,7 @@ def via1(drawing, template, x, y, net):
     size = template.rule("V1.a")
     via_pad(drawing, template, x, y, net)
     drawing.centred(layers.Via1, x, y, size, size)
-    drawing.centred(layers.Metal2, x, y, template.rule("M2.a"), size + 2 * template.rule("M2.c1"), None)
+    drawing.centred(layers.Metal2, x, y, template.rule("M2.a"), size + 2 * template.rule("M2.c1"), net)
 
 
 def contact_column(template, low, high):

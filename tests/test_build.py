@@ -85,3 +85,27 @@ def test_device_left_out(tmp_path):
     (tmp_path / "eghv_inv_1.py").write_text("nmos = ['XMN']\n")
     with pytest.raises(cell.CellError, match="XMP"):
         cell.build("eghv_inv_1", rules.load(), tmp_path)
+
+
+def test_ring_contact_gap_limit(tmp_path):
+    """The inverter's widest gap between inner ring contacts is 1.68 um."""
+    cell.build("eghv_inv_1", rules.load(variant(tmp_path, "contact_pitch = 2.0", "contact_pitch = 1.68")))
+    with pytest.raises(cell.CellError, match="ring contacts 1.68 um apart"):
+        cell.build("eghv_inv_1", rules.load(variant(tmp_path, "contact_pitch = 2.0", "contact_pitch = 1.675")))
+
+
+def test_access_points_count_grid_points_on_the_pin():
+    template = rules.load()
+    drawing = Drawing("probe", 2.4, template.height)
+    x, first = template.x(2), template.y(10)
+    drawing.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.1, "A")
+    assert cell.access_points(drawing, template, "A") == [(x, first), (x, template.y(11))]
+
+    short = Drawing("probe", 2.4, template.height)
+    short.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.09, "A")
+    assert cell.access_points(short, template, "A") == [(x, first)]
+
+    crowded = Drawing("probe", 2.4, template.height)
+    crowded.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.1, "A")
+    crowded.rect(layers.Metal1, x + 0.15 + 0.17, first - 0.1, x + 0.5, first + 0.1, "B")
+    assert cell.access_points(crowded, template, "A") == [(x, template.y(11))]

@@ -127,13 +127,18 @@ def test_vddl_band_free_of_metal2(layouts, name):
 
 # the helpers above on broken input
 
-@pytest.mark.parametrize("side", SIDES)
-def test_cut_ring_is_open(layouts, side):
-    layout = layouts["eghv_inv_1"]
+def nmos_ring(layout):
     ptap, _ = ties(layout)
     _, nmos, _ = gates(layout)
     loop = loop_around(nmos, ptap)
     assert loop is not None
+    return ptap, nmos, loop
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_cut_ring_is_open(layouts, side):
+    layout = layouts["eghv_inv_1"]
+    ptap, nmos, loop = nmos_ring(layout)
 
     box = side_box(loop, side)
     half = round(0.15 / layout.dbu)
@@ -160,9 +165,7 @@ def test_no_ring_is_open(layouts):
 @pytest.mark.parametrize("side", SIDES)
 def test_uncontacted_side_is_found(layouts, side):
     layout = layouts["eghv_inv_1"]
-    ptap, _ = ties(layout)
-    _, nmos, _ = gates(layout)
-    loop = loop_around(nmos, ptap)
+    _, _, loop = nmos_ring(layout)
     contacts = shapes(layout, CONT)
     assert largest_contact_gap(loop, contacts, layout.dbu) <= CONTACT_PITCH
     remaining = contacts.not_interacting(kdb.Region(side_box(loop, side)))
