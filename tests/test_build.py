@@ -109,3 +109,8 @@ def test_access_points_count_grid_points_on_the_pin():
     crowded.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.1, "A")
     crowded.rect(layers.Metal1, x + 0.15 + 0.17, first - 0.1, x + 0.5, first + 0.1, "B")
     assert cell.access_points(crowded, template, "A") == [(x, template.y(11))]
+
+    spaced = Drawing("probe", 2.4, template.height)
+    spaced.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.1, "A")
+    spaced.rect(layers.Metal1, x + 0.15 + 0.18, first - 0.1, x + 0.5, first + 0.1, "B")
+    assert cell.access_points(spaced, template, "A") == [(x, first), (x, template.y(11))]
