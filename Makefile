@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
 CELLS := eghv_inv_1 eghv_tap
 
-.PHONY: all cells doc test unit signoff commit-views clean
+.PHONY: all cells extract lib doc test unit signoff commit-views clean
 
-all: cells doc
+all: cells lib doc
 
 $(READY): requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -18,22 +18,31 @@ $(READY): requirements.txt
 cells: | $(READY)
 	$(PYTHON) -m errorguard.build $(CELLS)
 
+# Magic's extraction through signoff, so that we characterise the very netlist that signoff simulates
+extract: cells
+	signoff extract signoff/hvrows.toml $(CELLS)
+
+lib: extract | $(READY)
+	$(PYTHON) -m errorguard.characterise $(CELLS)
+
 doc: | $(READY)
 	mkdir -p build/doc
 	$(PYTHON) doc/template_tables.py > build/doc/template.rst
 
 # After a change that moves them, copy the views just built over the committed ones.
-commit-views: cells doc
+commit-views: cells lib doc
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/doc/template.rst doc/template.rst
 
 unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells lib
 	signoff run signoff/hvrows.toml
 
 test: unit signoff
 
 clean:
-	rm -rf build/gds build/lef build/doc build/signoff build/extracted
+	rm -rf build/gds build/lef build/lib build/verilog build/char build/doc build/signoff build/extracted

@@ -2,3 +2,4 @@
 # source columns on the outside.
 nmos = ["XMN"]
 pmos = ["XMP:flip"]
+function = {"Y": "!A"}

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
-second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled. Each row says what fails, how bad it is, what we changed,
+second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, and C1 and C2
+while the characteriser was built. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -35,8 +36,11 @@ and which test or run covers it now. A part that is not built yet is named as su
    * - R4
      - Searches that never simulate the ends of their range print a bench setting as a figure.
      - serious
-     - One bounded search that simulates both ends first and reports a bound. Not built yet.
-     - ``plan:search:bounded``, ``plan:bench:critical_charge``
+     - ``errorguard/characterise/search.py`` simulates both ends first, reports a bound where the cell works or
+       fails at both, and says when it ran out of steps. Its first use is the inverter's lowest VDD. The critical
+       charge searches are not built yet.
+     - ``tests/test_search.py`` (stubs that never fail, always fail and fail at a known point),
+       ``tests/test_supply.py`` (against a plain sweep), ``plan:bench:critical_charge``
    * - R5
      - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
      - serious
@@ -57,12 +61,14 @@ and which test or run covers it now. A part that is not built yet is named as su
      - Nothing checks the voltage across thin-oxide devices.
      - serious
      - ``levels = {A = [0, "vddl"]}`` on the shifters and a stress bench held to 1.32 V. Not built yet.
-     - ``plan:bench:thin_oxide_stress``, ``plan:spec:thin_oxide_stress``
+     - ``plan:bench:thin_oxide_stress``, ``hvrows:spec:adapt_thin_oxide_stress`` and the prot and sleep rows
    * - R9
      - Characterisation at the kit's grids takes CI past 60 minutes.
      - serious
-     - 5 by 5 delay grids, one thread a run, measured times in the README. The characteriser is not built yet.
-     - ``plan:views:liberty``, README timings
+     - 5 by 5 grids, a 10 ps step, windows scaled with slew and load, one thread a run on a pool sized from the
+       CPUs. The inverter at two corners takes 54 runs, 2.4 s on 8 cores and 9.7 s on 2. The latch's constraint
+       tables are not built yet.
+     - signoff logic, liberty and arcs, ``tests/test_characterise.py``, README timings
    * - R10
      - A Metal2 jumper on the track next to VDDL comes 0.175 um from a VDDL wire (Mn.b).
      - minor
@@ -114,6 +120,20 @@ and which test or run covers it now. A part that is not built yet is named as su
    * - S3
      - The locked limits hold no ``[[spec]]`` row, so no bench figure can fail sign-off.
      - serious
-     - The specification's owner has to add rows with numbers for delay, static current, thin-oxide stress, sleep
-       clamp and VDDL collapse. Until then each stays on the pending list.
-     - ``plan:spec:*`` rows in ``signoff/pending``
+     - The locked limits now hold rows with numbers for shifter delay, static current, thin-oxide stress, sleep
+       clamp, VDDL collapse and critical charge. Each row whose cell or bench is not built yet is pending.
+       Signoff only notes a stretch row that is not measured, so those four are listed under ``plan:spec:``.
+     - ``hvrows:spec:*`` and ``plan:spec:*`` rows in ``signoff/pending``
+   * - C1
+     - Bisection by repeated halving put a threshold that lies exactly one step above the floor one step too high,
+       through rounding.
+     - minor
+     - Trial points are computed on the grid as floor plus k times the range over 2 to the number of steps.
+     - ``tests/test_search.py`` (a threshold one step above the floor)
+   * - C2
+     - In ngspice 45 a ``.meas ... when`` that never triggers prints an error line, so "did not switch" can't be told
+       apart from a broken run.
+     - minor
+     - The supply bench measures Y at each edge and its least or greatest value in each window, which can't fail in
+       a finished run. Any error line or missing measure stops the search.
+     - ``tests/test_supply.py`` (a missing include and an unknown model both raise)

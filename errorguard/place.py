@@ -6,7 +6,7 @@ from pathlib import Path
 
 from errorguard.devices import Finger
 
-RECIPE_KEYS = {"nmos", "pmos", "ties", "sites"}
+RECIPE_KEYS = {"nmos", "pmos", "ties", "sites", "function"}
 
 
 class RecipeError(ValueError):
@@ -19,6 +19,7 @@ class Recipe:
     pmos: tuple
     ties: bool
     sites: int | None
+    function: dict
 
 
 def read_recipe(path):
@@ -41,7 +42,11 @@ def read_recipe(path):
     ties = values.get("ties", False)
     if ties and (rows["nmos"] or rows["pmos"]):
         raise RecipeError(f"{path}: a tie cell holds no devices")
-    return Recipe(rows["nmos"], rows["pmos"], bool(ties), sites)
+    function = values.get("function", {})
+    if not isinstance(function, dict) or not all(isinstance(key, str) and isinstance(value, str) and value.strip()
+                                                 for key, value in function.items()):
+        raise RecipeError(f"{path}: function must map output names to Liberty expressions")
+    return Recipe(rows["nmos"], rows["pmos"], bool(ties), sites, function)
 
 
 def place_row(schematic, order, kind):

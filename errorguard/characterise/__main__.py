@@ -1,0 +1,54 @@
+"""Characterise the row cells and write Liberty and Verilog: python -m errorguard.characterise [CELL ...]."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from errorguard.build import CELLS
+from errorguard.characterise import ngspice, tables
+from errorguard.characterise.logic import FunctionError
+from errorguard.place import read_recipe
+from errorguard.views import liberty, verilog
+
+ROOT = ngspice.ROOT
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("--out", default=ROOT / "build", type=Path)
+    parser.add_argument("--limits", default=ngspice.LIMITS, type=Path)
+    parser.add_argument("--typical", default="tt", help="corner whose delays go into the Verilog models")
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        corners = ngspice.corners(args.limits)
+        logic_cells, physical = [], []
+        for name in args.cells:
+            if read_recipe(tables.ROOT / "cells" / f"{name}.py").ties:
+                physical.append((name, tables._area(args.out / "lef" / f"{name}.lef")))
+            else:
+                logic_cells.append(tables.describe(name, extracted=args.out / "extracted", lef=args.out / "lef"))
+        timings, runs = tables.characterise(logic_cells, corners, args.out / "char")
+        for corner in corners:
+            text = liberty.library(corner, [timing for timing in timings if timing.corner == corner], physical)
+            liberty.write(text, args.out / "lib" / f"eghv_{corner.name}.lib")
+        typical = [timing for timing in timings if timing.corner.name == args.typical]
+        if logic_cells and not typical:
+            raise tables.CharacterisationError(f"no corner named {args.typical}")
+        for timing in typical:
+            verilog.write(verilog.model(timing, args.typical), args.out / "verilog" / f"{timing.cell.name}.v")
+        for name, _ in physical:
+            verilog.write(verilog.empty(name), args.out / "verilog" / f"{name}.v")
+    except (ngspice.SimulationError, tables.CharacterisationError, FunctionError, liberty.LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterised {len(logic_cells)} cells at {len(corners)} corners: {runs} ngspice runs on "
+          f"{ngspice.workers()} workers, {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,6 +12,11 @@ The cells built so far:
 | eghv_inv_1 | Y = !A | 2.40 x 10.08 | NMOS 1.0/0.45 um, PMOS 2.0/0.40 um |
 | eghv_tap | well and substrate ties | 0.96 x 10.08 | also the row end cap |
 
+Each cell has a GDS and LEF view, Liberty at the tt (3.3 V, 25 C) and ss (3.0 V, 125 C) corners in
+`lib/eghv_tt.lib` and `lib/eghv_ss.lib`, and a Verilog model in `verilog/`. The Liberty tables come from ngspice on
+the extracted layout, as [doc/characterisation.rst](doc/characterisation.rst) describes, together with a comparison
+with the kit's sg13g2_inv_1.
+
 The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is described in
 [doc/template.rst](doc/template.rst), and the design review with the cases it found in
 [doc/design_review.rst](doc/design_review.rst). Everything that is not built or not met yet is listed in
@@ -20,7 +25,7 @@ The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is des
 ## Set-up on a fresh machine
 
 ```
-make        # builds every cell and view from source into build/
+make        # builds every cell and view from source into build/ (GDS, LEF, extraction, Liberty, Verilog)
 make test   # unit tests, then signoff run signoff/hvrows.toml whole
 ```
 
@@ -43,13 +48,15 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | rules/ | `template.toml`, the one rule table |
 | errorguard/ | the generator: template reader, primitives, placement, channel router, GDS and LEF writers |
 | cells/ | `NAME.spice` (schematic) and `NAME.py` (recipe) for every cell |
-| lef/ | committed LEF views, equal to the ones that `make` builds |
+| errorguard/characterise/ | the characteriser: ngspice runs, tables, the bounded search, the kit comparison |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
+| benches/ | ngspice decks that signoff runs as benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | doc/ | the template page and its generator, the design review |
 
-After a change that moves a view, `make commit-views` copies the rebuilt LEF files and `doc/template.rst` over the
-committed ones.
+After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
+`doc/template.rst` over the committed ones.
 
 ## Run times
 
