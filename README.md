@@ -60,14 +60,18 @@ After a change that moves a view, `make commit-views` copies the rebuilt LEF, Li
 
 ## Run times
 
-Wall times of `.ci/run` on a clean clone of the first commit (af10114), with an empty HOME, on this machine
-(8 cores by `nproc`) and limited to two cores with `taskset -c 0,1`. The signoff rows are separate runs of
-`signoff run signoff/hvrows.toml` on the same build.
+Wall times of `.ci/run` on clean clones of commit 07fbda7, with an empty HOME, on this machine (8 cores by `nproc`)
+and limited to two cores with `taskset -c 0,1`. The characterisation rows are the `make lib` step inside those runs,
+as the characteriser prints it. The signoff rows are separate runs of `signoff run signoff/hvrows.toml` on the same
+builds.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run`, including the virtual environment | 1 min 16 s | 1 min 57 s |
-| pytest (most of it the three kit DRC runs of the VDDL test) | 32 s | 55 s |
-| `signoff run signoff/hvrows.toml` | 18 s | 36 s |
+| whole `.ci/run`, including the virtual environment | 1 min 38 s | 2 min 24 s |
+| characterisation, eghv_inv_1 at tt and ss (54 ngspice runs) | 2.2 s | 7.8 s |
+| pytest | 57 s | 70 s |
+| `signoff run signoff/hvrows.toml` | 21 s | 39 s |
 
-No characterisation runs yet, so there is no worker pool to limit.
+Most of the pytest time is two tests. In a run with `--durations` on 8 cores (74 s in all), the comparison of the
+lowest-VDD search with its plain sweep (257 transients in one ngspice run) took 50 s, and the kit DRC runs of the
+VDDL test 21 s.
