@@ -7,7 +7,7 @@ from pathlib import Path
 from errorguard import cell, template as rules
 from errorguard.route import Unrouted
 from errorguard.schematic import read as read_schematic
-from errorguard.views import gds, lef
+from errorguard.views import gds, lef, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("eghv_inv_1", "eghv_tap")
@@ -21,7 +21,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     template = rules.load(args.rules)
-    lef.write(lef.site(template), args.out / "lef" / "eghv_site.lef")
+    write(lef.site(template), args.out / "lef" / "eghv_site.lef")
     failed = False
     for name in args.cells:
         try:
@@ -33,7 +33,7 @@ def main(argv=None):
         schematic = read_schematic(cell.CELLS / f"{name}.spice")
         gds.write(drawing, args.out / "gds" / f"{name}.gds")
         tap = name == template.raw["tap"]["cell"]
-        lef.write(lef.macro(drawing, template, schematic, tap), args.out / "lef" / f"{name}.lef")
+        write(lef.macro(drawing, template, schematic, tap), args.out / "lef" / f"{name}.lef")
         print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, {drawing.width * drawing.height:.2f} um2")
     return 1 if failed else 0
 

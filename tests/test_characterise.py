@@ -296,7 +296,7 @@ def test_interpolation_by_hand():
 def test_comparison_figures(tmp_path):
     path = tmp_path / "probe.lib"
     path.write_text(KIT_CELL)
-    figures = compare.figures(path, "probe_inv", "A", "Y")
+    figures = compare.figures(path, "probe_inv", "A")
     assert figures["input_ff"] == pytest.approx(2.9) and figures["voltage"] == 1.2
     assert figures["delay_rise_ps"] == 1000 and figures["energy_fj"] == 2000
 
@@ -312,4 +312,4 @@ def test_comparison_refuses(tmp_path, old, new, message):
     path = tmp_path / "probe.lib"
     path.write_text(KIT_CELL.replace(old, new, 1))
     with pytest.raises(compare.CompareError, match=message):
-        compare.figures(path, "probe_inv", "A", "Y")
+        compare.figures(path, "probe_inv", "A")

@@ -9,7 +9,7 @@ from errorguard.build import CELLS
 from errorguard.characterise import ngspice, tables
 from errorguard.characterise.logic import FunctionError
 from errorguard.place import read_recipe
-from errorguard.views import liberty, verilog
+from errorguard.views import liberty, verilog, write
 
 ROOT = ngspice.ROOT
 
@@ -28,20 +28,20 @@ def main(argv=None):
         logic_cells, physical = [], []
         for name in args.cells:
             if read_recipe(tables.ROOT / "cells" / f"{name}.py").ties:
-                physical.append((name, tables._area(args.out / "lef" / f"{name}.lef")))
+                physical.append((name, tables.lef_area(args.out / "lef" / f"{name}.lef")))
             else:
                 logic_cells.append(tables.describe(name, extracted=args.out / "extracted", lef=args.out / "lef"))
         timings, runs = tables.characterise(logic_cells, corners, args.out / "char")
         for corner in corners:
             text = liberty.library(corner, [timing for timing in timings if timing.corner == corner], physical)
-            liberty.write(text, args.out / "lib" / f"eghv_{corner.name}.lib")
+            write(text, args.out / "lib" / f"eghv_{corner.name}.lib")
         typical = [timing for timing in timings if timing.corner.name == args.typical]
         if logic_cells and not typical:
             raise tables.CharacterisationError(f"no corner named {args.typical}")
         for timing in typical:
-            verilog.write(verilog.model(timing, args.typical), args.out / "verilog" / f"{timing.cell.name}.v")
+            write(verilog.model(timing, args.typical), args.out / "verilog" / f"{timing.cell.name}.v")
         for name, _ in physical:
-            verilog.write(verilog.empty(name), args.out / "verilog" / f"{name}.v")
+            write(verilog.empty(name), args.out / "verilog" / f"{name}.v")
     except (ngspice.SimulationError, tables.CharacterisationError, FunctionError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

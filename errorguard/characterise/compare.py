@@ -9,7 +9,7 @@ from pathlib import Path
 
 from errorguard.characterise.ngspice import ROOT
 
-PAIRS = (("eghv_inv_1", "sg13g2_inv_1", "A", "Y"),)
+PAIRS = (("eghv_inv_1", "sg13g2_inv_1", "A"),)
 KIT_LIBRARY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW_NS, LOAD_PF = 0.1, 0.01
 
@@ -68,11 +68,11 @@ def interpolate(index_1, index_2, rows, x, y):
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
-def figures(path, cell, pin, output):
+def figures(path, cell, pin):
     text = Path(path).read_text()
     where = f"{path}: {cell}"
     body = _block(text, f"cell ({cell})", where)
-    library = _block(text, "library (", str(path)) if "library (" in text else text
+    library = _block(text, "library (", str(path))
     point = {name: interpolate(*table(body, name, where), SLEW_NS, LOAD_PF)
              for name in ("cell_rise", "cell_fall", "rise_power", "fall_power")}
     return {"voltage": _attribute(library, "nom_voltage", str(path)),
@@ -101,8 +101,8 @@ ROWS = (("supply (V)", "voltage", "{:.2f}"), ("area (um2)", "area_um2", "{:.2f}"
 
 def report(ours, kit):
     lines = []
-    for cell, kit_cell, pin, output in PAIRS:
-        mine, theirs = figures(ours, cell, pin, output), figures(kit, kit_cell, pin, output)
+    for cell, kit_cell, pin in PAIRS:
+        mine, theirs = figures(ours, cell, pin), figures(kit, kit_cell, pin)
         width = max(len(label) for label, _, _ in ROWS)
         rule = f"{'=' * width} {'=' * 12} {'=' * 12}"
         lines += [rule, f"{'figure'.ljust(width)} {cell:<12} {kit_cell:<12}", rule]

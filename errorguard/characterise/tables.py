@@ -77,10 +77,10 @@ def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted",
     netlist = Path(extracted) / f"{name}.spice"
     if not netlist.exists():
         raise CharacterisationError(f"{netlist}: no extracted netlist (run signoff extract first)")
-    return Cell(name, schematic.ports, inputs, outputs, functions, _area(Path(lef) / f"{name}.lef"), netlist)
+    return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(Path(lef) / f"{name}.lef"), netlist)
 
 
-def _area(path):
+def lef_area(path):
     try:
         text = path.read_text()
     except OSError as error:

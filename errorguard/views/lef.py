@@ -1,7 +1,5 @@
 """LEF abstracts of the row cells and their site."""
 
-from pathlib import Path
-
 from errorguard import layers
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -58,9 +56,3 @@ def _sorted(shapes):
     kept = [key for key in unique if not any(other != key and other[0] <= key[0] and other[1] <= key[1]
                                              and key[2] <= other[2] and key[3] <= other[3] for other in unique)]
     return [unique[key] for key in sorted(kept)]
-
-
-def write(text, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)

@@ -1,7 +1,5 @@
 """Liberty view of the library at one corner."""
 
-from pathlib import Path
-
 from errorguard.characterise import logic
 from errorguard.characterise.tables import LOADS, MIDDLE, SLEW_HIGH, SLEW_LOW, SLEWS
 
@@ -121,9 +119,3 @@ def _cell(timing):
             lines += ["      }"]
         lines.append("    }")
     return lines + ["  }"]
-
-
-def write(text, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
