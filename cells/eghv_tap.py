@@ -1,2 +1,2 @@
 ties = True
-sites = 2
+sites = 1

@@ -31,12 +31,17 @@ class Rect:
 
 @dataclass
 class Drawing:
-    """Shapes of one cell. Metal carries its net, or None for metal that no pin may use."""
+    """Shapes of one cell. Metal and gates carry their net; metal with None is for no pin.
+
+    diffusions holds each finger's source and drain Activ with its net, for the antenna areas,
+    and is never written to the GDS.
+    """
     name: str
     width: float
     height: float
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    diffusions: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         shape = Rect(layer, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4), net)
@@ -122,7 +127,9 @@ def mos_row(drawing, template, kind, fingers, widths, lengths):
         # diffusion from contact column to contact column
         edge = half_contact + rule("Cnt.c")
         drawing.rect(layers.Activ, x - pitch - edge, low, x + pitch + edge, high)
-        drawing.rect(layers.GatPoly, x - length / 2, poly[0], x + length / 2, poly[1])
+        drawing.rect(layers.GatPoly, x - length / 2, poly[0], x + length / 2, poly[1], finger.gate_net)
+        drawing.diffusions.append(Rect(layers.Activ, x - pitch - edge, low, x - length / 2, high, finger.left_net))
+        drawing.diffusions.append(Rect(layers.Activ, x + length / 2, low, x + pitch + edge, high, finger.right_net))
         contact(drawing, template, x, terminal)
         via_pad(drawing, template, x, terminal, finger.gate_net)
         gates[finger.gate_column] = finger.gate_net

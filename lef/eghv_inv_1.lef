@@ -12,6 +12,7 @@ MACRO eghv_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 1.05 1.95 1.35 2.25 ;
@@ -23,6 +24,7 @@ MACRO eghv_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.265 ;
     PORT
       LAYER Metal1 ;
         RECT 0.64 2.44 0.8 7.22 ;
@@ -65,6 +67,7 @@ MACRO eghv_inv_1
       RECT 1.53 4.05 1.83 4.35 ;
       RECT 1.53 5.73 1.83 6.03 ;
     LAYER Metal2 ;
+      RECT 0 0.74 2.4 1.78 ;
       RECT 1.1 1.955 1.3 3.085 ;
   END
 END eghv_inv_1

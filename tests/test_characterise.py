@@ -1,6 +1,7 @@
 """Characteriser: ngspice output, worst-case choice, function parsing and the Liberty and Verilog writers."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -313,3 +314,20 @@ def test_comparison_refuses(tmp_path, old, new, message):
     path.write_text(KIT_CELL.replace(old, new, 1))
     with pytest.raises(compare.CompareError, match=message):
         compare.figures(path, "probe_inv", "A")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_liberty_reads_in_opensta(tmp_path, corner):
+    """The committed Liberty through OpenSTA's reader, timing and power: no error and no warning."""
+    netlist = tmp_path / "one.v"
+    netlist.write_text("module one (a, y);\n input a;\n output y;\n eghv_inv_1 u (.A(a), .Y(y));\nendmodule\n")
+    script = tmp_path / "one.tcl"
+    script.write_text(f"read_liberty {ROOT / 'lib' / f'eghv_{corner}.lib'}\nread_verilog {netlist}\nlink_design one\n"
+                      "create_clock -name virtual -period 10\nset_input_delay 0 -clock virtual a\n"
+                      "set_output_delay 0 -clock virtual y\nset_load 0.01 y\nreport_checks\nreport_power\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=None)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"error|warning|critical", output, re.IGNORECASE), output
+    assert "slack (MET)" in output and "Total" in output, output

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
@@ -7,12 +9,18 @@ from errorguard.template import load
 ACTIV, GATPOLY, CONT, METAL2, PSD, NWELL = (1, 0), (5, 0), (6, 0), (10, 0), (14, 0), (31, 0)
 CONTACT_PITCH = 2.0
 SIDES = ("bottom", "right", "top", "left")
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def layouts(tmp_path_factory):
+def folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     assert build.main(["--out", str(folder)]) == 0
+    return folder
+
+
+@pytest.fixture(scope="module")
+def layouts(folder):
     read = {}
     for name in build.CELLS:
         layout = kdb.Layout()
@@ -123,6 +131,49 @@ def test_vddl_band_free_of_metal2(layouts, name):
     extent = layout.top_cell().bbox()
     band = kdb.Box(extent.left, round(low / layout.dbu), extent.right, round(high / layout.dbu))
     assert (shapes(layout, METAL2) & kdb.Region(band)).is_empty()
+
+
+def lef_rects(text, section, layer):
+    """Rectangles of one layer in a LEF macro's PIN or OBS section, in um."""
+    found, inside, current = [], False, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["OBS"] or words[:2] == ["PIN", section]:
+            inside = words[0] == "OBS" if section == "OBS" else words[:2] == ["PIN", section]
+        elif words[:1] == ["END"] and len(words) == 1 and section == "OBS":
+            inside = False
+        elif inside and words[:1] == ["LAYER"]:
+            current = words[1]
+        elif inside and words[:1] == ["RECT"] and current == layer:
+            found.append(tuple(float(word) for word in words[1:5]))
+    return found
+
+
+@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("where", ["built", "committed"])
+def test_vddl_band_is_blocked_in_lef(folder, name, where):
+    path = folder / "lef" / f"{name}.lef" if where == "built" else ROOT / "lef" / f"{name}.lef"
+    low, high = load().vddl_band
+    text = path.read_text()
+    width = float(text.split("SIZE ")[1].split()[0])
+    assert width > 0
+    blocked = lef_rects(text, "OBS", "Metal2")
+    assert any(x0 <= 0 and y0 <= low and x1 >= width - 1e-6 and y1 >= high for x0, y0, x1, y1 in blocked), blocked
+
+
+def test_antenna_areas(folder):
+    """The inverter's areas by hand: gates are W x L, and each drain runs from the gate to the strap's Activ edge."""
+    text = (folder / "lef" / "eghv_inv_1.lef").read_text()
+    rule = load().rule
+    drain = 0.48 + rule("Cnt.a") / 2 + rule("Cnt.c")
+    assert "ANTENNAGATEAREA 1.25 ;" in text  # 1.0 x 0.45 + 2.0 x 0.40
+    assert f"ANTENNADIFFAREA {round((drain - 0.45 / 2) * 1.0 + (drain - 0.40 / 2) * 2.0, 4):g} ;" in text
+
+    # the gate area again, from the GDS
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / "eghv_inv_1.gds"))
+    area = (shapes(layout, ACTIV) & shapes(layout, GATPOLY)).area() * layout.dbu ** 2
+    assert area == pytest.approx(1.25, abs=1e-6)
 
 
 # the helpers above on broken input

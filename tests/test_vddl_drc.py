@@ -1,7 +1,5 @@
 import os
 import subprocess
-import xml.etree.ElementTree as ElementTree
-from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,6 +7,7 @@ import pytest
 
 from errorguard import build
 from errorguard.template import load
+from kitdrc import violations
 
 PYTHON = Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
 RUN_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
@@ -37,27 +36,6 @@ def with_wires(source, top, offsets, path):
         box = kdb.Box(extent.left - margin, low, extent.right + margin, low + round(WIRE / layout.dbu))
         cell.shapes(layout.layer(*METAL2)).insert(box)
     layout.write(str(path))
-
-
-def violations(run_dir, top):
-    """Items per rule category over every result database in run_dir."""
-    reports = sorted(Path(run_dir).glob("*.lyrdb"))
-    assert reports, f"{run_dir}: no result database"
-    found = Counter()
-    for report in reports:
-        try:
-            root = ElementTree.parse(report).getroot()
-        except ElementTree.ParseError as error:
-            raise AssertionError(f"{report}: {error}") from error
-        categories, items = root.find("categories"), root.find("items")
-        assert root.tag == "report-database" and categories is not None and items is not None, f"{report}: not a report"
-        assert len(categories.findall("category")), f"{report}: no rule categories"
-        assert root.findtext("top-cell") == top, f"{report}: top cell {root.findtext('top-cell')!r}"
-        for item in items.findall("item"):
-            category = (item.findtext("category") or "").strip("'")
-            assert category, f"{report}: an item without a category"
-            found[category] += 1
-    return found
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,7 @@
 """LEF abstracts of the row cells and their site."""
 
+import gdstk
+
 from errorguard import layers
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -34,11 +36,21 @@ def macro(drawing, template, schematic, tap=False):
         lines += [f"  PIN {port}", f"    DIRECTION {schematic.directions[port]} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gate, diffusion = antenna_areas(drawing, port)
+            if gate:
+                lines.append(f"    ANTENNAGATEAREA {_number(gate)} ;")
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {_number(diffusion)} ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + [f"        {_rect(shape)}" for shape in _sorted(shapes)]
         lines += ["    END", f"  END {port}"]
 
     obstructions = {layer: [shape for shape in drawing.on(layer) if shape.net not in pins or layer != layers.Metal1]
                     for layer in layers.LEF_NAMES}
+
+    # Metal2 keep-out over the VDDL track, so that block routing never takes it
+    low, high = template.vddl_band
+    obstructions[layers.Metal2].append(Band(0, low, drawing.width, high))
     if any(obstructions.values()):
         lines.append("  OBS")
         for layer, shapes in obstructions.items():
@@ -48,6 +60,23 @@ def macro(drawing, template, schematic, tap=False):
         lines.append("  END")
     lines += [f"END {drawing.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+class Band:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
+
+
+def antenna_areas(drawing, net):
+    """Gate area (GatPoly over Activ) and source or drain diffusion area on net, in um2."""
+    activ = [gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1)) for shape in drawing.on(layers.Activ)]
+    gates = [gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1))
+             for shape in drawing.on(layers.GatPoly) if shape.net == net]
+    diffusions = [gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1))
+                  for shape in drawing.diffusions if shape.net == net]
+    gate = sum(polygon.area() for polygon in gdstk.boolean(gates, activ, "and", precision=1e-4))
+    diffusion = sum(polygon.area() for polygon in gdstk.boolean(diffusions, [], "or", precision=1e-4))
+    return round(gate, 4), round(diffusion, 4)
 
 
 def _sorted(shapes):

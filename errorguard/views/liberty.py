@@ -60,8 +60,10 @@ def library(corner, timings, physical):
               "  default_fanout_load : 1;", "  default_cell_leakage_power : 0;",
               "  default_leakage_power_density : 0;", "  default_input_pin_cap : 0;",
               "  default_inout_pin_cap : 0;", "  default_output_pin_cap : 0;"]
-    for kind, template in (("lu_table_template", "delay_5x5"), ("power_lut_template", "energy_5x5")):
-        lines += [f"  {kind} ({template}) {{", "    variable_1 : input_net_transition;",
+    # a power template names its slew input_transition_time: OpenSTA refuses input_net_transition there
+    for kind, template, slew in (("lu_table_template", "delay_5x5", "input_net_transition"),
+                                 ("power_lut_template", "energy_5x5", "input_transition_time")):
+        lines += [f"  {kind} ({template}) {{", f"    variable_1 : {slew};",
                   "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_index(SLEWS)});",
                   f"    index_2 ({_index(LOADS)});", "  }"]
     for timing in timings:
