@@ -63,7 +63,7 @@ unit: | $(READY)
 signoff: cells lib block
 	signoff run signoff/hvrows.toml
 
-test: unit signoff
+test: unit signoff density
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/char build/doc build/signoff build/extracted \
