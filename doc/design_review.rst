@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
-second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, and C1 and C2
-while the characteriser was built. Each row says what fails, how bad it is, what we changed,
+second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, C1 and C2
+while the characteriser was built, and B1 to B7 with the first routed block. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -137,3 +137,48 @@ and which test or run covers it now. A part that is not built yet is named as su
      - The supply bench measures Y at each edge and its least or greatest value in each window, which can't fail in
        a finished run. Any error line or missing measure stops the search.
      - ``tests/test_supply.py`` (a missing include and an unknown model both raise)
+   * - B1
+     - The kit flow's track file puts Metal1 rows of tracks at 0.48 um and Metal2 columns at 0.42 um, the other way
+       round from the technology LEF and our pin grid.
+     - serious
+     - ``errorguard/platform.py`` writes the track file from the rule table (y pitch 0.42 um, x pitch 0.48 um from
+       0.24 um).
+     - ``tests/test_platform.py``, signoff routed
+   * - B2
+     - The router ran Metal2 through the VDDL band. With the blockage in every cell's LEF it still did so in 10
+       places, all in gaps that the flow fills only after detailed routing.
+     - serious
+     - A Metal2 blockage over the band in every row cell's LEF, and our own step fills the rows before global
+       routing. ``make block`` fails if routed Metal2 lies in any row's band.
+     - ``tests/test_blockcheck.py``, ``tests/test_layout.py`` (the blockage in built and committed LEF), the fault
+       ``vddl_band_open``
+   * - B3
+     - ``tapcell -distance 40`` left one row with only its end caps, 43.2 um apart.
+     - serious
+     - Our own tap step places taps at both row ends and every 83 sites (39.84 um).
+     - ``tests/test_tapcell.py`` (cores of 2 to 417 sites), ``tests/test_blockcheck.py`` (40.00 um passes, 40.01 um
+       fails)
+   * - B4
+     - Empty gaps of 1 to 4 sites between cells fail Act.b, pSD.b, TGO.e or NW.b.
+     - serious
+     - eghv_tap is one site wide and fills every gap until the fill cells exist.
+     - ``tests/test_gaps.py`` (gaps of 1 to 6 sites filled and 1 to 4 left empty), signoff drc, abutment and routed
+   * - B5
+     - The Liberty power template named its slew ``input_net_transition``. OpenSTA stops at ``report_power`` with
+       STA-0226, and so does the flow's floorplan step.
+     - serious
+     - The power template names it ``input_transition_time``.
+     - ``tests/test_characterise.py`` (both corners through OpenSTA, no error or warning)
+   * - B6
+     - repair_design and clock tree synthesis stop when the library has no buffer, and either could change the
+       netlist.
+     - minor
+     - Our flow steps set dont_touch on every instance and net, skip repair_design, and skip the clock tree while
+       no clock has a source. ``make block`` compares the routed netlist with the written one.
+     - ``tests/test_blockcheck.py`` (removed, added, resized and rewired instances)
+   * - B7
+     - Activ covers 79.8 % of the routed block, over AFil.g1 (55 %), because the taps that fill the rows are mostly
+       tie Activ.
+     - minor
+     - None yet. The fill cells hold no Activ. The figure is reported by ``make density``.
+     - ``plan:density:AFil.g1``, ``plan:cell:eghv_fill_1``

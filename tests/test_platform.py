@@ -3,19 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from errorguard import build, platform, template as rules
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-@pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    assert build.main(["--out", str(folder)]) == 0
-    (folder / "lib").mkdir()
-    for corner in ("tt", "ss"):
-        (folder / "lib" / f"eghv_{corner}.lib").write_text((ROOT / "lib" / f"eghv_{corner}.lib").read_text())
-    return folder
+from errorguard import platform, template as rules
 
 
 def test_tracks_follow_the_template():

@@ -4,20 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from errorguard import blockcheck, build, platform, template as rules
+from errorguard import blockcheck, platform, template as rules
 
-ROOT = Path(__file__).resolve().parent.parent
 ROW = 10.08
 SITE = 0.48
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    views = tmp_path_factory.mktemp("views")
-    assert build.main(["--out", str(views)]) == 0
-    (views / "lib").mkdir()
-    for corner in ("tt", "ss"):
-        (views / "lib" / f"eghv_{corner}.lib").write_text((ROOT / "lib" / f"eghv_{corner}.lib").read_text())
+def folder(views):
     out = views / "platform"
     platform.write(out, views, rules.load(), Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
     return out

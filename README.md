@@ -10,12 +10,16 @@ The cells built so far:
 | cell | function | size (um) | notes |
 |---|---|---|---|
 | eghv_inv_1 | Y = !A | 2.40 x 10.08 | NMOS 1.0/0.45 um, PMOS 2.0/0.40 um |
-| eghv_tap | well and substrate ties | 0.96 x 10.08 | also the row end cap |
+| eghv_tap | well and substrate ties | 0.48 x 10.08 | also the row end cap and, for now, the filler |
 
 Each cell has a GDS and LEF view, Liberty at the tt (3.3 V, 25 C) and ss (3.0 V, 125 C) corners in
 `lib/eghv_tt.lib` and `lib/eghv_ss.lib`, and a Verilog model in `verilog/`. The Liberty tables come from ngspice on
 the extracted layout, as [doc/characterisation.rst](doc/characterisation.rst) describes, together with a comparison
 with the kit's sg13g2_inv_1.
+
+Each row cell's LEF blocks Metal2 over the VDDL band and gives its pins' antenna areas. A routed block of 22
+inverters, built with OpenROAD-flow-scripts on our own platform, is described in [doc/block.rst](doc/block.rst),
+together with its density report.
 
 The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is described in
 [doc/template.rst](doc/template.rst), and the design review with the cases it found in
@@ -26,11 +30,12 @@ The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is des
 
 ```
 make        # builds every cell and view from source into build/ (GDS, LEF, extraction, Liberty, Verilog)
-make test   # unit tests, then signoff run signoff/hvrows.toml whole
+make test   # unit tests, the routed block, signoff run signoff/hvrows.toml whole, and the density report
 ```
 
-Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice and the IHP
-SG13G2 kit under `$PDK_ROOT`. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make block` places and routes the block alone, and `make density` runs the kit's density and antenna decks on it. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. `.ci/run` installs the Debian packages it uses, runs both commands on a clean build folder and prints
 `signoff/pending`.
 
@@ -49,11 +54,13 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | errorguard/ | the generator: template reader, primitives, placement, channel router, GDS and LEF writers |
 | cells/ | `NAME.spice` (schematic) and `NAME.py` (recipe) for every cell |
 | errorguard/characterise/ | the characteriser: ngspice runs, tables, the bounded search, the kit comparison |
+| errorguard/platform.py, blockcheck.py, density.py | the platform writer, the block checks and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
-| doc/ | the template page and its generator, the design review |
+| block/ | the block's netlist, SDC, pin sides and flow configuration; `block/platform/` holds our platform's sources |
+| doc/ | the template page and its generator, the block, the design review |
 
 After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
 `doc/template.rst` over the committed ones.
