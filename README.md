@@ -67,18 +67,21 @@ After a change that moves a view, `make commit-views` copies the rebuilt LEF, Li
 
 ## Run times
 
-Wall times of `.ci/run` on clean clones of commit 07fbda7, with an empty HOME, on this machine (8 cores by `nproc`)
-and limited to two cores with `taskset -c 0,1`. The characterisation rows are the `make lib` step inside those runs,
-as the characteriser prints it. The signoff rows are separate runs of `signoff run signoff/hvrows.toml` on the same
-builds.
+Wall times on this machine (8 cores by `nproc`) and limited to two cores with `taskset -c 0,1`, with an empty HOME.
+The `.ci/run` rows are runs on clean clones, commit 379b2a3 on 8 cores and d7227c7 on 2 cores, which differ only in
+documents and a shared test fixture. The characterisation rows are the `make lib` step inside those runs, as the
+characteriser prints it. The `make block` and signoff rows are separate runs on the build of 379b2a3; `make block`
+includes the cells, the extraction and the characterisation that it depends on.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run`, including the virtual environment | 1 min 38 s | 2 min 24 s |
-| characterisation, eghv_inv_1 at tt and ss (54 ngspice runs) | 2.2 s | 7.8 s |
-| pytest | 57 s | 70 s |
-| `signoff run signoff/hvrows.toml` | 21 s | 39 s |
+| whole `.ci/run`, including the virtual environment | 5 min 29 s | 6 min 32 s |
+| characterisation, eghv_inv_1 at tt and ss (54 ngspice runs) | 2.8 s | 9.1 s |
+| pytest | 129 s | 122 s |
+| `make block` | 43 s | 52 s |
+| `signoff run signoff/hvrows.toml`, with its three planted faults | 1 min 59 s | 2 min 40 s |
 
-Most of the pytest time is two tests. In a run with `--durations` on 8 cores (74 s in all), the comparison of the
-lowest-VDD search with its plain sweep (257 transients in one ngspice run) took 50 s, and the kit DRC runs of the
-VDDL test 21 s.
+Most of the pytest time is the tests that run ngspice sweeps or the kit's DRC: the comparison of the lowest-VDD
+search with its plain sweep (about 50 s), and the kit DRC runs of the VDDL, gap and density tests (about 20 s, 26 s
+and 8 s). The planted faults take most of the signoff time, because `vddl_band_open` runs `make block` twice, on a
+clean copy and on the patched one.
