@@ -3,7 +3,7 @@ Design review
 
 The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
 second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, C1 and C2
-while the characteriser was built, and B1 to B7 with the first routed block. Each row says what fails, how bad it is, what we changed,
+while the characteriser was built, and B1 to B8 with the first routed block. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -182,3 +182,11 @@ and which test or run covers it now. A part that is not built yet is named as su
      - minor
      - None yet. The fill cells hold no Activ. The figure is reported by ``make density``.
      - ``plan:density:AFil.g1``, ``plan:cell:eghv_fill_1``
+   * - B8
+     - run_drc.py gives KLayout as many threads as the machine has CPUs unless ``--density_thr`` is set, even with
+       ``--mp=1``. The gap and VDDL tests start their runs together, and KLayout crashed (exit 11) in 2 of 8 runs
+       of those two files.
+     - minor
+     - The tests start every kit DRC run with ``--density_thr=1``. The crash did not recur in 5 runs. A crash
+       still fails the test.
+     - ``tests/test_gaps.py``, ``tests/test_vddl_drc.py``

@@ -1,12 +1,39 @@
-"""Result databases of the kit's DRC (run_drc.py)."""
+"""Runs and result databases of the kit's DRC (run_drc.py)."""
 
+import os
+import subprocess
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
+import pytest
 
 SHAPES = {"box": kdb.DBox, "polygon": kdb.DPolygon, "edge": kdb.DEdge, "edge-pair": kdb.DEdgePair, "path": kdb.DPath}
+PYTHON = Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
+RUN_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+
+
+def need_deck():
+    for tool in (PYTHON, RUN_DRC):
+        if not tool.is_file():
+            pytest.fail(f"{tool}: missing")
+
+
+def start(gds, top, folder):
+    """The kit's DRC on one layout without density rules, in its own run folder under folder.
+
+    run_drc.py takes its KLayout thread count from --density_thr for every deck, and --mp alone leaves it at
+    the CPU count. At that count KLayout crashed (exit 11) in 2 of 8 runs of the gap and VDDL tests, so each run
+    gets one thread.
+    """
+    run_dir = Path(folder) / top
+    run_dir.mkdir()
+    output = (Path(folder) / f"{top}.out").open("w")
+    command = [str(PYTHON), str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+               "--no_density", "--mp=1", "--density_thr=1"]
+    process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    return process, run_dir, output
 
 
 def items(run_dir, top):

@@ -1,5 +1,3 @@
-import os
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -8,10 +6,8 @@ import pytest
 
 from errorguard import build
 from errorguard.template import load
-from kitdrc import markers, violations
+from kitdrc import markers, need_deck, start, violations
 
-PYTHON = Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
-RUN_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 BOUNDARY = (189, 0)
 CELL = "eghv_inv_1"
 WIDEST = 6
@@ -67,21 +63,15 @@ def block(cells, top, empty, path):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """The filled block and its control, checked together."""
-    for tool in (PYTHON, RUN_DRC):
-        if not tool.is_file():
-            pytest.fail(f"{tool}: missing")
+    need_deck()
     folder = tmp_path_factory.mktemp("gaps")
     assert build.main(["--out", str(folder)]) == 0
 
     started = {}
     for top, empty in (("gaps_filled", set()), ("gaps_empty", EMPTY)):
-        gds, run_dir = folder / f"{top}.gds", folder / top
+        gds = folder / f"{top}.gds"
         geometry = block(folder / "gds", top, empty, gds)
-        run_dir.mkdir()
-        output = (folder / f"{top}.out").open("w")
-        command = [str(PYTHON), str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                   "--no_density", "--mp=1"]
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        process, run_dir, output = start(gds, top, folder)
         started[top] = (process, run_dir, output, geometry)
     yield started
 

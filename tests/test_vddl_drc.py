@@ -1,5 +1,3 @@
-import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -7,10 +5,8 @@ import pytest
 
 from errorguard import build
 from errorguard.template import load
-from kitdrc import violations
+from kitdrc import need_deck, start, violations
 
-PYTHON = Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"))
-RUN_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 METAL2 = (10, 0)
 WIRE = 0.20
 
@@ -41,21 +37,15 @@ def with_wires(source, top, offsets, path):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """All DRC runs, started together; each test waits for its own."""
-    for tool in (PYTHON, RUN_DRC):
-        if not tool.is_file():
-            pytest.fail(f"{tool}: missing")
+    need_deck()
     folder = tmp_path_factory.mktemp("vddl")
     assert build.main(["--out", str(folder)]) == 0
 
     started = {}
     for top, (name, offsets) in RUNS.items():
-        gds, run_dir = folder / f"{top}.gds", folder / top
+        gds = folder / f"{top}.gds"
         with_wires(folder / "gds" / f"{name}.gds", top, offsets, gds)
-        run_dir.mkdir()
-        output = (folder / f"{top}.out").open("w")
-        command = [str(PYTHON), str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                   "--no_density", "--mp=1"]
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        process, run_dir, output = start(gds, top, folder)
         started[top] = (process, run_dir, output)
     yield started
 
