@@ -3,7 +3,8 @@ Design review
 
 The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
 second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, C1 and C2
-while the characteriser was built, and B1 to B8 with the first routed block. Each row says what fails, how bad it is, what we changed,
+while the characteriser was built, B1 to B8 with the first routed block, and G1 to G9 from a seeded run of 165 mutated
+generator inputs through ``make cells``. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -190,3 +191,56 @@ and which test or run covers it now. A part that is not built yet is named as su
      - The tests start every kit DRC run with ``--density_thr=1``. The crash did not recur in 5 runs. A crash
        still fails the test.
      - ``tests/test_gaps.py``, ``tests/test_vddl_drc.py``
+   * - G1
+     - Every refused input ended in a Python traceback, and a refused cell left its views of an earlier build in place.
+     - serious
+     - One error type (``errorguard/errors.py``) names the file and the line or entry. ``errorguard/build.py`` prints
+       it as one line, exits 1 and removes the cell's GDS, LEF, Verilog, extracted netlist and the Liberty.
+     - ``tests/test_inputs.py`` (every case, over stale views; the command line)
+   * - G2
+     - ``l=0.45`` without a scale factor is 0.45 m in SPICE, and the generator drew a gate of 450,000 um. Forms such
+       as ``1um`` and ``meg`` were refused.
+     - serious
+     - Numbers follow SPICE (scale factors, letters after them ignored), and lengths outside the rule table's range
+       or the template's longest gate are refused, with a hint where the number lacks a scale factor.
+     - ``l_metres``, ``width_metres``, ``suffix_*``, ``test_spice_numbers``
+   * - G3
+     - ``l=0.60u`` built with Cnt.f errors: the 0.48 um gate pitch holds gates up to 0.58 um.
+     - serious
+     - Longer gates are refused with the longest that the template holds. A gate of an odd number of grid steps is
+       drawn with the odd step on its right.
+     - ``l_longest``, ``l_over_longest``, ``l_060``, ``l_odd_step``; ``tests/test_input_drc.py`` (kit DRC clean)
+   * - G4
+     - A rule value off the 5 nm grid built, and the kit's DRC found hundreds of off-grid shapes.
+     - serious
+     - Every kit rule that is a length must lie on the grid.
+     - ``rule_on_grid``, ``rule_1nm_off``, ``rule_off_grid``
+   * - G5
+     - A PMOS body on VSS or an NMOS body on VDD built the same layout.
+     - serious
+     - The body must be the supply of the ring that the device sits in.
+     - ``pmos_body_vss``, ``nmos_body_vdd``
+   * - G6
+     - A port listed twice gave a LEF with the pin twice; ``m=``, ``nf=`` and a repeated ``w=`` were dropped.
+     - serious
+     - Duplicate ports, unknown and repeated parameters and ``m=`` other than 1 are refused.
+     - ``port_twice``, ``m_1``, ``m_2``, ``nf_2``, ``w_twice``, ``as_ad``
+   * - G7
+     - A drain on a net that went nowhere built an inverter without its pull-down.
+     - serious
+     - Every net inside a cell must reach two devices, and every signal port one.
+     - ``drain_nowhere``, ``net_one_device``, ``port_unconnected``
+   * - G8
+     - ``[hardening.pairs]`` was never read, so pairs of missing nets or cells built.
+     - moderate
+     - The build checks each pair against the cell's schematic before it draws anything.
+     - ``pair_real``, ``pair_no_net``, ``pair_no_cell``, ``pair_supply``, ``pair_twice``
+   * - G9
+     - Upper-case models, blanks round ``=``, ``$`` and ``;`` comments and ``+`` lines were refused or misread, the
+       line number after a ``+`` line was one off, ``access_points = 0`` and ``sites = True`` built, and ``"XMP:"``
+       meant "not flipped".
+     - minor
+     - The reader follows SPICE's line rules and keeps each statement's first line; the rule table and recipe
+       readers refuse the rest.
+     - ``model_upper``, ``equals_spaced``, ``comments``, ``continuation``, ``continuation_line_number``,
+       ``access_points_0``, ``sites_true``, ``flag_empty``

@@ -4,15 +4,19 @@ from pathlib import Path
 
 from errorguard import layers
 from errorguard.devices import Drawing, Rect, contact, contact_column, mos_row, tie_ring, via1
-from errorguard.place import place_row, read_recipe
+from errorguard.errors import InputError, shown
+from errorguard.place import check_function, place_row, read_recipe
 from errorguard.route import Channel, Level, route
 from errorguard.schematic import read as read_schematic
+from errorguard.template import on_grid, GRID
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
+WELL = {"nmos": "substrate", "pmos": "NWell"}
+ARTICLE = {"nmos": "an", "pmos": "a"}
 
 
-class CellError(ValueError):
+class CellError(InputError):
     pass
 
 
@@ -20,13 +24,78 @@ def build(name, template, folder=CELLS):
     schematic = read_schematic(Path(folder) / f"{name}.spice")
     recipe = read_recipe(Path(folder) / f"{name}.py")
     if schematic.name != name:
-        raise CellError(f"{name}: the schematic holds {schematic.name}")
+        raise CellError(schematic.path, f"the schematic holds {schematic.name}, not {name}", line=schematic.header)
     missing = set(SUPPLY.values()) - set(schematic.ports)
     if missing:
-        raise CellError(f"{name}: no port {', '.join(sorted(missing))}")
+        raise CellError(schematic.path, f"{name} has no port {', '.join(sorted(missing))}", line=schematic.header)
+    check_function(recipe, schematic)
     if recipe.ties:
         return _ties(name, schematic, recipe, template)
     return _logic(name, schematic, recipe, template)
+
+
+def check_references(template, folder=CELLS):
+    """Every cell of hardening.pairs has a schematic, and each pair names two of its signal nets."""
+    for name, pairs in template.raw["hardening"]["pairs"].items():
+        entry = f"hardening.pairs.{name}"
+        path = Path(folder) / f"{name}.spice"
+        if not path.exists():
+            raise CellError(template.path, f"no cell {name} in {shown(folder)}", entry=entry)
+        schematic = read_schematic(path)
+        nets = set(schematic.ports) | {getattr(device, role) for device in schematic.devices
+                                       for role in ("drain", "gate", "source")}
+        for pair in pairs:
+            for net in pair:
+                if net in SUPPLY.values():
+                    raise CellError(template.path, f"{net} in {list(pair)} is a supply, not a storage node", entry=entry)
+                if net not in nets:
+                    raise CellError(template.path, f"{net} in {list(pair)} is no net of {name} ({shown(path)})",
+                                    entry=entry)
+
+
+def _size(value):
+    return f"{value:g} um"
+
+
+def check_devices(schematic, template):
+    """Each device has a model in the rule table, its body on the ring it sits in, and a size the template draws."""
+    pitch = template.raw["pins"]["pitch"]
+    bands = {"nmos": template.nmos_top - template.nmos_bottom, "pmos": template.pmos_top - template.pmos_bottom}
+    for device in schematic.devices:
+        sizes = template.raw["devices"].get(device.model)
+        if sizes is None:
+            raise schematic.error(device, f"{device.model} has no entry in the rule table's devices "
+                                          f"({shown(template.path)})")
+        kind, other = device.kind, "pmos" if device.kind == "nmos" else "nmos"
+        if device.body != SUPPLY[kind]:
+            raise schematic.error(device, f"body on {device.body}, but {ARTICLE[kind]} {kind.upper()} sits in the {WELL[kind]} that "
+                                          f"the {SUPPLY[kind]} ring ties")
+        if device.gate in SUPPLY.values():
+            raise schematic.error(device, f"gate tied to {device.gate} is not supported")
+        if SUPPLY[other] in (device.drain, device.source):
+            raise schematic.error(device, f"{SUPPLY[other]} on {ARTICLE[kind]} {kind.upper()} diffusion")
+
+        length, width = device.length, round(device.width / device.fingers, 6)
+        each = f"w/ng = {_size(width)}" if device.fingers > 1 else f"w={_size(width)}"
+        if not on_grid(length):
+            raise schematic.error(device, f"l={_size(length)} is off the {GRID} um grid")
+        if not on_grid(width):
+            raise schematic.error(device, f"{each} is off the {GRID} um grid")
+        if not sizes["min_length"] - 1e-9 <= length <= template.longest_gate + 1e-9:
+            limit = (f"under {_size(sizes['min_length'])}, the shortest {device.model} in the rule table"
+                     if length < sizes["min_length"] else
+                     f"over {_size(template.longest_gate)}, the longest gate that the {pitch} um gate pitch holds "
+                     f"(Cnt.f)")
+            hint = ("; a SPICE number without a scale factor is in metres, so write u after it"
+                    if sizes["min_length"] <= length / 1e6 <= template.longest_gate else "")
+            raise schematic.error(device, f"l={_size(length)} is {limit}{hint}")
+        if not sizes["min_width"] - 1e-9 <= width <= bands[kind] + 1e-9:
+            limit = (f"under {_size(sizes['min_width'])}, the narrowest {device.model} in the rule table"
+                     if width < sizes["min_width"] else
+                     f"over the {bands[kind]:.2f} um {kind.upper()} band; give the device more gates with ng=")
+            hint = ("; a SPICE number without a scale factor is in metres, so write u after it"
+                    if sizes["min_width"] <= width / 1e6 <= bands[kind] else "")
+            raise schematic.error(device, f"{each} is {limit}{hint}")
 
 
 # frame shared by every cell
@@ -75,12 +144,21 @@ def _side_straps(drawing, template):
 # logic cells
 
 def _logic(name, schematic, recipe, template):
-    placed = {item.partition(":")[0] for item in recipe.nmos + recipe.pmos}
-    unplaced = {device.name for device in schematic.devices} - placed
-    if unplaced or len(placed) != len(recipe.nmos + recipe.pmos):
-        raise CellError(f"{name}: every device must be placed exactly once ({', '.join(sorted(unplaced)) or 'twice'})")
-    rows = {"nmos": place_row(schematic, recipe.nmos, "nmos"), "pmos": place_row(schematic, recipe.pmos, "pmos")}
+    if not schematic.devices:
+        raise CellError(recipe.path, "a cell without devices is a tie cell: write ties = True")
+    check_devices(schematic, template)
+    rows = {"nmos": place_row(schematic, recipe.nmos, "nmos", recipe.path),
+            "pmos": place_row(schematic, recipe.pmos, "pmos", recipe.path)}
+    listed = [schematic.device(item.partition(":")[0]).name for item in recipe.nmos + recipe.pmos]
+    unplaced = sorted(device.name for device in schematic.devices if device.name not in listed)
+    twice = sorted({name for name in listed if listed.count(name) > 1})
+    if unplaced or twice:
+        raise CellError(recipe.path, f"every device must be placed exactly once ({', '.join(unplaced or twice)} "
+                                     f"{'is not placed' if unplaced else 'is placed twice'})")
     last = max(finger.gate_column + 1 for fingers in rows.values() for finger in fingers)
+    if recipe.sites is not None and recipe.sites < last + 2:
+        raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {last + 2} that the devices need",
+                        entry="sites")
     sites = max(last + 2, recipe.sites or 0)
     drawing = Drawing(name, round(sites * template.site, 4), template.height)
 
@@ -89,27 +167,16 @@ def _logic(name, schematic, recipe, template):
     tie_ring(drawing, template, "ntap1", template.ntap_row, template.height, drawing.width)
     _side_straps(drawing, template)
 
-    widths = {device.name: device.width / device.fingers for device in schematic.devices}
+    widths = {device.name: round(device.width / device.fingers, 6) for device in schematic.devices}
     lengths = {device.name: device.length for device in schematic.devices}
-    for device in schematic.devices:
-        minimum = template.raw["devices"].get(device.model)
-        if minimum is None:
-            raise CellError(f"{name}: {device.model} has no entry in the rule table")
-        if device.length < minimum["min_length"] - 1e-9 or widths[device.name] < minimum["min_width"] - 1e-9:
-            raise CellError(f"{name}: {device.name} is under the minimum size of {device.model}")
 
     # devices and their channel terminals
     terminals, diffusions = {}, {}
     for kind, fingers in rows.items():
         nets, gates, spans = mos_row(drawing, template, kind, fingers, widths, lengths)
         side = terminals.setdefault(kind, {})
-        for column, net in gates.items():
-            if net in SUPPLY.values():
-                raise CellError(f"{name}: gate tied to {net} is not supported")
-            side[column] = net
+        side.update(gates)
         for column, net in nets.items():
-            if net == SUPPLY["nmos" if kind == "pmos" else "pmos"]:
-                raise CellError(f"{name}: {net} on an {kind.upper()} diffusion")
             if net != SUPPLY[kind]:
                 side[column] = net
         diffusions[kind] = (nets, spans)
@@ -171,7 +238,8 @@ def _inner_ties(drawing, template, routing, levels, sites):
         stops = [0.0] + [template.x(column) for column in free] + [drawing.width]
         gap = max(right - left for left, right in zip(stops, stops[1:]))
         if gap > pitch + 1e-9:
-            raise CellError(f"{drawing.name}: ring contacts {gap:.2f} um apart on track {track}, over {pitch} um")
+            raise CellError(template.path, f"{drawing.name}: ring contacts {gap:.2f} um apart on track {track}, over "
+                                           f"{pitch} um", entry="ring.contact_pitch")
         for column in free:
             contact(drawing, template, template.x(column), template.y(track))
             drawing.centred(layers.Metal1, template.x(column), template.y(track), pad, pad, None)
@@ -184,11 +252,12 @@ def _pins(drawing, template, schematic):
             continue
         metal = [shape for shape in drawing.on(layers.Metal1) if shape.net == port]
         if not metal:
-            raise CellError(f"{drawing.name}: port {port} has no Metal1")
+            raise CellError(schematic.path, f"port {port} has no Metal1 in {drawing.name}")
         points = access_points(drawing, template, port)
         if len(points) < template.raw["pins"]["access_points"]:
-            raise CellError(f"{drawing.name}: port {port} has {len(points)} access points, "
-                            f"{template.raw['pins']['access_points']} are needed")
+            raise CellError(schematic.path, f"port {port} has {len(points)} access points, "
+                                            f"{template.raw['pins']['access_points']} are needed "
+                                            f"(pins.access_points in {shown(template.path)})")
         drawing.label(port, *points[len(points) // 2])
 
 
@@ -228,14 +297,15 @@ def _check_vddl(drawing, template):
     low, high = template.vddl_band
     for shape in drawing.on(layers.Metal2):
         if shape.y0 < high and shape.y1 > low:
-            raise CellError(f"{drawing.name}: Metal2 in the VDDL band at y {shape.y0:.3f} to {shape.y1:.3f}")
+            raise CellError(template.path, f"{drawing.name}: Metal2 in the VDDL band at y {shape.y0:.3f} to "
+                                           f"{shape.y1:.3f}", entry="vddl")
 
 
 # tie cell
 
 def _ties(name, schematic, recipe, template):
     if schematic.devices:
-        raise CellError(f"{name}: a tie cell holds no devices")
+        raise CellError(schematic.path, "a tie cell holds no devices")
     sites = recipe.sites or template.raw["tap"]["sites"]
     drawing = Drawing(name, round(sites * template.site, 4), template.height)
     _frame(drawing, template, False)

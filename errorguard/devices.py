@@ -127,9 +127,10 @@ def mos_row(drawing, template, kind, fingers, widths, lengths):
         # diffusion from contact column to contact column
         edge = half_contact + rule("Cnt.c")
         drawing.rect(layers.Activ, x - pitch - edge, low, x + pitch + edge, high)
-        drawing.rect(layers.GatPoly, x - length / 2, poly[0], x + length / 2, poly[1], finger.gate_net)
-        drawing.diffusions.append(Rect(layers.Activ, x - pitch - edge, low, x - length / 2, high, finger.left_net))
-        drawing.diffusions.append(Rect(layers.Activ, x + length / 2, low, x + pitch + edge, high, finger.right_net))
+        left, right = template.gate_edges(x, length)
+        drawing.rect(layers.GatPoly, left, poly[0], right, poly[1], finger.gate_net)
+        drawing.diffusions.append(Rect(layers.Activ, x - pitch - edge, low, left, high, finger.left_net))
+        drawing.diffusions.append(Rect(layers.Activ, right, low, x + pitch + edge, high, finger.right_net))
         contact(drawing, template, x, terminal)
         via_pad(drawing, template, x, terminal, finger.gate_net)
         gates[finger.gate_column] = finger.gate_net

@@ -1,15 +1,19 @@
 """Device placement from a cell's recipe."""
 
 import runpy
+import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
+from errorguard.characterise.logic import FunctionError, parse
 from errorguard.devices import Finger
+from errorguard.errors import InputError
 
 RECIPE_KEYS = {"nmos", "pmos", "ties", "sites", "function"}
+OPTIONS = ("", "flip")
 
 
-class RecipeError(ValueError):
+class RecipeError(InputError):
     pass
 
 
@@ -20,45 +24,85 @@ class Recipe:
     ties: bool
     sites: int | None
     function: dict
+    path: Path = Path()
+
+
+def _run(path):
+    """The recipe's names; a recipe that does not run is refused at the line where it stopped."""
+    try:
+        return runpy.run_path(str(path))
+    except SyntaxError as error:
+        raise RecipeError(path, f"not Python ({error.msg})", line=error.lineno) from None
+    except Exception as error:
+        lines = [frame.lineno for frame in traceback.extract_tb(error.__traceback__) if Path(frame.filename) == path]
+        raise RecipeError(path, f"stops with {type(error).__name__}: {error}", line=lines[-1] if lines else None) from None
 
 
 def read_recipe(path):
     path = Path(path)
     if not path.exists():
-        raise RecipeError(f"{path}: no recipe")
-    values = {key: value for key, value in runpy.run_path(str(path)).items() if not key.startswith("__")}
+        raise RecipeError(path, "no recipe")
+    values = {key: value for key, value in _run(path).items() if not key.startswith("__")}
     unknown = set(values) - RECIPE_KEYS
     if unknown:
-        raise RecipeError(f"{path}: unknown entry {', '.join(sorted(unknown))}")
+        raise RecipeError(path, f"unknown entry {', '.join(sorted(unknown))}")
     rows = {}
     for side in ("nmos", "pmos"):
         row = values.get(side, [])
         if not isinstance(row, list) or not all(isinstance(item, str) and item for item in row):
-            raise RecipeError(f"{path}: {side} must be a list of device names")
+            raise RecipeError(path, "must be a list of device names", entry=side)
+        for at, item in enumerate(row):
+            name, colon, option = item.partition(":")
+            if not name or colon and option not in OPTIONS[1:]:
+                raise RecipeError(path, f"{item!r}: write a device name, or a device name and ':flip'",
+                                  entry=f"{side}[{at}]")
         rows[side] = tuple(row)
     sites = values.get("sites")
-    if sites is not None and (not isinstance(sites, int) or sites < 1):
-        raise RecipeError(f"{path}: sites must be a whole number")
+    if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
+        raise RecipeError(path, f"must be a whole number of at least 1, not {sites!r}", entry="sites")
     ties = values.get("ties", False)
+    if not isinstance(ties, bool):
+        raise RecipeError(path, f"must be True or False, not {ties!r}", entry="ties")
     if ties and (rows["nmos"] or rows["pmos"]):
-        raise RecipeError(f"{path}: a tie cell holds no devices")
+        raise RecipeError(path, "a tie cell holds no devices", entry="ties")
     function = values.get("function", {})
     if not isinstance(function, dict) or not all(isinstance(key, str) and isinstance(value, str) and value.strip()
                                                  for key, value in function.items()):
-        raise RecipeError(f"{path}: function must map output names to Liberty expressions")
-    return Recipe(rows["nmos"], rows["pmos"], bool(ties), sites, function)
+        raise RecipeError(path, "must map output names to Liberty expressions", entry="function")
+    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path)
 
 
-def place_row(schematic, order, kind):
+def check_function(recipe, schematic):
+    """Each function names an output port, in terms of the cell's input ports."""
+    inputs = {port for port, direction in schematic.directions.items() if direction == "INPUT"}
+    for output, text in recipe.function.items():
+        entry = f"function[{output!r}]"
+        if schematic.directions.get(output) != "OUTPUT":
+            raise RecipeError(recipe.path, f"{output} is not an output port of {schematic.name}", entry=entry)
+        try:
+            names = parse(text).variables()
+        except FunctionError as error:
+            raise RecipeError(recipe.path, str(error), entry=entry) from None
+        if not names <= inputs:
+            raise RecipeError(recipe.path, f"{', '.join(sorted(names - inputs))} is not an input port of "
+                                           f"{schematic.name}", entry=entry)
+
+
+def place_row(schematic, order, kind, path=None):
     """Fingers left to right from column 1. Neighbours share a diffusion where its net agrees, else a column stays empty."""
+    path = schematic.path if path is None else path
     fingers, column, right_net = [], None, None
-    for item in order:
+    for at, item in enumerate(order):
+        entry = f"{kind}[{at}]"
         name, _, option = item.partition(":")
-        if option not in ("", "flip"):
-            raise RecipeError(f"{schematic.name}: unknown option {option!r} on {name}")
-        device = schematic.device(name)
+        if option not in OPTIONS:
+            raise RecipeError(path, f"unknown option {option!r} on {name}", entry=entry)
+        try:
+            device = schematic.device(name)
+        except InputError:
+            raise RecipeError(path, f"{name} is no device of {schematic.name}", entry=entry) from None
         if device.kind != kind:
-            raise RecipeError(f"{schematic.name}: {name} is not an {kind.upper()} device")
+            raise RecipeError(path, f"{name} is not an {kind.upper()} device", entry=entry)
         outer, inner = (device.drain, device.source) if option == "flip" else (device.source, device.drain)
         if column is None:
             column = 1
@@ -66,7 +110,7 @@ def place_row(schematic, order, kind):
             column += 2
         for finger in range(device.fingers):
             left, right = (outer, inner) if finger % 2 == 0 else (inner, outer)
-            fingers.append(Finger(name, column + 1, left, device.gate, right))
+            fingers.append(Finger(device.name, column + 1, left, device.gate, right))
             column += 2
         right_net = fingers[-1].right_net
     return fingers

@@ -2,68 +2,85 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from errorguard.errors import InputError
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "rules" / "template.toml"
 GRID = 0.005
 
-NUMBER, VALUE, COUNT, TEXT, COUNTS, PAIRS = "number", "value", "count", "text", "counts", "pairs"
+# NUMBER is a length on the kit's grid, AREA any positive number, COUNT a whole number and SOME one of at least 1
+NUMBER, AREA, COUNT, SOME, TEXT, COUNTS, PAIRS = "number", "area", "count", "some", "text", "counts", "pairs"
 
 SCHEMA = {
     "site": {"name": TEXT, "width": NUMBER, "symmetry": TEXT},
     "row": {"height": NUMBER, "track_pitch": NUMBER, "rail_width": NUMBER},
-    "pins": {"offset": NUMBER, "pitch": NUMBER, "access_points": COUNT},
+    "pins": {"offset": NUMBER, "pitch": NUMBER, "access_points": SOME},
     "vddl": {"track": COUNT, "free_each_side": COUNT},
     "channel": {"bottom": COUNT, "top": COUNT, "trunks": COUNTS, "ring_rows": COUNTS},
     "edges": {"nwell_bottom": NUMBER, "nwell_past_vdd": NUMBER, "thick_oxide_past_edge": NUMBER,
               "pmos_psd_bottom": NUMBER},
     "ring": {"width": NUMBER, "pad": NUMBER, "contact_pitch": NUMBER, "nmos_tie": TEXT, "pmos_tie": TEXT},
-    "tap": {"cell": TEXT, "sites": COUNT, "spacing": NUMBER},
+    "tap": {"cell": TEXT, "sites": SOME, "spacing": NUMBER},
     "hardening": {"pair_distance": NUMBER, "pairs": PAIRS},
     "devices": {"sg13_hv_nmos": {"min_length": NUMBER, "min_width": NUMBER},
                 "sg13_hv_pmos": {"min_length": NUMBER, "min_width": NUMBER}},
 }
 
+AREA_RULES = ("M1.d", "M2.d")
 KIT_RULES = ("Act.b Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
              "M2.a M2.b M2.c M2.c1 M2.d pSD.c1 pSD.d pSD.d1 pSD.i1 pSD.j1 NW.b1 NW.e NW.e1 NW.f1 TGO.a TGO.b pSD.i "
              "LU.a LU.b").split()
 
 
-class TemplateError(ValueError):
+class TemplateError(InputError):
     pass
 
 
+class _Bad(ValueError):
+    """A fault in the table, before the file's name is put in front of it."""
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) <= 1e-6
+
+
 def _check_value(where, kind, value):
-    if kind in (NUMBER, VALUE):
+    if kind in (NUMBER, AREA):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise TemplateError(f"{where}: expected a positive number, got {value!r}")
-        if kind == NUMBER and abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise TemplateError(f"{where}: {value} is off the {GRID} um grid")
+            raise _Bad(f"{where}: expected a positive number, got {value!r}")
+        if kind == NUMBER and not on_grid(value):
+            raise _Bad(f"{where}: {value} is off the {GRID} um grid")
         return float(value)
-    if kind == COUNT:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-            raise TemplateError(f"{where}: expected a whole number, got {value!r}")
+    if kind in (COUNT, SOME):
+        least = 1 if kind == SOME else 0
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise _Bad(f"{where}: expected a whole number of at least {least}, got {value!r}")
         return value
     if kind == TEXT:
         if not isinstance(value, str) or not value.strip():
-            raise TemplateError(f"{where}: expected a name, got {value!r}")
+            raise _Bad(f"{where}: expected a name, got {value!r}")
         return value
     if kind == COUNTS:
         if not isinstance(value, list):
-            raise TemplateError(f"{where}: expected a list of track numbers, got {value!r}")
+            raise _Bad(f"{where}: expected a list of track numbers, got {value!r}")
         return tuple(_check_value(f"{where}[{at}]", COUNT, item) for at, item in enumerate(value))
     if kind == PAIRS:
         if not isinstance(value, dict):
-            raise TemplateError(f"{where}: expected a table of cells, got {value!r}")
+            raise _Bad(f"{where}: expected a table of cells, got {value!r}")
         pairs = {}
         for cell, listed in value.items():
             if not isinstance(listed, list) or not all(
                     isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
                     and pair[0] != pair[1] for pair in listed):
-                raise TemplateError(f"{where}.{cell}: expected a list of [net, net] pairs, got {listed!r}")
+                raise _Bad(f"{where}.{cell}: expected a list of [net, net] pairs of two nets, got {listed!r}")
+            seen = [frozenset(pair) for pair in listed]
+            twice = [pair for at, pair in enumerate(listed) if seen[at] in seen[:at]]
+            if twice:
+                raise _Bad(f"{where}.{cell}: the pair {twice[0]} is listed twice")
             pairs[cell] = tuple(tuple(pair) for pair in listed)
         return pairs
     raise AssertionError(kind)
@@ -71,16 +88,17 @@ def _check_value(where, kind, value):
 
 def _check_table(where, schema, table):
     if not isinstance(table, dict):
-        raise TemplateError(f"{where}: expected a table, got {table!r}")
+        raise _Bad(f"{where}: expected a table, got {table!r}")
     unknown = sorted(set(table) - set(schema))
     if unknown:
-        raise TemplateError(f"{where}: unknown entry {', '.join(unknown)}")
+        raise _Bad(f"{where or 'top level'}: unknown entry {', '.join(unknown)}")
     missing = sorted(set(schema) - set(table))
     if missing:
-        raise TemplateError(f"{where}: missing entry {', '.join(missing)}")
+        raise _Bad(f"{where or 'top level'}: missing entry {', '.join(missing)}")
     out = {}
     for key, kind in schema.items():
-        name = f"{where}.{key}" if where else key
+        name = f'"{key}"' if "." in key else key
+        name = f"{where}.{name}" if where else name
         out[key] = _check_table(name, kind, table[key]) if isinstance(kind, dict) else _check_value(name, kind, table[key])
     return out
 
@@ -89,6 +107,7 @@ def _check_table(where, schema, table):
 class Template:
     raw: dict
     rules: dict
+    path: Path = field(default=DEFAULT)
 
     def __getitem__(self, section):
         return self.raw[section]
@@ -114,6 +133,21 @@ class Template:
     @property
     def site(self):
         return self.raw["site"]["width"]
+
+    @property
+    def gate_room(self):
+        """Room from a gate column's centre to each edge of its gate: the gate pitch less half a contact and Cnt.f."""
+        room = self.raw["pins"]["pitch"] - self.rule("Cnt.a") / 2 - self.rule("Cnt.f")
+        return round(math.floor(round(room / GRID, 6)) * GRID, 4)
+
+    @property
+    def longest_gate(self):
+        """The longest gate that the gate pitch holds; a gate is drawn with its odd grid step on the right."""
+        return round(2 * self.gate_room, 4)
+
+    def gate_edges(self, x, length):
+        left = round(math.floor(round(length / 2 / GRID, 6)) * GRID, 4)
+        return round(x - left, 4), round(x - left + length, 4)
 
     # contact and via pads
     @property
@@ -190,7 +224,7 @@ def _check_stack(template):
     need(0 < vddl["track"] - vddl["free_each_side"] and vddl["track"] + vddl["free_each_side"] < template.tracks,
          "vddl: the track and its free neighbours must lie between the rails")
     if problems:
-        raise TemplateError("; ".join(problems))
+        raise _Bad("; ".join(problems))
 
     half_track = rule("M1.a") / 2
     pad_w, pad_h = template.via_pad
@@ -233,31 +267,41 @@ def _check_stack(template):
     need(high <= template.y(channel["bottom"]) - pad_h / 2 + 1e-9 or low > template.y(channel["top"]) + pad_h / 2,
          "the VDDL band overlaps the channel's Metal2")
     need(raw["hardening"]["pair_distance"] > 0, "hardening.pair_distance must be positive")
+
+    # every device in the table can be drawn at its smallest size
+    for model, sizes in raw["devices"].items():
+        need(sizes["min_length"] <= template.longest_gate + 1e-9,
+             f"devices.{model}.min_length {sizes['min_length']} is over {template.longest_gate} um, the longest gate "
+             f"that the {raw['pins']['pitch']} um gate pitch holds (Cnt.f)")
+        band = nmos_width if model.endswith("nmos") else pmos_width
+        need(sizes["min_width"] <= band + 1e-9, f"devices.{model}.min_width {sizes['min_width']} is over the "
+                                                f"{band:.2f} um device band")
+        column = rule("Cnt.a") + 2 * rule("Cnt.c")
+        need(sizes["min_width"] >= column - 1e-9, f"devices.{model}.min_width {sizes['min_width']} is under "
+                                                  f"{column:.2f} um, the Activ that a contact needs (Cnt.a, Cnt.c)")
     if problems:
-        raise TemplateError("; ".join(problems))
+        raise _Bad("; ".join(problems))
 
 
 def load(path=DEFAULT):
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise TemplateError(f"{path}: cannot read ({error.strerror})") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(path, f"cannot read ({getattr(error, 'strerror', None) or error})") from error
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: garbled TOML ({error})") from error
+        raise TemplateError(path, f"garbled TOML ({error})") from error
 
     if data.get("kit") != KIT:
-        raise TemplateError(f"{path}: kit must be {KIT}, not {data.get('kit')!r}")
-    top_schema = dict(SCHEMA, kit=TEXT, kit_rules={name: VALUE for name in KIT_RULES})
+        raise TemplateError(path, f"kit must be {KIT}, not {data.get('kit')!r}")
+    rules = {name: AREA if name in AREA_RULES else NUMBER for name in KIT_RULES}
+    top_schema = dict(SCHEMA, kit=TEXT, kit_rules=rules)
     try:
         checked = _check_table("", top_schema, data)
-    except TemplateError as error:
-        raise TemplateError(f"{path}: {error}") from None
-    template = Template(raw=checked, rules=checked["kit_rules"])
-    try:
+        template = Template(raw=checked, rules=checked["kit_rules"], path=path)
         _check_stack(template)
-    except TemplateError as error:
-        raise TemplateError(f"{path}: {error}") from None
+    except _Bad as error:
+        raise TemplateError(path, str(error)) from None
     return template

@@ -120,8 +120,8 @@ def test_describe_reads_ports_function_and_area(tmp_path):
 
 @pytest.mark.parametrize("function, message", [
     ({}, "no function for Y"),
-    ({"Y": "!A", "A": "1"}, "A, which is no output"),
-    ({"Y": "!B"}, "reads B, which are no inputs"),
+    ({"Y": "!A", "A": "1"}, "A is not an output port of probe_inv"),
+    ({"Y": "!B"}, "B is not an input port of probe_inv"),
 ])
 def test_describe_refuses(tmp_path, function, message):
     with pytest.raises(tables.CharacterisationError, match=message):

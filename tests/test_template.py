@@ -79,3 +79,32 @@ def test_not_toml(tmp_path):
     path.write_text('kit = "ihp-sg13g2"\n[row\nheight = 10.08\n')
     with pytest.raises(TemplateError, match="garbled TOML"):
         load(path)
+
+
+# the smallest device of each model must be drawable: gate at most the longest that the pitch holds, Activ wide
+# enough for a contact column (Cnt.a plus twice Cnt.c)
+@pytest.mark.parametrize("old, legal, past, message", [
+    ("min_length = 0.45", "min_length = 0.58", "min_length = 0.585", r"sg13_hv_nmos\.min_length 0\.585 is over 0\.58 um"),
+    ("min_length = 0.40", "min_length = 0.58", "min_length = 0.585", r"sg13_hv_pmos\.min_length 0\.585 is over 0\.58 um"),
+    ("min_width = 0.30\n\n[devices.sg13_hv_pmos]", "min_width = 0.30\n\n[devices.sg13_hv_pmos]",
+     "min_width = 0.295\n\n[devices.sg13_hv_pmos]", r"sg13_hv_nmos\.min_width 0\.295 is under 0\.30 um"),
+])
+def test_smallest_device_limit(tmp_path, old, legal, past, message):
+    text = DEFAULT.read_text()
+    assert text.count(old) == 1
+    for new, fails in ((legal, False), (past, True)):
+        path = tmp_path / "template.toml"
+        path.write_text(text.replace(old, new))
+        if fails:
+            with pytest.raises(TemplateError, match=message):
+                load(path)
+        else:
+            assert load(path).longest_gate == pytest.approx(0.58)
+
+
+def test_error_names_the_file_and_quotes_dotted_rules(tmp_path):
+    path = variant(tmp_path, {'"Cnt.f" = ': '"Cnt.f" = 0.1101'})
+    with pytest.raises(TemplateError) as caught:
+        load(path)
+    assert str(caught.value) == f'{path}: kit_rules."Cnt.f": 0.1101 is off the 0.005 um grid'
+    assert "\n" not in str(caught.value)

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from errorguard.characterise import logic, ngspice
-from errorguard.place import read_recipe
+from errorguard.place import RecipeError, check_function, read_recipe
 from errorguard.schematic import read as read_schematic
 
 ROOT = ngspice.ROOT
@@ -62,16 +62,11 @@ def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted",
     recipe = read_recipe(Path(cells) / f"{name}.py")
     inputs = tuple(port for port in schematic.ports if schematic.directions[port] == "INPUT")
     outputs = tuple(port for port in schematic.ports if schematic.directions[port] == "OUTPUT")
-    functions = {}
-    for output, text in recipe.function.items():
-        if output not in outputs:
-            raise CharacterisationError(f"{name}: function given for {output}, which is no output")
-        function = logic.parse(text)
-        unknown = function.variables() - set(inputs)
-        if unknown:
-            raise CharacterisationError(f"{name}: the function of {output} reads {', '.join(sorted(unknown))}, "
-                                        "which are no inputs")
-        functions[output] = (text, function)
+    try:
+        check_function(recipe, schematic)
+    except RecipeError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+    functions = {output: (text, logic.parse(text)) for output, text in recipe.function.items()}
     if set(functions) != set(outputs):
         raise CharacterisationError(f"{name}: no function for {', '.join(sorted(set(outputs) - set(functions)))}")
     netlist = Path(extracted) / f"{name}.spice"

@@ -1,0 +1,2 @@
+# $, ; and // comments at the end of device lines
+builds = true

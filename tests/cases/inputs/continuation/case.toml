@@ -1,0 +1,2 @@
+# + continuation lines, one after a comment line
+builds = true

@@ -1,0 +1,2 @@
+# w = 1.0u with blanks round the equals sign
+builds = true

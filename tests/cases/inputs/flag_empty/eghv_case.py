@@ -1,0 +1,3 @@
+nmos = ["XMN"]
+pmos = ["XMP:"]
+function = {"Y": "!A"}

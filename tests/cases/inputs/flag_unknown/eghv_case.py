@@ -1,0 +1,3 @@
+nmos = ["XMN"]
+pmos = ["XMP:flop"]
+function = {"Y": "!A"}

@@ -1,0 +1,3 @@
+nmos = ["MN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}

@@ -1,0 +1,3 @@
+nmos = ["XMN"]
+pmos = ["XMQ:flip"]
+function = {"Y": "!A"}

@@ -1,0 +1,2 @@
+# sites = 6 widens the cell
+builds = true

@@ -65,6 +65,57 @@ models and the project's planted faults. Its last line is the verdict, and only 
 After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
 `doc/template.rst` over the committed ones.
 
+## Generator input
+
+`make cells` runs `python -m errorguard.build`, which reads the rule table `rules/template.toml` and, for each cell,
+its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `--folder` name others). It accepts:
+
+- **Schematic.** One `.subckt NAME PORTS` ... `.ends [NAME]`, after an optional title line and before an optional
+  `.end`. A `*.PININFO` line gives each port once with a direction (`I`, `O` or `B`), and the ports include VDD and
+  VSS. Each device is an X line, `XNAME D G S B MODEL w=... l=... [ng=...] [m=1]`, with the model sg13_hv_nmos or
+  sg13_hv_pmos (sg13_lv_nmos and sg13_lv_pmos are read, but the rule table has no entry for them yet).
+- **SPICE's rules.** Names and keywords in any case, but one spelling for each name. Numbers with the scale factors
+  t, g, meg, k, mil, m, u, n, p and f, and letters after them ignored, so `1um` is 1 um and `450n` is 0.45 um. A number
+  without a scale factor is in metres. Blanks are allowed round `=`. A `+` line continues the statement before it, and
+  comment lines may lie between. Comments are `*` lines, and the rest of a line from `;`, or from `$` or `//` after a
+  blank. An error names the line where its statement starts.
+- **Sizes.** l and w/ng lie on the kit's 0.005 um grid. l runs from the rule table's `min_length` (0.45 um NMOS,
+  0.40 um PMOS) to 0.58 um, the longest gate that the 0.48 um gate pitch holds (Cnt.f). w/ng runs from `min_width`
+  (0.30 um) to the device band (1.27 um NMOS, 2.11 um PMOS); a wider device takes more gates with `ng=`.
+- **Connections.** An NMOS body is on VSS and a PMOS body on VDD, the ring that the device sits in. No gate is on a
+  supply, no VDD on an NMOS diffusion and no VSS on a PMOS one. Every net inside the cell reaches two devices, and
+  every signal port reaches a device.
+- **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`), `ties`
+  (True or False), `sites` (a whole number of at least 1, and no fewer than the devices need) and `function` (output
+  port to a Liberty expression of input ports). Every device is placed exactly once.
+- **Rule table.** Every entry present and no other. Lengths on the 0.005 um grid, the kit rules too (except the areas
+  M1.d and M2.d). `pins.access_points` and `tap.sites` at least 1. The stack checks of
+  [doc/template.rst](doc/template.rst), and the smallest device of each model drawable. `hardening.pairs` names cells
+  that have a schematic, each pair two different signal nets of that cell, and no pair twice.
+
+Anything else is refused: other parameters (`nf=`, `as=`, ...), a parameter given twice, `m=` other than 1,
+expressions, other dot commands and M lines. A refusal is one line on standard error, `CELL: FILE:LINE: what` or
+`error: FILE: ENTRY: what`, and the exit status is 1. The cell's GDS, LEF, Verilog and extracted netlist from an
+earlier build are removed, and so is the library's Liberty. A refused rule table removes the views of every cell asked
+for and the site LEF. The reader does not check that each kit rule value is the kit's own: a value on the grid that
+differs from the kit's builds, and the kit's DRC then finds it.
+
+Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The three largest and
+odd-sized ones are also run through the kit's DRC (`tests/test_input_drc.py`).
+
+| topic | cases |
+|---|---|
+| numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled` |
+| lengths | `l_shortest`, `l_longest`, `l_over_longest`, `l_060`, `l_odd_step`, `l_off_grid` |
+| widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid` |
+| rule values | `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1` |
+| body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port` |
+| ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs` |
+| parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
+| SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card` |
+| recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output` |
+| hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
+
 ## Run times
 
 Wall times on this machine (8 cores by `nproc`) and limited to two cores with `taskset -c 0,1`, with an empty HOME.
