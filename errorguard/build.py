@@ -1,9 +1,4 @@
-"""Build the GDS and LEF views of the row cells: python -m errorguard.build [CELL ...].
-
-A fault in the rule table, a schematic or a recipe ends in one line on standard error that names the file, the
-line or entry and what is wrong, and the exit status is 1. A cell that fails leaves no view: its GDS, LEF, Verilog
-and extracted netlist from an earlier build are removed, and so is the library's Liberty, which holds every cell.
-"""
+"""Build the GDS and LEF views of the row cells: python -m errorguard.build [CELL ...]."""
 
 import argparse
 import sys
@@ -19,7 +14,11 @@ CELLS = ("eghv_inv_1", "eghv_tap")
 
 
 def views(out, name):
-    """Files under out that a build of cell name made, directly or through the later steps."""
+    """Files under out that a build of cell name made, directly or through the later steps.
+
+    They are removed before the cell is drawn, so that a cell that is refused leaves none of them looking current.
+    The Liberty holds every cell and goes too when any cell fails.
+    """
     return [out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef", out / "verilog" / f"{name}.v",
             out / "extracted" / f"{name}.spice"]
 

@@ -25,9 +25,10 @@ def build(name, template, folder=CELLS):
     recipe = read_recipe(Path(folder) / f"{name}.py")
     if schematic.name != name:
         raise CellError(schematic.path, f"the schematic holds {schematic.name}, not {name}", line=schematic.header)
-    missing = set(SUPPLY.values()) - set(schematic.ports)
-    if missing:
-        raise CellError(schematic.path, f"{name} has no port {', '.join(sorted(missing))}", line=schematic.header)
+    for supply in sorted(set(SUPPLY.values()) - set(schematic.ports)):
+        spelt = [port for port in schematic.ports if port.upper() == supply]
+        hint = f" (the supplies are written VDD and VSS, so write {spelt[0]} as {supply})" if spelt else ""
+        raise CellError(schematic.path, f"{name} has no port {supply}{hint}", line=schematic.header)
     check_function(recipe, schematic)
     if recipe.ties:
         return _ties(name, schematic, recipe, template)
@@ -57,6 +58,15 @@ def _size(value):
     return f"{value:g} um"
 
 
+def _within(schematic, device, written, value, low, high, under, over):
+    """Refuse a size outside low to high, with a hint where it reads as metres."""
+    if low - 1e-9 <= value <= high + 1e-9:
+        return
+    limit = f"under {_size(low)}, {under}" if value < low else f"over {_size(high)}, {over}"
+    hint = "; a SPICE number without a scale factor is in metres, so write u after it" if low <= value / 1e6 <= high else ""
+    raise schematic.error(device, f"{written} is {limit}{hint}")
+
+
 def check_devices(schematic, template):
     """Each device has a model in the rule table, its body on the ring it sits in, and a size the template draws."""
     pitch = template.raw["pins"]["pitch"]
@@ -68,8 +78,8 @@ def check_devices(schematic, template):
                                           f"({shown(template.path)})")
         kind, other = device.kind, "pmos" if device.kind == "nmos" else "nmos"
         if device.body != SUPPLY[kind]:
-            raise schematic.error(device, f"body on {device.body}, but {ARTICLE[kind]} {kind.upper()} sits in the {WELL[kind]} that "
-                                          f"the {SUPPLY[kind]} ring ties")
+            raise schematic.error(device, f"body on {device.body}, but {ARTICLE[kind]} {kind.upper()} sits in the "
+                                          f"{WELL[kind]} that the {SUPPLY[kind]} ring ties")
         if device.gate in SUPPLY.values():
             raise schematic.error(device, f"gate tied to {device.gate} is not supported")
         if SUPPLY[other] in (device.drain, device.source):
@@ -77,25 +87,15 @@ def check_devices(schematic, template):
 
         length, width = device.length, round(device.width / device.fingers, 6)
         each = f"w/ng = {_size(width)}" if device.fingers > 1 else f"w={_size(width)}"
-        if not on_grid(length):
-            raise schematic.error(device, f"l={_size(length)} is off the {GRID} um grid")
-        if not on_grid(width):
-            raise schematic.error(device, f"{each} is off the {GRID} um grid")
-        if not sizes["min_length"] - 1e-9 <= length <= template.longest_gate + 1e-9:
-            limit = (f"under {_size(sizes['min_length'])}, the shortest {device.model} in the rule table"
-                     if length < sizes["min_length"] else
-                     f"over {_size(template.longest_gate)}, the longest gate that the {pitch} um gate pitch holds "
-                     f"(Cnt.f)")
-            hint = ("; a SPICE number without a scale factor is in metres, so write u after it"
-                    if sizes["min_length"] <= length / 1e6 <= template.longest_gate else "")
-            raise schematic.error(device, f"l={_size(length)} is {limit}{hint}")
-        if not sizes["min_width"] - 1e-9 <= width <= bands[kind] + 1e-9:
-            limit = (f"under {_size(sizes['min_width'])}, the narrowest {device.model} in the rule table"
-                     if width < sizes["min_width"] else
-                     f"over the {bands[kind]:.2f} um {kind.upper()} band; give the device more gates with ng=")
-            hint = ("; a SPICE number without a scale factor is in metres, so write u after it"
-                    if sizes["min_width"] <= width / 1e6 <= bands[kind] else "")
-            raise schematic.error(device, f"{each} is {limit}{hint}")
+        for written, value in ((f"l={_size(length)}", length), (each, width)):
+            if not on_grid(value):
+                raise schematic.error(device, f"{written} is off the {GRID} um grid")
+        _within(schematic, device, f"l={_size(length)}", length, sizes["min_length"], template.longest_gate,
+                f"the shortest {device.model} in the rule table",
+                f"the longest gate that the {pitch} um gate pitch holds (Cnt.f)")
+        _within(schematic, device, each, width, sizes["min_width"], round(bands[kind], 4),
+                f"the narrowest {device.model} in the rule table",
+                f"the {kind.upper()} band; give the device more gates with ng=")
 
 
 # frame shared by every cell
@@ -152,9 +152,10 @@ def _logic(name, schematic, recipe, template):
     listed = [schematic.device(item.partition(":")[0]).name for item in recipe.nmos + recipe.pmos]
     unplaced = sorted(device.name for device in schematic.devices if device.name not in listed)
     twice = sorted({name for name in listed if listed.count(name) > 1})
-    if unplaced or twice:
-        raise CellError(recipe.path, f"every device must be placed exactly once ({', '.join(unplaced or twice)} "
-                                     f"{'is not placed' if unplaced else 'is placed twice'})")
+    if unplaced:
+        raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(unplaced)} is not")
+    if twice:
+        raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(twice)} is placed twice")
     last = max(finger.gate_column + 1 for fingers in rows.values() for finger in fingers)
     if recipe.sites is not None and recipe.sites < last + 2:
         raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {last + 2} that the devices need",

@@ -1,10 +1,4 @@
-"""Cell schematics: the hand-written SPICE subcircuits in cells/.
-
-The reader follows SPICE's rules for what it reads: names and keywords in any case, numbers with a scale factor
-(t, g, meg, k, mil, m, u, n, p, f) and letters after it ignored, so 1um is 1e-6 and 0.45 is 0.45 m; '+' lines continue
-the statement before them; '*' lines are comments, and so is the rest of a line from ';', or from '$' or '//' after a
-blank. It reads one .subckt of sg13_hv and sg13_lv devices with w, l, ng and m, and refuses anything else.
-"""
+"""Cell schematics: the hand-written SPICE subcircuits in cells/, read by SPICE's own rules."""
 
 import re
 from dataclasses import dataclass
@@ -64,7 +58,10 @@ class Schematic:
 
 
 def length(text):
-    """A SPICE number that gives a length, in um; None where it is not a number."""
+    """A SPICE number that gives a length, in um; None where it is not a number.
+
+    Letters after the scale factor are ignored, as ngspice does, so 1um is 1e-6 and 0.45 is 0.45 m.
+    """
     match = NUMBER.fullmatch(text.lower())
     if not match:
         return None

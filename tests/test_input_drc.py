@@ -1,7 +1,4 @@
-"""The largest sizes that the generator accepts, and a gate of an odd number of grid steps, are clean in the kit's DRC.
-
-l=0.60u, which the generator now refuses, gave 16 Cnt.f markers in the kit's DRC before (tests/cases/inputs/l_060).
-"""
+"""The largest devices that the generator accepts, and an odd-step gate, in the kit's DRC."""
 
 from pathlib import Path
 

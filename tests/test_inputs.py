@@ -1,9 +1,4 @@
-"""Generator input: every case in tests/cases/inputs/ builds, or ends in one line that names the file and the line or
-entry, with exit status 1 and no view of the cell left behind.
-
-Each case folder holds a schematic and a recipe of the cell eghv_case, and case.toml: 'builds = true', or 'says' with
-the text that the error line must hold. A [template] table replaces lines of the committed rule table for the case.
-"""
+"""Generator input cases of tests/cases/inputs/, and SPICE numbers."""
 
 import os
 import subprocess
@@ -33,7 +28,11 @@ def rule_table(case, folder):
 
 
 def run(name, tmp_path, capsys):
-    """(case, exit status, lines on standard error, output folder) of one case, built over stale views."""
+    """(case, exit status, lines on standard error, output folder) of one case, built over stale views.
+
+    case.toml holds 'builds = true', or 'says' with the text that the one error line must hold. Its [template] table
+    replaces lines of the committed rule table.
+    """
     case = tomllib.loads((CASES / name / "case.toml").read_text())
     assert set(case) <= {"builds", "says", "template"} and ("says" in case) != ("builds" in case), name
     out = tmp_path / "out"

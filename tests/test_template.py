@@ -32,6 +32,11 @@ def test_committed_table():
     ("trunks = ", 'trunks = [6, 7, "8", 9]', r"channel\.trunks\[2\]: expected a whole number"),
     ("height = ", "height = 10.0", r"row\.height 10\.0 is not a whole number of 0\.42 um tracks"),
     ("kit = ", 'kit = "nokit"', r"kit must be ihp-sg13g2, not 'nokit'"),
+    ("trunks = ", "trunks = [6, 7, 8, 9, 10, 11, 12, 13, 15, 16]", r"channel: a track is listed twice"),
+    ("top = ", "top = 24", r"channel: levels must lie between bottom and top, inside the row"),
+    ("access_points = ", "access_points = 0", r"pins\.access_points: expected a whole number of at least 1, got 0"),
+    ("sites = ", "sites = 0", r"tap\.sites: expected a whole number of at least 1, got 0"),
+    ("sites = ", "sites = true", r"tap\.sites: expected a whole number of at least 1, got True"),
 ])
 def test_bad_entry(tmp_path, start, line, message):
     with pytest.raises(TemplateError, match=message):

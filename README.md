@@ -109,7 +109,7 @@ odd-sized ones are also run through the kit's DRC (`tests/test_input_drc.py`).
 | lengths | `l_shortest`, `l_longest`, `l_over_longest`, `l_060`, `l_odd_step`, `l_off_grid` |
 | widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid` |
 | rule values | `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1` |
-| body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port` |
+| body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port`, `supply_lower` |
 | ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs` |
 | parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
 | SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card` |
