@@ -3,8 +3,9 @@ Design review
 
 The plan was read by three reviewers for ordinary operation, limits and mode changes, and budgets (R1 to R14), and a
 second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, C1 and C2
-while the characteriser was built, B1 to B8 with the first routed block, and G1 to G9 from a seeded run of 165 mutated
-generator inputs through ``make cells``. Each row says what fails, how bad it is, what we changed,
+while the characteriser was built, B1 to B8 with the first routed block, G1 to G9 from a seeded run of 165 mutated
+generator inputs through ``make cells``, and G10 from a second seeded run of 460 mutated inputs against the
+reworked reader, whose built layouts went through the kit's DRC. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -244,3 +245,16 @@ and which test or run covers it now. A part that is not built yet is named as su
        readers refuse the rest.
      - ``model_upper``, ``equals_spaced``, ``comments``, ``continuation``, ``continuation_line_number``,
        ``access_points_0``, ``sites_true``, ``flag_empty``
+   * - G10
+     - The second run found widths of an odd number of grid steps drawn with their contacts half a step off the
+       grid (8 layouts with off-grid and CntB errors), odd-step rail, ring and ring pad widths drawn off the grid, and
+       15 kit rule values changed on the grid that built DRC-dirty. A device defined twice lost one of its copies, a
+       recipe that called exit ended without a message, ``sites = 100000`` ran on for minutes, and a form feed in a
+       comment or a byte order mark moved the reported line.
+     - serious
+     - Contact columns are snapped to the grid. Centred widths must be whole 0.01 um, and each kit rule must equal
+       the value in the kit's own DRC rule table. Devices are unique, exit is refused, a cell may be at most 82
+       sites, and only a line feed ends a line. A recipe that loops for ever still hangs the build.
+     - ``w_odd_step``, ``w_odd_step_fingers`` (also kit DRC), ``rule_half_off_grid``, ``rule_not_kit``,
+       ``device_twice``, ``recipe_exits``, ``sites_over_taps``, ``form_feed``, ``byte_order_mark``,
+       ``tests/test_template.py``

@@ -1,5 +1,6 @@
 """One row cell: frame, devices, channel routing, tie contacts and pins."""
 
+import math
 from pathlib import Path
 
 from errorguard import layers
@@ -55,7 +56,7 @@ def check_references(template, folder=CELLS):
 
 
 def _size(value):
-    return f"{value:g} um"
+    return f"{value:.9g} um"
 
 
 def _within(schematic, device, written, value, low, high, under, over):
@@ -63,7 +64,11 @@ def _within(schematic, device, written, value, low, high, under, over):
     if low - 1e-9 <= value <= high + 1e-9:
         return
     limit = f"under {_size(low)}, {under}" if value < low else f"over {_size(high)}, {over}"
-    hint = "; a SPICE number without a scale factor is in metres, so write u after it" if low <= value / 1e6 <= high else ""
+    hint = ""
+    if low <= value / 1e6 <= high:
+        hint = "; a SPICE number without a scale factor is in metres, so write u after it"
+    elif low <= value / 1e3 <= high:
+        hint = "; m is milli in SPICE, so write u for micrometres"
     raise schematic.error(device, f"{written} is {limit}{hint}")
 
 
@@ -85,17 +90,17 @@ def check_devices(schematic, template):
         if SUPPLY[other] in (device.drain, device.source):
             raise schematic.error(device, f"{SUPPLY[other]} on {ARTICLE[kind]} {kind.upper()} diffusion")
 
-        length, width = device.length, round(device.width / device.fingers, 6)
+        length, width = device.length, round(device.width / device.fingers, 9)
         each = f"w/ng = {_size(width)}" if device.fingers > 1 else f"w={_size(width)}"
-        for written, value in ((f"l={_size(length)}", length), (each, width)):
-            if not on_grid(value):
-                raise schematic.error(device, f"{written} is off the {GRID} um grid")
         _within(schematic, device, f"l={_size(length)}", length, sizes["min_length"], template.longest_gate,
                 f"the shortest {device.model} in the rule table",
                 f"the longest gate that the {pitch} um gate pitch holds (Cnt.f)")
         _within(schematic, device, each, width, sizes["min_width"], round(bands[kind], 4),
                 f"the narrowest {device.model} in the rule table",
                 f"the {kind.upper()} band; give the device more gates with ng=")
+        for written, value in ((f"l={_size(length)}", length), (each, width)):
+            if not on_grid(value):
+                raise schematic.error(device, f"{written} is off the {GRID} um grid")
 
 
 # frame shared by every cell
@@ -161,6 +166,7 @@ def _logic(name, schematic, recipe, template):
         raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {last + 2} that the devices need",
                         entry="sites")
     sites = max(last + 2, recipe.sites or 0)
+    _check_width(recipe, template, sites)
     drawing = Drawing(name, round(sites * template.site, 4), template.height)
 
     _frame(drawing, template, bool(rows["pmos"]))
@@ -168,7 +174,7 @@ def _logic(name, schematic, recipe, template):
     tie_ring(drawing, template, "ntap1", template.ntap_row, template.height, drawing.width)
     _side_straps(drawing, template)
 
-    widths = {device.name: round(device.width / device.fingers, 6) for device in schematic.devices}
+    widths = {device.name: round(device.width / device.fingers, 9) for device in schematic.devices}
     lengths = {device.name: device.length for device in schematic.devices}
 
     # devices and their channel terminals
@@ -222,6 +228,15 @@ def _logic(name, schematic, recipe, template):
     _pins(drawing, template, schematic)
     _check_vddl(drawing, template)
     return drawing
+
+
+def _check_width(recipe, template, sites):
+    """A cell must fit between two taps of the block's tap step."""
+    tap = template.raw["tap"]
+    widest = math.floor(round(tap["spacing"] / template.site, 6)) - tap["sites"]
+    if sites > widest:
+        raise CellError(recipe.path, f"{sites} sites are more than {widest}, the widest cell that fits between two "
+                                     f"taps {tap['spacing']} um apart (tap.spacing)", entry="sites")
 
 
 def _inner_ties(drawing, template, routing, levels, sites):

@@ -1,8 +1,10 @@
 """Device primitives: contacts, vias, MOS fingers and tie rings, drawn as rectangles."""
 
+import math
 from dataclasses import dataclass, field
 
 from errorguard import layers
+from errorguard.template import GRID
 
 
 @dataclass(frozen=True)
@@ -84,6 +86,9 @@ def contact_column(template, low, high):
         raise ValueError(f"Activ {high - low:.2f} um is too narrow for a contact")
     count = int((room - size) // (size + space) + 1e-9) + 1
     first = (low + high) / 2 - (count - 1) * (size + space) / 2
+
+    # an odd number of grid steps of slack would put the column half a step off the grid
+    first = math.floor(round(first / GRID, 6)) * GRID
     return [round(first + at * (size + space), 4) for at in range(count)]
 
 

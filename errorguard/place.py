@@ -33,6 +33,8 @@ def _run(path):
         return runpy.run_path(str(path))
     except SyntaxError as error:
         raise RecipeError(path, f"not Python ({error.msg})", line=error.lineno) from None
+    except SystemExit as error:
+        raise RecipeError(path, f"calls exit({error.code!r}); a recipe only sets names") from None
     except Exception as error:
         lines = [frame.lineno for frame in traceback.extract_tb(error.__traceback__) if Path(frame.filename) == path]
         raise RecipeError(path, f"stops with {type(error).__name__}: {error}", line=lines[-1] if lines else None) from None
@@ -100,9 +102,10 @@ def place_row(schematic, order, kind, path=None):
         try:
             device = schematic.device(name)
         except InputError:
-            raise RecipeError(path, f"{name} is no device of {schematic.name}", entry=entry) from None
+            raise RecipeError(path, f"{name!r} is no device of {schematic.name}", entry=entry) from None
         if device.kind != kind:
-            raise RecipeError(path, f"{name} is not an {kind.upper()} device", entry=entry)
+            raise RecipeError(path, f"{name} is {device.model}, which does not go in the {kind.upper()} row",
+                              entry=entry)
         outer, inner = (device.drain, device.source) if option == "flip" else (device.source, device.drain)
         if column is None:
             column = 1

@@ -57,15 +57,28 @@ class Schematic:
         return SchematicError(self.path, f"{device.name}: {what}", line=device.line)
 
 
-def length(text):
-    """A SPICE number that gives a length, in um; None where it is not a number.
+def number(text):
+    """A SPICE number; None where it is not one.
 
     Letters after the scale factor are ignored, as ngspice does, so 1um is 1e-6 and 0.45 is 0.45 m.
     """
     match = NUMBER.fullmatch(text.lower())
     if not match:
         return None
-    return round(float(match.group(1)) * SCALE[match.group(2) or ""] * 1e6, 6)
+    return float(match.group(1)) * SCALE[match.group(2) or ""]
+
+
+def length(text):
+    """A SPICE number that gives a length, in um; None where it is not a number."""
+    value = number(text)
+    return None if value is None else round(value * 1e6, 9)
+
+
+def _count(path, line, name, key, text):
+    value = number(text)
+    if value is None or value != int(value):
+        raise SchematicError(path, f"{name}: {key}={text} is not a whole number", line=line)
+    return int(value)
 
 
 def statements(text, path):
@@ -74,7 +87,9 @@ def statements(text, path):
     The first line is SPICE's title unless it starts with a dot. *.PININFO lines are kept as statements.
     """
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
+
+    # only a line feed ends a line, so that a form feed or other break character in a comment can't shift the count
+    for number, line in enumerate(text.replace("\r\n", "\n").split("\n"), 1):
         stripped = line.strip()
         if stripped.lower().startswith("*.pininfo"):
             found.append((number, stripped))
@@ -122,6 +137,8 @@ def _device(path, line, words, nets):
     for word in params:
         key, _, value = word.partition("=")
         key = key.lower()
+        if "=" in value:
+            raise SchematicError(path, f"{name}: {key}= has no value before {value.partition('=')[0]}=", line=line)
         if key not in PARAMETERS:
             raise SchematicError(path, f"{name}: parameter {key}= is not read (the reader takes "
                                        f"{', '.join(key + '=' for key in PARAMETERS)})", line=line)
@@ -139,25 +156,25 @@ def _device(path, line, words, nets):
             raise SchematicError(path, f"{name}: cannot read the size {key}={values[key]}", line=line)
         if sizes[key] <= 0:
             raise SchematicError(path, f"{name}: {key}={values[key]} is not a positive size", line=line)
-    fingers = values.get("ng", "1")
-    if not re.fullmatch(r"[0-9]+", fingers) or int(fingers) < 1:
-        raise SchematicError(path, f"{name}: bad ng {fingers!r}", line=line)
-    if values.get("m", "1") != "1":
+    fingers = _count(path, line, name, "ng", values.get("ng", "1"))
+    if fingers < 1:
+        raise SchematicError(path, f"{name}: ng={values['ng']} gives no gate", line=line)
+    if _count(path, line, name, "m", values.get("m", "1")) != 1:
         raise SchematicError(path, f"{name}: m={values['m']} is not drawn; write the total width in w= and the "
                                    f"number of gates in ng=", line=line)
     drain, gate, source, body = (nets(node, line) for node in nodes[:4])
-    return Device(name, drain, gate, source, body, nodes[4].lower(), sizes["w"], sizes["l"], int(fingers), line)
+    return Device(name, drain, gate, source, body, nodes[4].lower(), sizes["w"], sizes["l"], fingers, line)
 
 
 def read(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8-sig")
     except (OSError, UnicodeDecodeError) as error:
         raise SchematicError(path, f"cannot read ({getattr(error, 'strerror', None) or error})") from error
     found = statements(text, path)
-    nets, names = _Names(path, "net"), _Names(path, "device")
-    name, ports, directions, devices, ended, header = None, (), {}, [], False, None
+    nets, names, defined = _Names(path, "net"), _Names(path, "device"), {}
+    name, ports, directions, devices, ended, header, pininfo = None, (), {}, [], False, None, {}
     for line, statement in found:
         words = re.sub(r"\s*=\s*", "=", statement).split()
         first = words[0].lower()
@@ -169,7 +186,7 @@ def read(path):
                 pin = nets(pin, line)
                 if pin in directions:
                     raise SchematicError(path, f"*.PININFO gives {pin} twice", line=line)
-                directions[pin] = DIRECTIONS[code]
+                directions[pin], pininfo[pin] = DIRECTIONS[code], line
         elif ended:
             if first == ".end":
                 break
@@ -198,13 +215,21 @@ def read(path):
         elif name is None:
             raise SchematicError(path, "device outside the subcircuit", line=line)
         else:
-            names(words[0], line)
+            device = names(words[0], line)
+            if device in defined:
+                raise SchematicError(path, f"device {device} is defined twice, first on line {defined[device]}", line=line)
+            defined[device] = line
             devices.append(_device(path, line, words, nets))
 
     if name is None or not ended:
         raise SchematicError(path, "no complete .subckt")
-    if set(directions) != set(ports):
-        raise SchematicError(path, f"*.PININFO must give a direction for every port of {name}, and no other")
+    for pin in directions:
+        if pin not in ports:
+            raise SchematicError(path, f"*.PININFO gives a direction for {pin}, which is no port of {name}",
+                                 line=pininfo[pin])
+    for port in ports:
+        if port not in directions:
+            raise SchematicError(path, f"port {port} has no direction in *.PININFO", line=header)
     schematic = Schematic(name, ports, directions, tuple(devices), path, header)
     _check_nets(schematic)
     return schematic

@@ -1,11 +1,14 @@
 """The row template, read from rules/template.toml."""
 
+import json
 import math
+import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from errorguard.errors import InputError
+from errorguard.errors import InputError, shown
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +34,13 @@ SCHEMA = {
 }
 
 AREA_RULES = ("M1.d", "M2.d")
+
+# the kit's DRC deck holds its rule values in one table, where Metal2 to Metal5 share the Mn rules and Mn.c1 is absent
+KIT_VALUES = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+NOT_IN_KIT_TABLE = ("M2.c1",)
+
+# widths that are drawn about a grid point, so their halves must lie on the grid too
+CENTRED = (("row", "rail_width"), ("ring", "width"), ("ring", "pad"))
 KIT_RULES = ("Act.b Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
              "M2.a M2.b M2.c M2.c1 M2.d pSD.c1 pSD.d pSD.d1 pSD.i1 pSD.j1 NW.b1 NW.e NW.e1 NW.f1 TGO.a TGO.b pSD.i "
              "LU.a LU.b").split()
@@ -154,7 +164,7 @@ class Template:
     def via_pad(self):
         """Metal1 pad under a contact or a Via1, square, large enough to stand alone (M1.d)."""
         side = max(self.rule("V1.a") + 2 * self.rule("V1.c1"), math.sqrt(self.rule("M1.d")))
-        side = math.ceil(round(side / GRID, 6)) * GRID
+        side = math.ceil(round(side / (2 * GRID), 6)) * 2 * GRID
         return round(side, 4), round(side, 4)
 
     # vertical stack
@@ -208,12 +218,17 @@ def _check_stack(template):
         if not condition:
             problems.append(text)
 
+    for section, key in CENTRED:
+        value = raw[section][key]
+        need(on_grid(value / 2), f"{section}.{key}: {value} is drawn centred on the grid, so it must be a whole number of "
+                                 f"{2 * GRID:.2f} um")
+
     ratio = raw["row"]["height"] / raw["row"]["track_pitch"]
     need(abs(ratio - round(ratio)) < 1e-6, f"row.height {raw['row']['height']} is not a whole number of "
                                            f"{raw['row']['track_pitch']} um tracks")
     need(abs(raw["site"]["width"] - raw["pins"]["pitch"]) < 1e-9, "site.width must equal pins.pitch")
     need(raw["site"]["symmetry"] in ("Y", "X Y"), "site.symmetry must be Y or X Y")
-    need(ring["nmos_tie"] == "ptap1" and ring["pmos_tie"] == "ntap1", "ring ties must be ptap1 and ntap1")
+    need(ring["nmos_tie"] == "ptap1" and ring["pmos_tie"] == "ntap1", "ring.nmos_tie and ring.pmos_tie must be ptap1 and ntap1")
 
     levels = sorted(channel["trunks"] + channel["ring_rows"])
     need(len(set(levels)) == len(levels), "channel: a track is listed twice")
@@ -229,43 +244,43 @@ def _check_stack(template):
     half_track = rule("M1.a") / 2
     pad_w, pad_h = template.via_pad
     pitch = raw["row"]["track_pitch"]
-    need(pitch - half_track - pad_h / 2 >= rule("M1.b") - 1e-9, "track pitch leaves no room between a trunk and a via pad")
-    need(pitch - pad_h >= 0 and raw["pins"]["pitch"] - pad_w >= rule("M1.b") - 1e-9, "pin pitch too small for via pads")
+    need(pitch - half_track - pad_h / 2 >= rule("M1.b") - 1e-9, "row.track_pitch: no room between a trunk and a via pad (M1.b)")
+    need(pitch - pad_h >= 0 and raw["pins"]["pitch"] - pad_w >= rule("M1.b") - 1e-9, "pins.pitch: too small for via pads (M1.b)")
 
     # tie rows against their neighbouring trunks
     for row in channel["ring_rows"]:
         for neighbour in (row - 1, row + 1):
             gap = abs(template.y(neighbour) - template.y(row)) - ring["pad"] / 2 - half_track
-            need(gap >= rule("M1.b") - 1e-9, f"ring row {row}: pad {gap:.3f} um from track {neighbour} (M1.b)")
+            need(gap >= rule("M1.b") - 1e-9, f"ring.pad: the pad on ring row {row} is {gap:.3f} um from track {neighbour} (M1.b)")
 
     # device bands
     nmos_width = template.nmos_top - template.nmos_bottom
     pmos_width = template.pmos_top - template.pmos_bottom
-    need(nmos_width >= 1.0 - 1e-9, f"NMOS band {nmos_width:.2f} um is under 1.00 um")
-    need(pmos_width >= 2.0 - 1e-9, f"PMOS band {pmos_width:.2f} um is under 2.00 um")
+    need(nmos_width >= 1.0 - 1e-9, f"channel.bottom: the NMOS band of {nmos_width:.2f} um is under 1.00 um")
+    need(pmos_width >= 2.0 - 1e-9, f"channel.top: the PMOS band of {pmos_width:.2f} um is under 2.00 um")
     ptap_low = template.ptap_row - template.ring_half
     ptap_high = template.ptap_row + template.ring_half
     ntap_low = template.ntap_row - template.ring_half
     ntap_high = template.ntap_row + template.ring_half
     poly_top = template.nmos_top + rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d")
-    need(ptap_low - rule("pSD.c1") - template.nmos_top >= rule("pSD.j1") - 1e-9, "inner ptap ring too close to NMOS gates (pSD.j1)")
-    need(ptap_low - poly_top >= rule("Gat.d") - 1e-9, "inner ptap ring too close to NMOS gate poly (Gat.d)")
+    need(ptap_low - rule("pSD.c1") - template.nmos_top >= rule("pSD.j1") - 1e-9, "channel.ring_rows: inner ptap ring too close to the NMOS gates (pSD.j1)")
+    need(ptap_low - poly_top >= rule("Gat.d") - 1e-9, "channel.ring_rows: inner ptap ring too close to the NMOS gate poly (Gat.d)")
     poly_bottom = template.pmos_bottom - rule("Cnt.e") - rule("Cnt.a") - rule("Cnt.d")
-    need(poly_bottom - ntap_high >= rule("Gat.d") - 1e-9, "inner ntap ring too close to PMOS gate poly (Gat.d)")
+    need(poly_bottom - ntap_high >= rule("Gat.d") - 1e-9, "channel.ring_rows: inner ntap ring too close to the PMOS gate poly (Gat.d)")
 
     # wells and implant
-    need(edges["nwell_bottom"] - ptap_high >= rule("NW.f1") - 1e-9, "NWell too close to the inner ptap ring (NW.f1)")
-    need(ntap_low - edges["nwell_bottom"] >= rule("NW.e1") - 1e-9, "NWell encloses the inner ntap ring by too little (NW.e1)")
+    need(edges["nwell_bottom"] - ptap_high >= rule("NW.f1") - 1e-9, "edges.nwell_bottom: NWell too close to the inner ptap ring (NW.f1)")
+    need(ntap_low - edges["nwell_bottom"] >= rule("NW.e1") - 1e-9, "edges.nwell_bottom: NWell encloses the inner ntap ring by too little (NW.e1)")
     need(edges["nwell_past_vdd"] >= template.ring_half + rule("NW.e1") - 1e-9, "edges.nwell_past_vdd is under half the ring plus NW.e1")
     need(edges["thick_oxide_past_edge"] >= template.ring_half + rule("TGO.a") - 1e-9,
          "edges.thick_oxide_past_edge is under half the ring plus TGO.a")
-    need(template.pmos_bottom - edges["pmos_psd_bottom"] >= rule("pSD.i1") - 1e-9, "PMOS pSD edge too close to the gates (pSD.i1)")
-    need(edges["pmos_psd_bottom"] - ntap_high >= rule("pSD.d1") - 1e-9, "PMOS pSD edge too close to the inner ntap ring (pSD.d1)")
+    need(template.pmos_bottom - edges["pmos_psd_bottom"] >= rule("pSD.i1") - 1e-9, "edges.pmos_psd_bottom: PMOS pSD edge too close to the gates (pSD.i1)")
+    need(edges["pmos_psd_bottom"] - ntap_high >= rule("pSD.d1") - 1e-9, "edges.pmos_psd_bottom: PMOS pSD edge too close to the inner ntap ring (pSD.d1)")
 
     # VDDL band stays out of the channel
     low, high = template.vddl_band
     need(high <= template.y(channel["bottom"]) - pad_h / 2 + 1e-9 or low > template.y(channel["top"]) + pad_h / 2,
-         "the VDDL band overlaps the channel's Metal2")
+         "vddl.track: the VDDL band overlaps the channel's Metal2")
     need(raw["hardening"]["pair_distance"] > 0, "hardening.pair_distance must be positive")
 
     # every device in the table can be drawn at its smallest size
@@ -283,8 +298,40 @@ def _check_stack(template):
         raise _Bad("; ".join(problems))
 
 
-def load(path=DEFAULT):
+def kit_values(path=None):
+    """The kit's rule values by rule name, and the file they came from."""
+    path = Path(path) if path else Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / KIT_VALUES
+    try:
+        values = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TemplateError(path, f"cannot read the kit's rule values ({type(error).__name__}: {error})") from None
+    if not isinstance(values, dict):
+        raise TemplateError(path, "the kit's rule values are not a table")
+    return values, path
+
+
+def _check_kit(rules, kit):
+    """Every rule value is the kit's own, and so is the grid."""
+    values, path = kit
+    problems = []
+    if values.get("grid") != GRID:
+        problems.append(f"the kit's grid is {values.get('grid')!r}, not {GRID} um ({shown(path)})")
+    for name, value in rules.items():
+        key = re.sub(r"^M2\.", "Mn.", name).replace(".", "_")
+        if key not in values:
+            if name not in NOT_IN_KIT_TABLE:
+                problems.append(f'kit_rules."{name}": the kit has no {key} ({shown(path)})')
+        elif isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
+            problems.append(f"the kit's {key} is {values[key]!r}, not a number ({shown(path)})")
+        elif abs(values[key] - value) > 1e-9:
+            problems.append(f'kit_rules."{name}": {value} differs from the kit\'s {values[key]} ({key} in {shown(path)})')
+    if problems:
+        raise _Bad("; ".join(problems))
+
+
+def load(path=DEFAULT, kit=None):
     path = Path(path)
+    kit = kit_values(kit)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -300,6 +347,7 @@ def load(path=DEFAULT):
     top_schema = dict(SCHEMA, kit=TEXT, kit_rules=rules)
     try:
         checked = _check_table("", top_schema, data)
+        _check_kit(checked["kit_rules"], kit)
         template = Template(raw=checked, rules=checked["kit_rules"], path=path)
         _check_stack(template)
     except _Bad as error:

@@ -9,7 +9,7 @@ from kitdrc import need_deck, start, violations
 
 CASES = Path(__file__).resolve().parent / "cases" / "inputs"
 CELL = "eghv_case"
-BUILT = ("l_longest", "l_odd_step", "w_widest")
+BUILT = ("l_longest", "l_odd_step", "w_widest", "w_odd_step", "w_odd_step_fingers")
 
 
 @pytest.fixture(scope="module")

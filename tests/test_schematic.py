@@ -32,10 +32,11 @@ def test_deck_reads(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("sg13_hv_nmos", "sg13_xv_nmos", "expected D G S B and one of"),
     ("w=2.0u ", "", "w and l are needed"),
-    ("l=0.45u ng=1", "l=0.45u ng=0", "bad ng '0'"),
-    ("l=0.45u ng=1", "l=0.45u ng=two", "bad ng 'two'"),
-    ("l=0.45u ng=1", "l=0.45u ng=\u00b2", "bad ng"),
-    ("A:I ", "", "PININFO must give a direction for every port"),
+    ("l=0.45u ng=1", "l=0.45u ng=0", "ng=0 gives no gate"),
+    ("l=0.45u ng=1", "l=0.45u ng=two", "ng=two is not a whole number"),
+    ("l=0.45u ng=1", "l=0.45u ng=\u00b2", "is not a whole number"),
+    ("l=0.45u ng=1", "l=0.45u ng=1.5", "ng=1.5 is not a whole number"),
+    ("A:I ", "", r"port A has no direction in \*\.PININFO"),
     (".ends eghv_bad\n", "", "no complete .subckt"),
 ])
 def test_bad_deck(tmp_path, old, new, message):

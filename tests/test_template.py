@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import re
 
 import pytest
@@ -68,7 +70,8 @@ def test_stack_limit(tmp_path, start, legal, past, rule):
 # The pad side is the greater of the Via1 enclosure and the Metal1 minimum area.
 @pytest.mark.parametrize("area, side", [("0.09", 0.30), ("0.04", 0.29)])
 def test_via_pad_takes_greater_limit(tmp_path, area, side):
-    template = load(variant(tmp_path, {'"M1.d" = ': f'"M1.d" = {area}'}))
+    committed = load()
+    template = dataclasses.replace(committed, rules={**committed.rules, "M1.d": float(area)})
     assert template.via_pad == (pytest.approx(side), pytest.approx(side))
 
 
@@ -113,3 +116,44 @@ def test_error_names_the_file_and_quotes_dotted_rules(tmp_path):
         load(path)
     assert str(caught.value) == f'{path}: kit_rules."Cnt.f": 0.1101 is off the 0.005 um grid'
     assert "\n" not in str(caught.value)
+
+
+def test_rule_values_are_the_kits(tmp_path):
+    with pytest.raises(TemplateError, match=r'kit_rules\."Cnt\.b": 0\.175 differs from the kit\'s 0\.18 \(Cnt_b in '):
+        load(variant(tmp_path, {'"Cnt.b" = ': '"Cnt.b" = 0.175'}))
+    with pytest.raises(TemplateError, match=r'kit_rules\."M2\.b": 0\.22 differs from the kit\'s 0\.21 \(Mn_b in '):
+        load(variant(tmp_path, {'"M2.b" = ': '"M2.b" = 0.22'}))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the kit's rule values"),
+    ("{", "cannot read the kit's rule values"),
+    ('{"rules": {}}', "cannot read the kit's rule values"),
+    ('{"drc_rules": []}', "the kit's rule values are not a table"),
+    ('{"drc_rules": {"grid": "0.005"}}', "the kit's grid is '0.005', not 0.005 um"),
+    ('{"drc_rules": {"grid": 0.001}}', "the kit's grid is 0.001, not 0.005 um"),
+])
+def test_missing_or_garbled_kit_values(tmp_path, text, message):
+    kit = tmp_path / "kit.json"
+    if text is not None:
+        kit.write_text(text)
+    with pytest.raises(TemplateError, match=re.escape(message)):
+        load(kit=kit)
+
+
+def test_rule_missing_from_the_kit_table(tmp_path):
+    from errorguard.template import kit_values
+    values, _ = kit_values()
+    kit = tmp_path / "kit.json"
+    kit.write_text(json.dumps({"drc_rules": {key: value for key, value in values.items() if key != "Gat_d"}}))
+    with pytest.raises(TemplateError, match=r'kit_rules\."Gat\.d": the kit has no Gat_d'):
+        load(kit=kit)
+
+
+def test_kit_value_that_is_not_a_number(tmp_path):
+    from errorguard.template import kit_values
+    values, _ = kit_values()
+    kit = tmp_path / "kit.json"
+    kit.write_text(json.dumps({"drc_rules": {**values, "Cnt_a": "No value"}}))
+    with pytest.raises(TemplateError, match=r"the kit's Cnt_a is 'No value', not a number"):
+        load(kit=kit)

@@ -1,2 +1,2 @@
 # after a + line the error names the line where the faulty statement starts
-says = "eghv_case.spice:6: XMP: bad ng '0'"
+says = "eghv_case.spice:6: XMP: ng=0 gives no gate"

@@ -1,4 +1,4 @@
-* eghv_case: meg and mil are SPICE scale factors too: 1e-12meg is 1 um and 0.0177165mil is 0.449999 um, which is off the 5 nm grid
+* eghv_case: meg and mil are SPICE scale factors too: 1e-12meg is 1 um and 0.0177165mil is 0.4499991 um, just under the shortest NMOS
 .subckt eghv_case A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 XMN Y A VSS VSS sg13_hv_nmos w=1e-12meg l=0.0177165mil ng=1

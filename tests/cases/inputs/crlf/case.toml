@@ -1,0 +1,2 @@
+# CRLF line ends
+builds = true

@@ -1,0 +1,3 @@
+nmos = ["XMP"]
+pmos = ["XMN"]
+function = {"Y": "!A"}

@@ -79,41 +79,45 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
   without a scale factor is in metres. Blanks are allowed round `=`. A `+` line continues the statement before it, and
   comment lines may lie between. Comments are `*` lines, and the rest of a line from `;`, or from `$` or `//` after a
   blank. An error names the line where its statement starts.
-- **Sizes.** l and w/ng lie on the kit's 0.005 um grid. l runs from the rule table's `min_length` (0.45 um NMOS,
-  0.40 um PMOS) to 0.58 um, the longest gate that the 0.48 um gate pitch holds (Cnt.f). w/ng runs from `min_width`
-  (0.30 um) to the device band (1.27 um NMOS, 2.11 um PMOS); a wider device takes more gates with `ng=`.
+- **Sizes.** l runs from the rule table's `min_length` (0.45 um NMOS, 0.40 um PMOS) to 0.58 um, the longest gate
+  that the 0.48 um gate pitch holds (Cnt.f). w/ng runs from `min_width` (0.30 um) to the device band (1.27 um NMOS,
+  2.11 um PMOS), and a wider device takes more gates with `ng=`. Both lie on the kit's 0.005 um grid. ng and m are
+  SPICE numbers that must be whole.
 - **Connections.** An NMOS body is on VSS and a PMOS body on VDD, the ring that the device sits in. No gate is on a
   supply, no VDD on an NMOS diffusion and no VSS on a PMOS one. Every net inside the cell reaches two devices, and
   every signal port reaches a device.
 - **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`), `ties`
-  (True or False), `sites` (a whole number of at least 1, and no fewer than the devices need) and `function` (output
-  port to a Liberty expression of input ports). Every device is placed exactly once.
-- **Rule table.** Every entry present and no other. Lengths on the 0.005 um grid, the kit rules too (except the areas
-  M1.d and M2.d). `pins.access_points` and `tap.sites` at least 1. The stack checks of
-  [doc/template.rst](doc/template.rst), and the smallest device of each model drawable. `hardening.pairs` names cells
-  that have a schematic, each pair two different signal nets of that cell, and no pair twice.
+  (True or False), `sites` and `function` (output port to a Liberty expression of input ports). Every device is
+  placed exactly once. A cell is no narrower than its devices need and no wider than 82 sites, the widest cell that
+  fits between two taps 40 um apart. The recipe runs as Python, so a call of exit is refused but a recipe that never
+  ends hangs the build.
+- **Rule table.** Every entry present and no other. Lengths on the 0.005 um grid, and the rail, ring and ring pad
+  widths, which are drawn centred, in whole 0.01 um. Each kit rule equals the kit's own value in the table of its DRC
+  deck (`sg13g2_tech_default.json`, where Metal2 takes the Mn rules), except M2.c1, which that table doesn't hold.
+  `pins.access_points` and `tap.sites` at least 1. The stack checks of [doc/template.rst](doc/template.rst), and the
+  smallest device of each model drawable. `hardening.pairs` names cells that have a schematic, each pair two different
+  signal nets of that cell, and no pair twice.
 
 Anything else is refused: other parameters (`nf=`, `as=`, ...), a parameter given twice, `m=` other than 1,
 expressions, other dot commands and M lines. A refusal is one line on standard error, `CELL: FILE:LINE: what` or
 `error: FILE: ENTRY: what`, and the exit status is 1. The cell's GDS, LEF, Verilog and extracted netlist from an
 earlier build are removed, and so is the library's Liberty. A refused rule table removes the views of every cell asked
-for and the site LEF. The reader does not check that each kit rule value is the kit's own: a value on the grid that
-differs from the kit's builds, and the kit's DRC then finds it.
+for and the site LEF.
 
-Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The three largest and
-odd-sized ones are also run through the kit's DRC (`tests/test_input_drc.py`).
+Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The largest and the
+odd-sized ones that build are also run through the kit's DRC (`tests/test_input_drc.py`).
 
 | topic | cases |
 |---|---|
-| numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled` |
+| numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled`, `size_tiny`, `micron`, `counts_as_numbers`, `ng_fraction`, `value_missing` |
 | lengths | `l_shortest`, `l_longest`, `l_over_longest`, `l_060`, `l_odd_step`, `l_off_grid` |
-| widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid` |
-| rule values | `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1` |
+| widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid`, `w_odd_step`, `w_odd_step_fingers` |
+| rule values | `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `stack_entry` |
 | body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port`, `supply_lower` |
-| ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs` |
+| ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs`, `device_twice`, `pininfo_extra` |
 | parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
-| SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card` |
-| recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output` |
+| SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card`, `byte_order_mark`, `form_feed`, `crlf` |
+| recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output`, `recipe_exits`, `recipe_name_blank`, `recipe_wrong_row`, `sites_widest`, `sites_over_taps` |
 | hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
 
 ## Run times
