@@ -249,12 +249,15 @@ and which test or run covers it now. A part that is not built yet is named as su
      - The second run found widths of an odd number of grid steps drawn with their contacts half a step off the
        grid (8 layouts with off-grid and CntB errors), odd-step rail, ring and ring pad widths drawn off the grid, and
        15 kit rule values changed on the grid that built DRC-dirty. A device defined twice lost one of its copies, a
-       recipe that called exit ended without a message, ``sites = 100000`` ran on for minutes, and a form feed in a
-       comment or a byte order mark moved the reported line.
+       recipe that called exit ended without a message, ``sites = 100000`` ran on for minutes, a form feed in a
+       comment or a byte order mark moved the reported line, and a site name with a blank or a tap cell that is no
+       tie cell built.
      - serious
      - Contact columns are snapped to the grid. Centred widths must be whole 0.01 um, and each kit rule must equal
-       the value in the kit's own DRC rule table. Devices are unique, exit is refused, a cell may be at most 82
-       sites, and only a line feed ends a line. A recipe that loops for ever still hangs the build.
+       the value in the kit's DRC rule table, or for M2.c1 in its maximal deck. Devices are unique, exit is refused,
+       a cell may be at most 82 sites, only a line feed ends a line, and the site and tap cell are checked. A
+       recipe that loops for ever still hangs the build. A rerun of the probe on the fixed reader left that and a
+       recipe that raises KeyboardInterrupt.
      - ``w_odd_step``, ``w_odd_step_fingers`` (also kit DRC), ``rule_half_off_grid``, ``rule_not_kit``,
-       ``device_twice``, ``recipe_exits``, ``sites_over_taps``, ``form_feed``, ``byte_order_mark``,
-       ``tests/test_template.py``
+       ``endcap_not_kit``, ``device_twice``, ``recipe_exits``, ``sites_over_taps``, ``form_feed``,
+       ``byte_order_mark``, ``site_name_blank``, ``tap_not_tie``, ``tests/test_template.py``

@@ -1,6 +1,5 @@
 """One row cell: frame, devices, channel routing, tie contacts and pins."""
 
-import math
 from pathlib import Path
 
 from errorguard import layers
@@ -37,7 +36,15 @@ def build(name, template, folder=CELLS):
 
 
 def check_references(template, folder=CELLS):
-    """Every cell of hardening.pairs has a schematic, and each pair names two of its signal nets."""
+    """The tap cell is a tie cell, every cell of hardening.pairs has a schematic, and each pair names two of its
+    signal nets."""
+    tap = template.raw["tap"]["cell"]
+    recipes = [Path(place) / f"{tap}.py" for place in (folder, CELLS) if (Path(place) / f"{tap}.py").exists()]
+    if not recipes:
+        raise CellError(template.path, f"no cell {tap} in {shown(folder)} or {shown(CELLS)}", entry="tap.cell")
+    if not read_recipe(recipes[0]).ties:
+        raise CellError(template.path, f"{tap} is no tie cell ({shown(recipes[0])} does not set ties = True)",
+                        entry="tap.cell")
     for name, pairs in template.raw["hardening"]["pairs"].items():
         entry = f"hardening.pairs.{name}"
         path = Path(folder) / f"{name}.spice"
@@ -90,6 +97,9 @@ def check_devices(schematic, template):
         if SUPPLY[other] in (device.drain, device.source):
             raise schematic.error(device, f"{SUPPLY[other]} on {ARTICLE[kind]} {kind.upper()} diffusion")
 
+        if 2 * device.fingers > template.widest_cell:
+            raise schematic.error(device, f"ng={device.fingers} needs more than {template.widest_cell} sites, the widest "
+                                          f"cell that fits between two taps")
         length, width = device.length, round(device.width / device.fingers, 9)
         each = f"w/ng = {_size(width)}" if device.fingers > 1 else f"w={_size(width)}"
         _within(schematic, device, f"l={_size(length)}", length, sizes["min_length"], template.longest_gate,
@@ -232,11 +242,10 @@ def _logic(name, schematic, recipe, template):
 
 def _check_width(recipe, template, sites):
     """A cell must fit between two taps of the block's tap step."""
-    tap = template.raw["tap"]
-    widest = math.floor(round(tap["spacing"] / template.site, 6)) - tap["sites"]
-    if sites > widest:
-        raise CellError(recipe.path, f"{sites} sites are more than {widest}, the widest cell that fits between two "
-                                     f"taps {tap['spacing']} um apart (tap.spacing)", entry="sites")
+    if sites > template.widest_cell:
+        raise CellError(recipe.path, f"{sites} sites are more than {template.widest_cell}, the widest cell that fits "
+                                     f"between two taps {template.raw['tap']['spacing']} um apart (tap.spacing)",
+                        entry="sites")
 
 
 def _inner_ties(drawing, template, routing, levels, sites):

@@ -1,5 +1,6 @@
 """Cell schematics: the hand-written SPICE subcircuits in cells/, read by SPICE's own rules."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -76,7 +77,7 @@ def length(text):
 
 def _count(path, line, name, key, text):
     value = number(text)
-    if value is None or value != int(value):
+    if value is None or not math.isfinite(value) or value != int(value):
         raise SchematicError(path, f"{name}: {key}={text} is not a whole number", line=line)
     return int(value)
 

@@ -16,10 +16,10 @@ DEFAULT = ROOT / "rules" / "template.toml"
 GRID = 0.005
 
 # NUMBER is a length on the kit's grid, AREA any positive number, COUNT a whole number and SOME one of at least 1
-NUMBER, AREA, COUNT, SOME, TEXT, COUNTS, PAIRS = "number", "area", "count", "some", "text", "counts", "pairs"
+NUMBER, AREA, COUNT, SOME, TEXT, NAME, COUNTS, PAIRS = "number", "area", "count", "some", "text", "name", "counts", "pairs"
 
 SCHEMA = {
-    "site": {"name": TEXT, "width": NUMBER, "symmetry": TEXT},
+    "site": {"name": NAME, "width": NUMBER, "symmetry": TEXT},
     "row": {"height": NUMBER, "track_pitch": NUMBER, "rail_width": NUMBER},
     "pins": {"offset": NUMBER, "pitch": NUMBER, "access_points": SOME},
     "vddl": {"track": COUNT, "free_each_side": COUNT},
@@ -27,7 +27,7 @@ SCHEMA = {
     "edges": {"nwell_bottom": NUMBER, "nwell_past_vdd": NUMBER, "thick_oxide_past_edge": NUMBER,
               "pmos_psd_bottom": NUMBER},
     "ring": {"width": NUMBER, "pad": NUMBER, "contact_pitch": NUMBER, "nmos_tie": TEXT, "pmos_tie": TEXT},
-    "tap": {"cell": TEXT, "sites": SOME, "spacing": NUMBER},
+    "tap": {"cell": NAME, "sites": SOME, "spacing": NUMBER},
     "hardening": {"pair_distance": NUMBER, "pairs": PAIRS},
     "devices": {"sg13_hv_nmos": {"min_length": NUMBER, "min_width": NUMBER},
                 "sg13_hv_pmos": {"min_length": NUMBER, "min_width": NUMBER}},
@@ -35,9 +35,11 @@ SCHEMA = {
 
 AREA_RULES = ("M1.d", "M2.d")
 
-# the kit's DRC deck holds its rule values in one table, where Metal2 to Metal5 share the Mn rules and Mn.c1 is absent
-KIT_VALUES = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-NOT_IN_KIT_TABLE = ("M2.c1",)
+# The kit's DRC deck holds its rule values in one table, where Metal2 to Metal5 share the Mn rules. A rule that the
+# table lacks (M2.c1) is read from the end of its description in the maximal deck, "... = 0.05".
+KIT_DECKS = Path("libs.tech/klayout/tech/drc/rule_decks")
+KIT_VALUES, KIT_MAXIMAL = "sg13g2_tech_default.json", "sg13g2_maximal.drc"
+DESCRIBED = re.compile(r'output\("([^"]+)", "[^"]*= ([0-9]*\.?[0-9]+)"\)')
 
 # widths that are drawn about a grid point, so their halves must lie on the grid too
 CENTRED = (("row", "rail_width"), ("ring", "width"), ("ring", "pad"))
@@ -73,6 +75,10 @@ def _check_value(where, kind, value):
     if kind == TEXT:
         if not isinstance(value, str) or not value.strip():
             raise _Bad(f"{where}: expected a name, got {value!r}")
+        return value
+    if kind == NAME:
+        if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+            raise _Bad(f"{where}: expected a name of letters, digits and underscores, got {value!r}")
         return value
     if kind == COUNTS:
         if not isinstance(value, list):
@@ -143,6 +149,12 @@ class Template:
     @property
     def site(self):
         return self.raw["site"]["width"]
+
+    @property
+    def widest_cell(self):
+        """Sites of the widest cell that fits between two taps of the block's tap step."""
+        tap = self.raw["tap"]
+        return math.floor(round(tap["spacing"] / self.site, 6)) - tap["sites"]
 
     @property
     def gate_room(self):
@@ -298,33 +310,43 @@ def _check_stack(template):
         raise _Bad("; ".join(problems))
 
 
-def kit_values(path=None):
-    """The kit's rule values by rule name, and the file they came from."""
-    path = Path(path) if path else Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / KIT_VALUES
+def kit_values(folder=None):
+    """The kit's rule values: (table by key, its file, described values by rule name, their file)."""
+    folder = Path(folder) if folder else Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / KIT_DECKS
+    table, maximal = folder / KIT_VALUES, folder / KIT_MAXIMAL
     try:
-        values = json.loads(path.read_text())["drc_rules"]
+        values = json.loads(table.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise TemplateError(path, f"cannot read the kit's rule values ({type(error).__name__}: {error})") from None
+        raise TemplateError(table, f"cannot read the kit's rule values ({type(error).__name__}: {error})") from None
     if not isinstance(values, dict):
-        raise TemplateError(path, "the kit's rule values are not a table")
-    return values, path
+        raise TemplateError(table, "the kit's rule values are not a table")
+    try:
+        described = {name: float(value) for name, value in DESCRIBED.findall(maximal.read_text())}
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(maximal, f"cannot read the kit's maximal deck ({type(error).__name__})") from None
+    return values, table, described, maximal
 
 
 def _check_kit(rules, kit):
     """Every rule value is the kit's own, and so is the grid."""
-    values, path = kit
+    values, table, described, maximal = kit
     problems = []
     if values.get("grid") != GRID:
-        problems.append(f"the kit's grid is {values.get('grid')!r}, not {GRID} um ({shown(path)})")
+        problems.append(f"the kit's grid is {values.get('grid')!r}, not {GRID} um ({shown(table)})")
     for name, value in rules.items():
         key = re.sub(r"^M2\.", "Mn.", name).replace(".", "_")
-        if key not in values:
-            if name not in NOT_IN_KIT_TABLE:
-                problems.append(f'kit_rules."{name}": the kit has no {key} ({shown(path)})')
-        elif isinstance(values[key], bool) or not isinstance(values[key], (int, float)):
-            problems.append(f"the kit's {key} is {values[key]!r}, not a number ({shown(path)})")
-        elif abs(values[key] - value) > 1e-9:
-            problems.append(f'kit_rules."{name}": {value} differs from the kit\'s {values[key]} ({key} in {shown(path)})')
+        if key in values:
+            kit, source = values[key], f"{key} in {shown(table)}"
+        elif name in described:
+            kit, source = described[name], f"{name} in {shown(maximal)}"
+        else:
+            problems.append(f'kit_rules."{name}": the kit has no {key} ({shown(table)}) and describes no {name} '
+                            f"({shown(maximal)})")
+            continue
+        if isinstance(kit, bool) or not isinstance(kit, (int, float)):
+            problems.append(f"the kit's {key} is {kit!r}, not a number ({shown(table)})")
+        elif abs(kit - value) > 1e-9:
+            problems.append(f'kit_rules."{name}": {value} differs from the kit\'s {kit} ({source})')
     if problems:
         raise _Bad("; ".join(problems))
 

@@ -1,10 +1,12 @@
 import dataclasses
 import json
+import os
 import re
+from pathlib import Path
 
 import pytest
 
-from errorguard.template import DEFAULT, TemplateError, load
+from errorguard.template import DEFAULT, KIT, KIT_DECKS, TemplateError, load
 
 
 def variant(tmp_path, changes):
@@ -125,35 +127,50 @@ def test_rule_values_are_the_kits(tmp_path):
         load(variant(tmp_path, {'"M2.b" = ': '"M2.b" = 0.22'}))
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "cannot read the kit's rule values"),
-    ("{", "cannot read the kit's rule values"),
-    ('{"rules": {}}', "cannot read the kit's rule values"),
-    ('{"drc_rules": []}', "the kit's rule values are not a table"),
-    ('{"drc_rules": {"grid": "0.005"}}', "the kit's grid is '0.005', not 0.005 um"),
-    ('{"drc_rules": {"grid": 0.001}}', "the kit's grid is 0.001, not 0.005 um"),
+def kit_folder(tmp_path, table=None, maximal=None):
+    """A copy of the kit's two rule value files, either replaced by the text given."""
+    folder = tmp_path / "kit"
+    folder.mkdir()
+    decks = rules_folder()
+    for name, text in (("sg13g2_tech_default.json", table), ("sg13g2_maximal.drc", maximal)):
+        if text != "absent":
+            (folder / name).write_text((decks / name).read_text() if text is None else text)
+    return folder
+
+
+def rules_folder():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / KIT_DECKS
+
+
+@pytest.mark.parametrize("table, maximal, message", [
+    ("absent", None, "cannot read the kit's rule values"),
+    ("{", None, "cannot read the kit's rule values"),
+    ('{"rules": {}}', None, "cannot read the kit's rule values"),
+    ('{"drc_rules": []}', None, "the kit's rule values are not a table"),
+    ('{"drc_rules": {"grid": "0.005"}}', None, "the kit's grid is '0.005', not 0.005 um"),
+    ('{"drc_rules": {"grid": 0.001}}', None, "the kit's grid is 0.001, not 0.005 um"),
+    (None, "absent", "cannot read the kit's maximal deck"),
+    (None, "", 'kit_rules."M2.c1": the kit has no Mn_c1'),
+    (None, 'output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.04")', "kit_rules.\"M2.c1\": 0.05 differs from the kit's 0.04 (M2.c1 in"),
 ])
-def test_missing_or_garbled_kit_values(tmp_path, text, message):
-    kit = tmp_path / "kit.json"
-    if text is not None:
-        kit.write_text(text)
+def test_missing_or_garbled_kit_values(tmp_path, table, maximal, message):
     with pytest.raises(TemplateError, match=re.escape(message)):
-        load(kit=kit)
+        load(kit=kit_folder(tmp_path, table, maximal))
+
+
+def test_kit_values_read_from_both_files(tmp_path):
+    assert load(kit=kit_folder(tmp_path)).rule("M2.c1") == 0.05
 
 
 def test_rule_missing_from_the_kit_table(tmp_path):
-    from errorguard.template import kit_values
-    values, _ = kit_values()
-    kit = tmp_path / "kit.json"
-    kit.write_text(json.dumps({"drc_rules": {key: value for key, value in values.items() if key != "Gat_d"}}))
+    values = json.loads((rules_folder() / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    del values["Gat_d"]
     with pytest.raises(TemplateError, match=r'kit_rules\."Gat\.d": the kit has no Gat_d'):
-        load(kit=kit)
+        load(kit=kit_folder(tmp_path, json.dumps({"drc_rules": values})))
 
 
 def test_kit_value_that_is_not_a_number(tmp_path):
-    from errorguard.template import kit_values
-    values, _ = kit_values()
-    kit = tmp_path / "kit.json"
-    kit.write_text(json.dumps({"drc_rules": {**values, "Cnt_a": "No value"}}))
+    values = json.loads((rules_folder() / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    values["Cnt_a"] = "No value"
     with pytest.raises(TemplateError, match=r"the kit's Cnt_a is 'No value', not a number"):
-        load(kit=kit)
+        load(kit=kit_folder(tmp_path, json.dumps({"drc_rules": values})))

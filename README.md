@@ -93,8 +93,10 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
   ends hangs the build.
 - **Rule table.** Every entry present and no other. Lengths on the 0.005 um grid, and the rail, ring and ring pad
   widths, which are drawn centred, in whole 0.01 um. Each kit rule equals the kit's own value in the table of its DRC
-  deck (`sg13g2_tech_default.json`, where Metal2 takes the Mn rules), except M2.c1, which that table doesn't hold.
-  `pins.access_points` and `tap.sites` at least 1. The stack checks of [doc/template.rst](doc/template.rst), and the
+  deck (`sg13g2_tech_default.json`, where Metal2 takes the Mn rules). M2.c1, which that table lacks, is read from the
+  end of its description in the kit's maximal deck.
+  `pins.access_points` and `tap.sites` at least 1. `site.name` and `tap.cell` are names of letters, digits and
+  underscores, and `tap.cell` is a tie cell of the cell folder or `cells/`. The stack checks of [doc/template.rst](doc/template.rst), and the
   smallest device of each model drawable. `hardening.pairs` names cells that have a schematic, each pair two different
   signal nets of that cell, and no pair twice.
 
@@ -109,10 +111,10 @@ odd-sized ones that build are also run through the kit's DRC (`tests/test_input_
 
 | topic | cases |
 |---|---|
-| numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled`, `size_tiny`, `micron`, `counts_as_numbers`, `ng_fraction`, `value_missing` |
+| numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled`, `size_tiny`, `micron`, `counts_as_numbers`, `ng_fraction`, `ng_huge`, `ng_infinite`, `value_missing` |
 | lengths | `l_shortest`, `l_longest`, `l_over_longest`, `l_060`, `l_odd_step`, `l_off_grid` |
 | widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid`, `w_odd_step`, `w_odd_step_fingers` |
-| rule values | `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `stack_entry` |
+| rule values | `tap_not_tie`, `tap_missing`, `site_name_blank`, `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `endcap_not_kit`, `stack_entry` |
 | body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port`, `supply_lower` |
 | ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs`, `device_twice`, `pininfo_extra` |
 | parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
