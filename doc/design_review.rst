@@ -256,8 +256,8 @@ and which test or run covers it now. A part that is not built yet is named as su
      - Contact columns are snapped to the grid. Centred widths must be whole 0.01 um, and each kit rule must equal
        the value in the kit's DRC rule table, or for M2.c1 in its maximal deck. Devices are unique, exit is refused,
        a cell may be at most 82 sites, only a line feed ends a line, and the site and tap cell are checked. A
-       recipe that loops for ever still hangs the build. A rerun of the probe on the fixed reader left that and a
-       recipe that raises KeyboardInterrupt.
+       recipe that loops for ever still hangs the build. A rerun of the probe at commit 311394a refused 338 inputs
+       and built 120, all clean in the kit's DRC, and left that case and a recipe that raises KeyboardInterrupt.
      - ``w_odd_step``, ``w_odd_step_fingers`` (also kit DRC), ``rule_half_off_grid``, ``rule_not_kit``,
        ``endcap_not_kit``, ``device_twice``, ``recipe_exits``, ``sites_over_taps``, ``form_feed``,
        ``byte_order_mark``, ``site_name_blank``, ``tap_not_tie``, ``tests/test_template.py``

@@ -5,7 +5,7 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from errorguard.errors import InputError, shown
@@ -123,7 +123,7 @@ def _check_table(where, schema, table):
 class Template:
     raw: dict
     rules: dict
-    path: Path = field(default=DEFAULT)
+    path: Path = DEFAULT
 
     def __getitem__(self, section):
         return self.raw[section]
