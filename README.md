@@ -138,6 +138,9 @@ includes the cells, the extraction and the characterisation that it depends on.
 | `make block` | 43 s | 52 s |
 | `signoff run signoff/hvrows.toml`, with its three planted faults | 1 min 59 s | 2 min 40 s |
 
+With the generator input cases (commit 9e78502, 8 cores), the whole `.ci/run` took 5 min 6 s and pytest 110 s for
+443 tests. In separate runs of their files, the input cases took 2 s and their kit DRC runs 17 s to 19 s.
+
 Most of the pytest time is the tests that run ngspice sweeps or the kit's DRC: the comparison of the lowest-VDD
 search with its plain sweep (about 50 s), and the kit DRC runs of the VDDL, gap and density tests (about 20 s, 26 s
 and 8 s). The planted faults take most of the signoff time, because `vddl_band_open` runs `make block` twice, on a
