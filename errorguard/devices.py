@@ -1,10 +1,9 @@
 """Device primitives: contacts, vias, MOS fingers and tie rings, drawn as rectangles."""
 
-import math
 from dataclasses import dataclass, field
 
 from errorguard import layers
-from errorguard.template import GRID
+from errorguard.template import grid_below
 
 
 @dataclass(frozen=True)
@@ -88,7 +87,7 @@ def contact_column(template, low, high):
     first = (low + high) / 2 - (count - 1) * (size + space) / 2
 
     # an odd number of grid steps of slack would put the column half a step off the grid
-    first = math.floor(round(first / GRID, 6)) * GRID
+    first = grid_below(first)
     return [round(first + at * (size + space), 4) for at in range(count)]
 
 

@@ -60,6 +60,11 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) <= 1e-6
 
 
+def grid_below(value):
+    """The grid point at or below value."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 4)
+
+
 def _check_value(where, kind, value):
     if kind in (NUMBER, AREA):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -160,7 +165,7 @@ class Template:
     def gate_room(self):
         """Room from a gate column's centre to each edge of its gate: the gate pitch less half a contact and Cnt.f."""
         room = self.raw["pins"]["pitch"] - self.rule("Cnt.a") / 2 - self.rule("Cnt.f")
-        return round(math.floor(round(room / GRID, 6)) * GRID, 4)
+        return grid_below(room)
 
     @property
     def longest_gate(self):
@@ -168,7 +173,7 @@ class Template:
         return round(2 * self.gate_room, 4)
 
     def gate_edges(self, x, length):
-        left = round(math.floor(round(length / 2 / GRID, 6)) * GRID, 4)
+        left = grid_below(length / 2)
         return round(x - left, 4), round(x - left + length, 4)
 
     # contact and via pads
