@@ -5,66 +5,110 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
 CELLS := eghv_inv_1 eghv_tap
+CORNERS := tt ss
 
-.PHONY: all cells extract lib doc block platform density test unit signoff commit-views clean
+# what each step writes
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/eghv_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/eghv_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+TEMPLATE_DOC := build/doc/template.rst
+PLATFORM := $(addprefix build/platform/,lef/tech.lef lef/eghv.lef sg13g2.lyt sg13g2.lyp sg13g2.map make_tracks.tcl \
+	rules.mk lib/eghv_tt.lib lib/eghv_ss.lib $(notdir $(wildcard block/platform/*)))
+BLOCK := $(addprefix build/block/6_final.,odb gds def v)
+DENSITY := build/density/block_density.txt
+
+# what each step reads
+SCHEMATICS := $(CELLS:%=cells/%.spice)
+RECIPES := $(CELLS:%=cells/%.py)
+GENERATOR := rules/template.toml errorguard/characterise/logic.py errorguard/views/__init__.py errorguard/views/gds.py \
+	errorguard/views/lef.py $(filter-out errorguard/platform.py errorguard/blockcheck.py errorguard/density.py,\
+	$(wildcard errorguard/*.py))
+CHARACTERISER := $(wildcard errorguard/characterise/*.py) errorguard/views/liberty.py errorguard/views/verilog.py \
+	signoff/hvrows.limits.toml
+
+.PHONY: all cells extract lib doc platform block density test unit signoff commit-views clean
+.DELETE_ON_ERROR:
 
 all: cells lib doc
+cells: $(GDS) $(LEF)
+extract: $(EXTRACTED)
+lib: $(LIBERTY) $(VERILOG)
+doc: $(TEMPLATE_DOC)
+platform: $(PLATFORM)
+block: $(BLOCK)
+density: $(DENSITY)
 
 $(READY): requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-cells: | $(READY)
+$(GDS) $(LEF) &: $(SCHEMATICS) $(RECIPES) $(GENERATOR) | $(READY)
 	$(PYTHON) -m errorguard.build $(CELLS)
 
 # Magic's extraction through signoff, so that we characterise the very netlist that signoff simulates
-extract: cells
+$(EXTRACTED) &: $(GDS) signoff/hvrows.toml
 	signoff extract signoff/hvrows.toml $(CELLS)
 
-lib: extract | $(READY)
+# Every ngspice run is kept in build/runs by a hash of its deck, netlist and models, so a rebuild
+# simulates only the runs that a change touched.
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(SCHEMATICS) $(RECIPES) $(CHARACTERISER) | $(READY)
 	$(PYTHON) -m errorguard.characterise $(CELLS)
 
-doc: | $(READY)
+$(TEMPLATE_DOC): doc/template_tables.py rules/template.toml errorguard/template.py | $(READY)
 	mkdir -p build/doc
-	$(PYTHON) doc/template_tables.py > build/doc/template.rst
+	$(PYTHON) doc/template_tables.py > $@
 
 # After a change that moves them, copy the views just built over the committed ones.
-commit-views: cells lib doc
+commit-views: $(LEF) $(LIBERTY) $(VERILOG) $(TEMPLATE_DOC)
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	cp build/doc/template.rst doc/template.rst
+	cp $(TEMPLATE_DOC) doc/template.rst
 
-# The routed block, from our own platform folder, with the flow of $(FLOW_HOME).
+# The routed block, from our own platform folder, with the flow of $(FLOW_HOME). The platform takes the
+# committed Liberty, which signoff's rebuilt check holds equal to the one just built, so that the block
+# never waits for characterisation.
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RUN := build/block/flow
 BLOCK_RESULTS := $(BLOCK_RUN)/results/hvrows/block/base
 FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	HVROWS=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(shell nproc)
 
-platform: cells lib
-	$(PYTHON) -m errorguard.platform --out build/platform
+$(PLATFORM) &: $(LEF) $(CORNERS:%=lib/eghv_%.lib) $(wildcard block/platform/*) rules/template.toml \
+		errorguard/platform.py errorguard/template.py | $(READY)
+	$(PYTHON) -m errorguard.platform --out build/platform --liberty lib
 
-block: platform
+# The block check reads the flow's results, and only a block that passes is copied to build/block.
+$(BLOCK) &: $(PLATFORM) $(GDS) $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl) errorguard/blockcheck.py \
+		| $(READY)
 	rm -rf $(BLOCK_RUN) build/block/6_final.*
 	$(FLOW) finish
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/
-	$(PYTHON) -m errorguard.blockcheck --def build/block/6_final.def --gds build/block/6_final.gds --top block \
-		--netlist block/block.v --final build/block/6_final.v
+	$(PYTHON) -m errorguard.blockcheck --def $(BLOCK_RESULTS)/6_final.def --gds $(BLOCK_RESULTS)/6_final.gds \
+		--top block --netlist block/block.v --final $(BLOCK_RESULTS)/6_final.v
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
+		$(BLOCK_RESULTS)/6_final.v build/block/
 
 # the kit's density and antenna decks on the merged block
-density: block
-	$(PYTHON) -m errorguard.density build/block/6_final.gds --top block --out build/density/block_density.txt
+$(DENSITY): build/block/6_final.gds errorguard/density.py | $(READY)
+	$(PYTHON) -m errorguard.density build/block/6_final.gds --top block --out $@
 
 unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells lib block
+signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK)
 	signoff run signoff/hvrows.toml
 
-test: unit signoff density
+# The ledger counts our ngspice runs, those of signoff's fault copies too, which is why it is named by
+# its full path.
+LEDGER := $(CURDIR)/build/runs/test.ledger
+test: | $(READY)
+	mkdir -p build/runs && : > $(LEDGER)
+	HVROWS_LEDGER=$(LEDGER) $(MAKE) --no-print-directory unit signoff density; status=$$?; \
+		$(PYTHON) -m errorguard.characterise.ngspice $(LEDGER) && exit $$status
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/char build/doc build/signoff build/extracted \
-		build/platform build/block build/density
+		build/platform build/block build/density build/runs

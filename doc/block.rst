@@ -40,7 +40,9 @@ Platform
 The platform is ours. ``errorguard/platform.py`` writes ``build/platform`` at run time: it copies the kit's
 technology LEF and KLayout technology files (with the layer map given by its full path, because the flow reads the
 technology file from its results folder), joins our site and cell LEFs into one file, copies the sources of
-``block/platform/`` and writes two files from ``rules/template.toml``.
+``block/platform/`` and writes two files from ``rules/template.toml``. It also copies the committed Liberty files
+from ``lib/``, not the ones in ``build/lib``, so that ``make block`` never waits for characterisation. signoff's
+rebuilt check holds the committed files equal to the ones just built.
 
 =================  ========================================================================================
 file               contents

@@ -16,6 +16,16 @@ with its deck, its ``.spiceinit`` (``set num_threads=1``, and the OSDI files) an
 what ``nproc`` prints, so ``taskset -c 0,1`` gives two workers. An ngspice error, a non-zero exit, a missing or
 unreadable measure, or an output that has not settled stops the build with the run's folder named.
 
+Every run that succeeds is kept in ``build/runs/`` under the sha256 of its deck, in which each included file stands
+for the digest of its content and of the files that it includes in turn (the kit's model files among them), together
+with the ``.spiceinit``, the OSDI files and the ngspice program. A run whose key is kept is read from there and not
+simulated again. A rebuild after a change to the Liberty writer therefore simulates nothing, and neither does a copy
+of the project with its build folder, which is what signoff makes for each planted fault. An entry is read only when
+its stored checksum matches its text and every measure in it parses, and a truncated or garbled entry is simulated
+again. The characteriser prints how many runs it simulated and how many it reused, and ``make test`` prints the same
+for every ngspice run of ours during the tests and signoff's fault copies. ``.ci/run`` empties ``build/runs/`` first,
+so every CI run simulates every figure at least once.
+
 Corners
 -------
 

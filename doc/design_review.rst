@@ -5,7 +5,9 @@ The plan was read by three reviewers for ordinary operation, limits and mode cha
 second reading of the plan added three cases (S1 to S3). T1 came up when the row template was settled, C1 and C2
 while the characteriser was built, B1 to B8 with the first routed block, G1 to G9 from a seeded run of 165 mutated
 generator inputs through ``make cells``, and G10 from a second seeded run of 460 mutated inputs against the
-reworked reader, whose built layouts went through the kit's DRC. Each row says what fails, how bad it is, what we changed,
+reworked reader, whose built layouts went through the kit's DRC. A third reading, of the plan for the latch, its
+critical charge and the clock gate, gave H1 to H5, and a review of the landed work with seeded probes of 300 inputs
+and 3,000 channels gave G11 to G16 and W1. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -256,8 +258,101 @@ and which test or run covers it now. A part that is not built yet is named as su
      - Contact columns are snapped to the grid. Centred widths must be whole 0.01 um, and each kit rule must equal
        the value in the kit's DRC rule table, or for M2.c1 in its maximal deck. Devices are unique, exit is refused,
        a cell may be at most 82 sites, only a line feed ends a line, and the site and tap cell are checked. A
-       recipe that loops for ever still hangs the build. A rerun of the probe at commit 311394a refused 338 inputs
+       recipe that loops for ever still hung the build (see G11). A rerun of the probe at commit 311394a refused 338 inputs
        and built 120, all clean in the kit's DRC, and left that case and a recipe that raises KeyboardInterrupt.
      - ``w_odd_step``, ``w_odd_step_fingers`` (also kit DRC), ``rule_half_off_grid``, ``rule_not_kit``,
        ``endcap_not_kit``, ``device_twice``, ``recipe_exits``, ``sites_over_taps``, ``form_feed``,
        ``byte_order_mark``, ``site_name_blank``, ``tap_not_tie``, ``tests/test_template.py``
+   * - H1
+     - Two clock halves that each write one node of each value let one strike on a clock inverter write two storage
+       nodes of opposite value, which then hold each other's restoring devices off.
+     - serious
+     - The latch is not built yet. No single clock node may open a write path to two storage nodes.
+     - ``plan:cell:eghv_dlhq_1``, ``hvrows:spec:dlhq_clock_qcrit``
+   * - H2
+     - Striking pairs of nodes away from their own levels lists neighbours of opposite value that no particle hits
+       together, and the pair distance check then fails a clean latch.
+     - serious
+     - Not built yet. Pairs are struck with one sign on two nodes of one value, listed only when their joint
+       critical charge lies under both single figures, and measured between drains of one type.
+     - ``plan:spec:dlhq_pair_qcrit``, ``plan:fault:pair_distance``
+   * - H3
+     - The kit's clock gate judged with our 3.3 V latch never shows an upset, because its 1.2 V GCLK pulse never
+       reaches that latch's threshold.
+     - serious
+     - Not built yet. Each clock gate is judged with a latch of its own library at its own supply.
+     - ``plan:bench:kit_comparison``
+   * - H4
+     - One ``.ci/run`` characterised the library five times (``make``, ``make test``, the swapped-edges fault and
+       both copies of the VDDL band fault), which with the latch's and clock gate's setup and hold searches breaks
+       the 60-minute budget on two cores.
+     - serious
+     - Make targets are the files they write, with their sources as prerequisites. Every ngspice run is kept in
+       ``build/runs`` by the sha256 of its deck with the content of every file it includes, and the platform takes
+       the committed Liberty, so ``make block`` never characterises. A CI run now simulates each figure once.
+     - ``tests/test_runs.py``, ``tests/test_platform.py``, the run counts that ``make test`` prints
+   * - H5
+     - With CLK low and GATE at 1, a strike on the clock gate's NAND node pulses GCLK, and a check made with CLK high
+       never sees it.
+     - serious
+     - Not built yet. The output stage is struck in both clock phases.
+     - ``plan:bench:critical_charge_clock``, ``hvrows:spec:lgcp_clock_qcrit``
+   * - G11
+     - A recipe ran as Python, so ``while True: pass`` hung the build, ``raise KeyboardInterrupt`` ended in a
+       traceback, and ``import os; os._exit(0)`` exited 0 with no views and no message.
+     - serious
+     - Recipes are parsed with Python's ``ast`` module and never run. Only assignments of literal values are taken,
+       each name once, and any other statement is refused with its line.
+     - ``recipe_loops``, ``recipe_interrupt``, ``recipe_os_exit``, ``recipe_exits``, ``recipe_expression``,
+       ``recipe_set_twice``, ``recipe_docstring``
+   * - G12
+     - ``rail_width = 0.22`` built both cells, each with four M1.c1 errors at the rail contacts on the cell edges.
+     - minor
+     - The rule table reader refuses a rail narrower than a contact with its Metal1 endcap enclosure above and below
+       it (Cnt.a plus twice M1.c1, 0.26 um).
+     - ``rail_narrowest`` (also kit DRC), ``rail_under_narrowest``, ``tests/test_template.py``
+   * - G13
+     - An NMOS with its source on its gate's net built, passed LVS and failed M1.b twice, at a 0.12 um notch between
+       the gate pad and a Via1 pad of the same net one level above. The same notch came up in 84 of 280 placements, in a probe of
+       buffers, NAND2, NOR2 and AOI21 cells with no diode at all.
+     - serious
+     - A diffusion column on the net of the gate beside it is joined to the gate pad in the terminal row and left out
+       of the channel, and Metal1 fills the gap between two pads of one net on neighbouring levels of a column. The
+       library cells draw the same as before.
+     - ``nmos_source_on_gate``, ``pmos_source_on_gate``, ``diode_pair``, ``buffer_gate_notch``, ``aoi21_via_notch``
+       (all also kit DRC)
+   * - G14
+     - A tap schematic with a signal port and no devices built, and LVS then failed on a port without a label.
+     - minor
+     - A signal port that reaches no device is refused in every cell, with or without devices.
+     - ``tie_signal_port``
+   * - G15
+     - ``sites = 83`` in the tap's recipe built a 39.84 um tap, past the 82-site limit, and a tap recipe did not have
+       to agree with the rule table's ``tap.sites``.
+     - minor
+     - The tap's recipe must give the table's ``tap.sites``, every tie cell is held to 82 sites, and the table
+       reader refuses a ``tap.sites`` that leaves no room for a cell.
+     - ``tap_sites_over_table``, ``tap_sites_under_table``, ``tap_sites_equal``, ``tie_widest``, ``tie_over_taps``
+   * - G16
+     - A PMOS with its source on its gate's net was refused with a message about the rule table's
+       ``ring.contact_pitch``, a change to the schematic blamed on the table.
+     - minor
+     - The join of G13 routes it like the inverter. A ring gap that is still too wide names the recipe and the nets
+       whose wires take the columns, and the table reader refuses a pitch under 0.72 um, which no cell could meet.
+     - ``pmos_source_on_gate``, ``ring_contacts_far``, ``tests/test_build.py``
+   * - G17
+     - Two fingers of unequal width sharing a diffusion column, with gates longer than 0.52 um, left the wider
+       finger's Activ 0.04 um from the narrower gate's endcap (Gat.d), in NMOS and PMOS rows. Found while the G13
+       cases were run through the kit's DRC.
+     - serious
+     - Activ round a contact column spans only the height that both neighbours share, and Activ reaches Act.c
+       (0.23 um, now in the rule table) past a long gate.
+     - ``w_unequal_neighbours``, ``w_unequal_neighbours_pmos`` (both kit DRC)
+   * - W1
+     - The left-edge fill put a net with no constraint on a level that a constrained pair needed, so 33 of 3,000
+       drawn channels that route with one trunk per net were refused.
+     - minor
+     - Where the fill fails, a search places the nets below-first, longest constraint chain first, and stops after
+       20,000 level trials. A channel that the fill routes keeps its routing, so eghv_inv_1 and eghv_tap draw the
+       same as before. ``Channel.blocked`` is marked as (level, column) pairs.
+     - ``tests/test_route.py`` (the three channels of the probe, the trial limit, 300 seeded channels)

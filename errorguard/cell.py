@@ -188,17 +188,26 @@ def _logic(name, schematic, recipe, template):
     lengths = {device.name: device.length for device in schematic.devices}
 
     # devices and their channel terminals
-    terminals, diffusions = {}, {}
+    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
+    terminals, diffusions, pads = {}, {}, {}
     for kind, fingers in rows.items():
         nets, gates, spans = mos_row(drawing, template, kind, fingers, widths, lengths)
+        level = -1 if kind == "nmos" else len(levels)
+        for column, net in gates.items():
+            pads.setdefault(column, set()).add((level, net))
+
+        # A diffusion column on the net of the gate beside it (a diode, or a source on the gate's net) is joined to
+        # the gate pad in the terminal row and left out of the channel. Routed, it would take one more column through
+        # both ring rows and could leave the ring contacts too far apart.
+        joined = {(gate, column) for gate, net in gates.items() for column in (gate - 1, gate + 1)
+                  if nets.get(column) == net}
         side = terminals.setdefault(kind, {})
         side.update(gates)
         for column, net in nets.items():
-            if net != SUPPLY[kind]:
+            if net != SUPPLY[kind] and column not in {diffusion for _, diffusion in joined}:
                 side[column] = net
-        diffusions[kind] = (nets, spans)
+        diffusions[kind] = (nets, spans, joined)
 
-    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
     channel = Channel(sites, tuple(Level(f"track{track}", track in template.raw["channel"]["trunks"]) for track in levels))
     routing = route(channel, terminals["nmos"], terminals["pmos"])
     ys = {-1: template.y(template.raw["channel"]["bottom"]), len(levels): template.y(template.raw["channel"]["top"])}
@@ -208,16 +217,20 @@ def _logic(name, schematic, recipe, template):
     # source and drain straps
     half = template.rule("M1.a") / 2
     cap = template.rule("Cnt.a") / 2 + template.rule("M1.c1")
-    for kind, (nets, spans) in diffusions.items():
+    for kind, (nets, spans, joined) in diffusions.items():
+        terminal = ys[-1] if kind == "nmos" else ys[len(levels)]
         for column, net in nets.items():
             x = template.x(column)
             centres = contact_column(template, *spans[column])
             low, high = centres[0] - cap, centres[-1] + cap
             if net == SUPPLY[kind]:
                 low, high = (0, high) if kind == "nmos" else (low, template.height)
-            elif net in routed:
-                low, high = (low, max(high, ys[-1])) if kind == "nmos" else (min(low, ys[len(levels)]), high)
+            elif net in routed or column in {diffusion for _, diffusion in joined}:
+                low, high = (low, max(high, terminal)) if kind == "nmos" else (min(low, terminal), high)
             drawing.rect(layers.Metal1, x - half, low, x + half, high, net)
+        for gate, column in sorted(joined):
+            left, right = sorted((template.x(gate), template.x(column)))
+            drawing.rect(layers.Metal1, left - half, terminal - half, right + half, terminal + half, nets[column])
 
     # channel wiring
     for trunk in routing.trunks:
@@ -234,7 +247,8 @@ def _logic(name, schematic, recipe, template):
             drawing.rect(layers.Metal2, x - template.rule("M2.a") / 2, low - cap2, x + template.rule("M2.a") / 2, high + cap2,
                          piece.net)
 
-    _inner_ties(drawing, template, routing, levels, sites)
+    _fill_notches(drawing, template, routing, pads, ys)
+    _inner_ties(drawing, template, recipe, routing, levels, sites)
     _pins(drawing, template, schematic)
     _check_vddl(drawing, template)
     return drawing
@@ -248,23 +262,54 @@ def _check_width(recipe, template, sites):
                         entry="sites")
 
 
-def _inner_ties(drawing, template, routing, levels, sites):
+def _fill_notches(drawing, template, routing, gates, ys):
+    """Metal across the notch between two pads of one net on neighbouring levels of a column (M1.b, M2.b).
+
+    Such pads meet where a net's branch jumps a trunk on Metal2 one level after its gate pad or after an earlier jump.
+    """
+    vias = {}
+    for piece in routing.pieces:
+        if piece.layer == 2:
+            vias.setdefault(piece.column, set()).update({(piece.low, piece.net), (piece.high, piece.net)})
+    pads = {column: gates.get(column, set()) | vias.get(column, set()) for column in set(gates) | set(vias)}
+
+    width, height = template.via_pad
+    metal2 = template.rule("V1.a") + 2 * template.rule("M2.c1")
+    for layer, columns, pad_width, pad_height, space in (
+            (layers.Metal1, pads, width, height, template.rule("M1.b")),
+            (layers.Metal2, vias, template.rule("M2.a"), metal2, template.rule("M2.b"))):
+        for column, found in sorted(columns.items()):
+            for low, net in sorted(found):
+                if (low + 1, net) not in found:
+                    continue
+                bottom, top = ys[low] + pad_height / 2, ys[low + 1] - pad_height / 2
+                if 0 < top - bottom < space - 1e-9:
+                    x = template.x(column)
+                    drawing.rect(layer, x - pad_width / 2, bottom, x + pad_width / 2, top, net)
+
+
+def _inner_ties(drawing, template, recipe, routing, levels, sites):
     """Contacts on the inner ring sides, on every column that no wire of the channel needs there."""
     pad, pitch = template.raw["ring"]["pad"], template.raw["ring"]["contact_pitch"]
     for track in template.raw["channel"]["ring_rows"]:
         row = levels.index(track)
-        taken = set()
+        taken = {}
         for piece in routing.pieces:
             if piece.layer == 1 and piece.low <= row <= piece.high:
-                taken.add(piece.column)
+                taken.setdefault(piece.column, set()).add(piece.net)
             if piece.layer == 2 and ({piece.low, piece.high} & {row - 1, row, row + 1}):
-                taken.add(piece.column)
+                taken.setdefault(piece.column, set()).add(piece.net)
         free = [column for column in range(1, sites - 1) if column not in taken]
         stops = [0.0] + [template.x(column) for column in free] + [drawing.width]
-        gap = max(right - left for left, right in zip(stops, stops[1:]))
+        gap, left, right = max((right - left, left, right) for left, right in zip(stops, stops[1:]))
+
+        # The recipe is named, because its placement decides which columns the wires take.
         if gap > pitch + 1e-9:
-            raise CellError(template.path, f"{drawing.name}: ring contacts {gap:.2f} um apart on track {track}, over "
-                                           f"{pitch} um", entry="ring.contact_pitch")
+            between = sorted({net for column, nets in taken.items() if left < template.x(column) < right
+                              for net in nets})
+            raise CellError(recipe.path, f"ring contacts {gap:.2f} um apart on track {track}, over ring.contact_pitch "
+                                         f"({pitch} um in {shown(template.path)}), because the wires of "
+                                         f"{', '.join(between)} take every column from x {left:.2f} to {right:.2f} um")
         for column in free:
             contact(drawing, template, template.x(column), template.y(track))
             drawing.centred(layers.Metal1, template.x(column), template.y(track), pad, pad, None)
@@ -331,7 +376,14 @@ def _check_vddl(drawing, template):
 def _ties(name, schematic, recipe, template):
     if schematic.devices:
         raise CellError(schematic.path, "a tie cell holds no devices")
-    sites = recipe.sites or template.raw["tap"]["sites"]
+    tap = template.raw["tap"]
+    if name == tap["cell"] and recipe.sites not in (None, tap["sites"]):
+        raise CellError(recipe.path, f"{recipe.sites} differs from tap.sites = {tap['sites']} in "
+                                     f"{shown(template.path)}, which sets the tap cell's width for the block",
+                        entry="sites")
+    sites = recipe.sites or tap["sites"]
+    if name != tap["cell"]:
+        _check_width(recipe, template, sites)
     drawing = Drawing(name, round(sites * template.site, 4), template.height)
     _frame(drawing, template, False)
 

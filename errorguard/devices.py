@@ -128,13 +128,14 @@ def mos_row(drawing, template, kind, fingers, widths, lengths):
             terminal = template.y(template.raw["channel"]["top"])
             poly = (terminal - half_contact - rule("Cnt.d"), high + rule("Gat.c"))
 
-        # diffusion from contact column to contact column
-        edge = half_contact + rule("Cnt.c")
-        drawing.rect(layers.Activ, x - pitch - edge, low, x + pitch + edge, high)
+        # diffusion from contact column to contact column, and Act.c past a long gate; the ends round the contacts
+        # come after the row
         left, right = template.gate_edges(x, length)
+        start, end = min(x - pitch, left - rule("Act.c")), max(x + pitch, right + rule("Act.c"))
+        drawing.rect(layers.Activ, start, low, end, high)
         drawing.rect(layers.GatPoly, left, poly[0], right, poly[1], finger.gate_net)
-        drawing.diffusions.append(Rect(layers.Activ, x - pitch - edge, low, left, high, finger.left_net))
-        drawing.diffusions.append(Rect(layers.Activ, right, low, x + pitch + edge, high, finger.right_net))
+        drawing.diffusions.append(Rect(layers.Activ, start, low, left, high, finger.left_net))
+        drawing.diffusions.append(Rect(layers.Activ, right, low, end, high, finger.right_net))
         contact(drawing, template, x, terminal)
         via_pad(drawing, template, x, terminal, finger.gate_net)
         gates[finger.gate_column] = finger.gate_net
@@ -146,9 +147,15 @@ def mos_row(drawing, template, kind, fingers, widths, lengths):
             shared = spans.get(column, (low, high))
             spans[column] = (max(shared[0], low), min(shared[1], high))
 
+    # Activ round each contact column spans only the height that both neighbours share. A wider neighbour's
+    # Activ reaching past the column would come within Gat.d of a long narrower gate's endcap.
+    edge = half_contact + rule("Cnt.c")
     for column, (low, high) in spans.items():
+        x = template.x(column)
+        drawing.rect(layers.Activ, x - edge, low, x + edge, high)
+        drawing.diffusions.append(Rect(layers.Activ, x - edge, low, x + edge, high, nets[column]))
         for y in contact_column(template, low, high):
-            contact(drawing, template, template.x(column), y)
+            contact(drawing, template, x, y)
     return nets, gates, spans
 
 

@@ -1,7 +1,6 @@
 """Device placement from a cell's recipe."""
 
-import runpy
-import traceback
+import ast
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,24 +26,52 @@ class Recipe:
     path: Path = Path()
 
 
-def _run(path):
-    """The recipe's names; a recipe that does not run is refused at the line where it stopped."""
+STATEMENTS = {ast.Import: "an import", ast.ImportFrom: "an import", ast.While: "a loop", ast.For: "a loop",
+              ast.Raise: "a raise", ast.FunctionDef: "a function", ast.ClassDef: "a class", ast.If: "an if",
+              ast.With: "a with", ast.Try: "a try", ast.Expr: "an expression", ast.Delete: "a del",
+              ast.AugAssign: "an update", ast.AnnAssign: "an annotation", ast.Global: "a global"}
+
+
+def _read(path):
+    """The recipe's names and values. The file is parsed, never run, so only literal assignments are taken."""
     try:
-        return runpy.run_path(str(path))
+        text = path.read_bytes().decode("utf-8-sig")
+    except UnicodeDecodeError as error:
+        raise RecipeError(path, f"not UTF-8 (byte {error.start})") from None
+    try:
+        module = ast.parse(text, filename=str(path))
     except SyntaxError as error:
         raise RecipeError(path, f"not Python ({error.msg})", line=error.lineno) from None
-    except SystemExit as error:
-        raise RecipeError(path, f"calls exit({error.code!r}); a recipe only sets names") from None
-    except Exception as error:
-        lines = [frame.lineno for frame in traceback.extract_tb(error.__traceback__) if Path(frame.filename) == path]
-        raise RecipeError(path, f"stops with {type(error).__name__}: {error}", line=lines[-1] if lines else None) from None
+    except (ValueError, RecursionError, MemoryError) as error:
+        raise RecipeError(path, f"not Python ({type(error).__name__})") from None
+
+    values, lines = {}, {}
+    for at, statement in enumerate(module.body):
+        if at == 0 and isinstance(statement, ast.Expr) and isinstance(statement.value, ast.Constant) \
+                and isinstance(statement.value.value, str):
+            continue
+        if not isinstance(statement, ast.Assign) or len(statement.targets) != 1 \
+                or not isinstance(statement.targets[0], ast.Name):
+            what = STATEMENTS.get(type(statement), f"a {type(statement).__name__} statement")
+            raise RecipeError(path, f"{what} is not read: a recipe only sets names to values (lists, strings, "
+                                    f"numbers, True or False, a dict), and nothing in it runs", line=statement.lineno)
+        name = statement.targets[0].id
+        if name in values:
+            raise RecipeError(path, f"{name} is set twice, first at line {lines[name]}", line=statement.lineno)
+        try:
+            values[name] = ast.literal_eval(statement.value)
+        except (ValueError, TypeError, SyntaxError, RecursionError, MemoryError):
+            raise RecipeError(path, f"{name} is not set to a value (lists, strings, numbers, True or False, "
+                                    f"a dict)", line=statement.lineno) from None
+        lines[name] = statement.lineno
+    return values
 
 
 def read_recipe(path):
     path = Path(path)
     if not path.exists():
         raise RecipeError(path, "no recipe")
-    values = {key: value for key, value in _run(path).items() if not key.startswith("__")}
+    values = _read(path)
     unknown = set(values) - RECIPE_KEYS
     if unknown:
         raise RecipeError(path, f"unknown entry {', '.join(sorted(unknown))}")

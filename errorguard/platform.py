@@ -66,11 +66,13 @@ def library_lef(folder):
     return 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + "\n".join(parts) + "\nEND LIBRARY\n"
 
 
-def write(out, views, template, pdk_root):
+def write(out, views, template, pdk_root, liberty=None):
     out, views, pdk_root = Path(out), Path(views), Path(pdk_root)
+    liberty = views / "lib" if liberty is None else Path(liberty)
     kit = {"lef/tech.lef": pdk_root / KIT_LEF}
     kit.update({name: pdk_root / KIT_TECH / name for name in ("sg13g2.lyt", "sg13g2.lyp", "sg13g2.map")})
-    needed = list(kit.values()) + [views / "lib" / "eghv_tt.lib", views / "lib" / "eghv_ss.lib"]
+    libraries = [liberty / "eghv_tt.lib", liberty / "eghv_ss.lib"]
+    needed = list(kit.values()) + libraries
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:
         raise PlatformError(f"missing: {', '.join(missing)}")
@@ -78,6 +80,9 @@ def write(out, views, template, pdk_root):
     if out.exists():
         shutil.rmtree(out)
     (out / "lef").mkdir(parents=True)
+    (out / "lib").mkdir()
+    for path in libraries:
+        shutil.copyfile(path, out / "lib" / path.name)
 
     # kit files, copied at run time only
     for name, source in kit.items():
@@ -101,14 +106,15 @@ def write(out, views, template, pdk_root):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "platform")
-    parser.add_argument("--views", type=Path, default=ROOT / "build")
+    parser.add_argument("--views", type=Path, default=ROOT / "build", help="folder of the built LEF views")
+    parser.add_argument("--liberty", type=Path, default=ROOT / "lib", help="folder of eghv_tt.lib and eghv_ss.lib")
     parser.add_argument("--rules", type=Path, default=rules.DEFAULT)
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     try:
         if not pdk_root:
             raise PlatformError("PDK_ROOT is not set")
-        write(args.out, args.views, rules.load(args.rules), pdk_root)
+        write(args.out, args.views, rules.load(args.rules), pdk_root, args.liberty)
     except (PlatformError, rules.TemplateError, OSError) as error:
         print(f"platform: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from collections.abc import Iterable, Mapping
+from collections.abc import Iterable, Iterator, Mapping
 from dataclasses import dataclass
 
 
@@ -22,6 +22,7 @@ class Level:
 class Channel:
     columns: int
     levels: tuple[Level, ...]
+    # (level, column) pairs, level first
     blocked: frozenset[tuple[int, int]] = frozenset()
 
 
@@ -56,6 +57,11 @@ class _Span:
     taps: tuple[int, ...]
 
 
+# Level trials of the search behind the left-edge fill. A dense channel is refused at this
+# count rather than searched at length.
+SEARCH_TRIALS = 20000
+
+
 def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> Routing:
     _check(channel, bottom, top)
     top_row = len(channel.levels)
@@ -77,8 +83,43 @@ def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -
         spans = _spans(nets, straight, looped)
         below = _constraints(spans, bottom, top)
 
-    # trunk levels and the columns they cover
-    placed = _place(channel, spans, below)
+    # trunk levels, left-edge fill first
+    try:
+        placed = _place(channel, spans, below)
+    except Unrouted as error:
+        refusal = error
+    else:
+        pieces = _pieces(nets, placed, top_row)
+        clashes = _clashes(pieces)
+        if not clashes:
+            return _routing(placed, pieces)
+        refusal = Unrouted(clashes)
+
+    # The search runs only where the fill fails, so every channel the fill routes keeps its routing.
+    for placed in _search(channel, spans, below):
+        pieces = _pieces(nets, placed, top_row)
+        if not _clashes(pieces):
+            return _routing(placed, pieces)
+    raise refusal
+
+
+def _check(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> None:
+    if channel.columns < 1:
+        raise ValueError(f"channel needs at least one column, got {channel.columns}")
+    for side, terminals in (("bottom", bottom), ("top", top)):
+        for column, net in terminals.items():
+            if isinstance(column, bool) or not isinstance(column, int):
+                raise ValueError(f"{side} terminal column {column!r} is not an integer")
+            if not 0 <= column < channel.columns:
+                limit = channel.columns - 1
+                raise ValueError(f"{side} terminal column {column} outside 0..{limit}")
+            if not isinstance(net, str) or not net.strip():
+                raise ValueError(f"{side} terminal at column {column} has no net name")
+
+
+def _pieces(
+    nets: Mapping[str, tuple[set[int], set[int]]], placed: Mapping[_Span, int], top_row: int
+) -> list[Piece]:
     cover: dict[tuple[int, int], str] = {}
     for span, level in placed.items():
         for column in range(span.first, span.last + 1):
@@ -97,24 +138,12 @@ def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -
             if column in high_columns:
                 ends.append(top_row)
             pieces.extend(_branch(net, column, min(ends), max(ends), cover))
-    _check_vias(pieces)
+    return pieces
 
+
+def _routing(placed: Mapping[_Span, int], pieces: list[Piece]) -> Routing:
     trunks = sorted(Trunk(span.net, level, span.first, span.last) for span, level in placed.items())
     return Routing(tuple(_merge(trunks)), tuple(sorted(pieces)))
-
-
-def _check(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> None:
-    if channel.columns < 1:
-        raise ValueError(f"channel needs at least one column, got {channel.columns}")
-    for side, terminals in (("bottom", bottom), ("top", top)):
-        for column, net in terminals.items():
-            if isinstance(column, bool) or not isinstance(column, int):
-                raise ValueError(f"{side} terminal column {column!r} is not an integer")
-            if not 0 <= column < channel.columns:
-                limit = channel.columns - 1
-                raise ValueError(f"{side} terminal column {column} outside 0..{limit}")
-            if not isinstance(net, str) or not net.strip():
-                raise ValueError(f"{side} terminal at column {column} has no net name")
 
 
 def _spans(
@@ -188,6 +217,70 @@ def _place(
     return placed
 
 
+def _search(
+    channel: Channel, spans: list[_Span], below: dict[_Span, set[_Span]]
+) -> Iterator[dict[_Span, int]]:
+    if _cyclic(below):
+        return
+    levels = [level for level, kind in enumerate(channel.levels) if kind.trunk]
+    above: dict[_Span, set[_Span]] = {span: set() for span in spans}
+    for span, lower in below.items():
+        for other in lower:
+            above[other].add(span)
+
+    # spans that must stack above each span
+    height: dict[_Span, int] = {}
+
+    def rise(span: _Span) -> int:
+        if span not in height:
+            height[span] = max((rise(other) + 1 for other in above[span]), default=0)
+        return height[span]
+
+    for span in spans:
+        rise(span)
+
+    # longest chain first, then left edge, never ahead of a span below it
+    order: list[_Span] = []
+    ready = [span for span in spans if not below[span]]
+    while ready:
+        ready.sort(key=lambda span: (-height[span], span.first, span.last, span.net))
+        span = ready.pop(0)
+        order.append(span)
+        ready.extend(
+            other for other in above[span] if other not in order and below[other] <= set(order)
+        )
+
+    placed: dict[_Span, int] = {}
+    trials = 0
+
+    def extend(index: int) -> Iterator[dict[_Span, int]]:
+        nonlocal trials
+        if index == len(order):
+            yield dict(placed)
+            return
+        span = order[index]
+        floor = max((placed[other] for other in below[span]), default=-1)
+        for rank, level in enumerate(levels):
+            if level <= floor or len(levels) - 1 - rank < height[span]:
+                continue
+            if trials >= SEARCH_TRIALS:
+                return
+            trials += 1
+            columns = range(span.first, span.last + 1)
+            if any((level, column) in channel.blocked for column in columns):
+                continue
+            if any(
+                where == level and other.net != span.net and _overlap(other, span)
+                for other, where in placed.items()
+            ):
+                continue
+            placed[span] = level
+            yield from extend(index + 1)
+            del placed[span]
+
+    yield from extend(0)
+
+
 def _overlap(one: _Span, other: _Span) -> bool:
     return one.first <= other.last and other.first <= one.last
 
@@ -218,7 +311,7 @@ def _branch(
     return pieces
 
 
-def _check_vias(pieces: list[Piece]) -> None:
+def _clashes(pieces: list[Piece]) -> set[str]:
     # Via pads of two nets one level apart on a column are too close to draw.
     vias = [
         (piece.column, level, piece.net)
@@ -231,8 +324,7 @@ def _check_vias(pieces: list[Piece]) -> None:
         for other_column, other_level, other_net in vias:
             if column == other_column and net != other_net and abs(level - other_level) <= 1:
                 clashes.update((net, other_net))
-    if clashes:
-        raise Unrouted(clashes)
+    return clashes
 
 
 def _merge(trunks: list[Trunk]) -> list[Trunk]:

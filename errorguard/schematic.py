@@ -242,11 +242,10 @@ def _check_nets(schematic):
     for device in schematic.devices:
         for role in ("drain", "gate", "source"):
             terminals.setdefault(getattr(device, role), []).append((role, device))
-    if not schematic.devices:
-        return
     for port in schematic.ports:
         if port not in terminals and port not in ("VDD", "VSS"):
-            raise SchematicError(schematic.path, f"port {port} reaches no device terminal", line=schematic.header)
+            hint = "; a cell without devices has only the supplies VDD and VSS" if not schematic.devices else ""
+            raise SchematicError(schematic.path, f"port {port} reaches no device terminal{hint}", line=schematic.header)
     for net, found in terminals.items():
         if net in schematic.ports:
             continue

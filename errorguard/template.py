@@ -43,7 +43,7 @@ DESCRIBED = re.compile(r'output\("([^"]+)", "[^"]*= ([0-9]*\.?[0-9]+)"\)')
 
 # widths that are drawn about a grid point, so their halves must lie on the grid too
 CENTRED = (("row", "rail_width"), ("ring", "width"), ("ring", "pad"))
-KIT_RULES = ("Act.b Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
+KIT_RULES = ("Act.b Act.c Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
              "M2.a M2.b M2.c M2.c1 M2.d pSD.c1 pSD.d pSD.d1 pSD.i1 pSD.j1 NW.b1 NW.e NW.e1 NW.f1 TGO.a TGO.b pSD.i "
              "LU.a LU.b").split()
 
@@ -257,6 +257,20 @@ def _check_stack(template):
          "vddl: the track and its free neighbours must lie between the rails")
     if problems:
         raise _Bad("; ".join(problems))
+
+    # The rail contacts at the cell edges have only the side strap beside them, which is no wider than the contact,
+    # so the rail itself must give the endcap enclosure above and below.
+    rail, least = raw["row"]["rail_width"], round(rule("Cnt.a") + 2 * rule("M1.c1"), 4)
+    need(rail >= least - 1e-9, f"row.rail_width: {rail} is under {least:.2f} um, a rail contact (Cnt.a) with its Metal1 "
+                               f"endcap enclosure above and below it (M1.c1)")
+
+    # limits that no cell could meet
+    first = template.x(1)
+    need(ring["contact_pitch"] >= first - 1e-9, f"ring.contact_pitch: {ring['contact_pitch']} is under {first:.2f} um, "
+                                                f"the distance from a cell edge to the first column that takes a ring "
+                                                f"contact")
+    need(template.widest_cell >= 1, f"tap.sites: {raw['tap']['sites']} sites leave no room for a cell between two "
+                                    f"taps {raw['tap']['spacing']} um apart (tap.spacing)")
 
     half_track = rule("M1.a") / 2
     pad_w, pad_h = template.via_pad

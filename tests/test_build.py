@@ -88,9 +88,11 @@ def test_device_left_out(tmp_path):
 
 
 def test_ring_contact_gap_limit(tmp_path):
-    """The inverter's widest gap between inner ring contacts is 1.68 um."""
+    """The inverter's widest gap between inner ring contacts is 1.68 um, where Y and A take columns 1 and 2."""
     cell.build("eghv_inv_1", rules.load(variant(tmp_path, "contact_pitch = 2.0", "contact_pitch = 1.68")))
-    with pytest.raises(cell.CellError, match="ring contacts 1.68 um apart"):
+    with pytest.raises(cell.CellError, match=r"eghv_inv_1\.py: ring contacts 1\.68 um apart on track 10, over "
+                                             r"ring\.contact_pitch \(1\.675 um in .*\), because the wires of A, Y "
+                                             r"take every column from x 0\.00 to 1\.68 um"):
         cell.build("eghv_inv_1", rules.load(variant(tmp_path, "contact_pitch = 2.0", "contact_pitch = 1.675")))
 
 
@@ -114,3 +116,14 @@ def test_access_points_count_grid_points_on_the_pin():
     spaced.rect(layers.Metal1, x - 0.08, first - 0.1, x + 0.08, template.y(11) + 0.1, "A")
     spaced.rect(layers.Metal1, x + 0.15 + 0.18, first - 0.1, x + 0.5, first + 0.1, "B")
     assert cell.access_points(spaced, template, "A") == [(x, first), (x, template.y(11))]
+
+
+@pytest.mark.parametrize("case, layer, net, low, high", [
+    ("buffer_gate_notch", layers.Metal1, "N1", 2.25, 2.37),
+    ("aoi21_via_notch", layers.Metal1, "Y", 3.09, 3.21),
+    ("aoi21_via_notch", layers.Metal2, "Y", 3.085, 3.215),
+])
+def test_notch_between_pads_is_filled(case, layer, net, low, high):
+    """The notch cases still put two pads of one net on neighbouring levels, and the notch between them is filled."""
+    drawing = cell.build("eghv_case", rules.load(), ROOT / "tests" / "cases" / "inputs" / case)
+    assert any(shape.net == net and (shape.y0, shape.y1) == (low, high) for shape in drawing.on(layer))

@@ -46,3 +46,17 @@ def test_main_without_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert platform.main(["--out", str(tmp_path / "platform")]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_platform_takes_the_named_liberty(tmp_path, views):
+    liberty = tmp_path / "liberty"
+    liberty.mkdir()
+    for corner in ("tt", "ss"):
+        (liberty / f"eghv_{corner}.lib").write_text(f"library (eghv_{corner}) {{ }}\n")
+    out = tmp_path / "platform"
+    platform.write(out, views, rules.load(), Path(os.environ.get("PDK_ROOT", "/opt/pdk")), liberty)
+    assert (out / "lib" / "eghv_ss.lib").read_text() == "library (eghv_ss) { }\n"
+    assert "$(PLATFORM_DIR)/lib/eghv_tt.lib" in (out / "config.mk").read_text()
+    (liberty / "eghv_ss.lib").unlink()
+    with pytest.raises(platform.PlatformError, match="eghv_ss.lib"):
+        platform.write(tmp_path / "again", views, rules.load(), Path(os.environ.get("PDK_ROOT", "/opt/pdk")), liberty)

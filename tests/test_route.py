@@ -1,6 +1,13 @@
+import random
+import tomllib
+from pathlib import Path
+
 import pytest
 
+from errorguard import route as router
 from errorguard.route import Channel, Level, Piece, Trunk, Unrouted, route
+
+CASES = Path(__file__).resolve().parent / "cases" / "route"
 
 
 def _channel(columns, names, blocked=()):
@@ -48,6 +55,28 @@ def _check(routing, channel, bottom, top):
                 for a, b in zip(steps, steps[1:]):
                     join((piece.column, a), (piece.column, b))
         assert len({find(terminal) for terminal in terminals}) == 1, net
+
+
+def _mirror(channel, terminals):
+    return {channel.columns - 1 - column: net for column, net in terminals.items()}
+
+
+def _draw(rng):
+    columns = rng.randint(3, 7)
+    levels = tuple(
+        Level(f"t{index}", True) if rng.random() < 0.9 else Level(f"r{index}", False)
+        for index in range(rng.randint(2, 4))
+    )
+    names = "ABCDE"[: rng.randint(2, 5)]
+    bottom = {column: rng.choice(names) for column in range(columns) if rng.random() < 0.8}
+    top = {column: rng.choice(names) for column in range(columns) if rng.random() < 0.8}
+    blocked = frozenset(
+        (level, column)
+        for level in range(len(levels))
+        for column in range(columns)
+        if rng.random() < 0.02
+    )
+    return Channel(columns, levels, blocked), bottom, top
 
 
 def test_branch_jumps_crossed_trunk():
@@ -142,3 +171,73 @@ def test_garbled_input(bottom, top):
     """Columns outside the channel and empty names are rejected."""
     with pytest.raises(ValueError):
         route(Channel(5, _trunks(2)), bottom, top)
+
+
+# channels the left-edge fill refused
+LEVEL_ORDER = [
+    (Channel(5, _trunks(2)), {1: "B", 4: "B"}, {0: "A", 2: "A", 3: "C", 4: "C"}),
+    (Channel(5, _trunks(2)), {0: "A", 2: "A", 4: "B"}, {1: "B", 3: "C", 4: "C"}),
+    (Channel(5, _trunks(4)), {0: "A", 1: "C", 2: "D", 3: "C", 4: "D"}, {0: "B", 2: "A", 3: "B"}),
+]
+
+
+@pytest.mark.parametrize(
+    "channel, bottom, top", LEVEL_ORDER, ids=["pair", "pair_jumped", "via_clash"]
+)
+def test_level_order(channel, bottom, top):
+    """Constrained nets find levels the fill gave away, in both column orders."""
+    _check(route(channel, bottom, top), channel, bottom, top)
+    mirrored = _mirror(channel, bottom), _mirror(channel, top)
+    _check(route(channel, *mirrored), channel, *mirrored)
+
+
+def test_level_order_pair():
+    """B stays on level 0 below C, and A shares level 1 with C."""
+    channel, bottom, top = LEVEL_ORDER[0]
+    routing = route(channel, bottom, top)
+    assert routing.trunks == (Trunk("A", 1, 0, 2), Trunk("B", 0, 1, 4), Trunk("C", 1, 3, 4))
+
+
+def test_search_trials(monkeypatch):
+    """The first pair routes with four level trials and is refused with three."""
+    channel, bottom, top = LEVEL_ORDER[0]
+    monkeypatch.setattr(router, "SEARCH_TRIALS", 4)
+    _check(route(channel, bottom, top), channel, bottom, top)
+    monkeypatch.setattr(router, "SEARCH_TRIALS", 3)
+    with pytest.raises(Unrouted, match=r"^unrouted: C$"):
+        route(channel, bottom, top)
+
+
+def test_search_skips_ring_rows():
+    """With a ring row at level 1, A and C go up to level 2."""
+    _, bottom, top = LEVEL_ORDER[0]
+    channel = _channel(5, ["t0", "r1", "t2"])
+    routing = route(channel, bottom, top)
+    assert routing.trunks == (Trunk("A", 2, 0, 2), Trunk("B", 0, 1, 4), Trunk("C", 2, 3, 4))
+    _check(routing, channel, bottom, top)
+
+
+def test_search_keeps_blocks():
+    """A block is read as (level, column), so (1, 3) stops C and (3, 1) is off the channel."""
+    _, bottom, top = LEVEL_ORDER[0]
+    with pytest.raises(Unrouted, match=r"^unrouted: B, C$"):
+        route(Channel(5, _trunks(2), frozenset({(1, 3)})), bottom, top)
+    channel = Channel(5, _trunks(2), frozenset({(3, 1)}))
+    _check(route(channel, bottom, top), channel, bottom, top)
+
+
+def test_seeded_channels():
+    """A seeded draw routes legally, and every channel routed before the search still routes."""
+    record = tomllib.loads((CASES / "seeded.toml").read_text())
+    rng = random.Random(record["seed"])
+    routed = set()
+    for index in range(record["count"]):
+        channel, bottom, top = _draw(rng)
+        try:
+            routing = route(channel, bottom, top)
+        except Unrouted:
+            continue
+        _check(routing, channel, bottom, top)
+        routed.add(index)
+    assert set(record["routed"]) <= routed
+    assert len(routed) > len(record["routed"])

@@ -62,10 +62,22 @@ def test_vddl_track_outside_the_row(tmp_path):
     ("nwell_bottom = ", "5.08", "5.085", "NW.e1"),
     ("nwell_bottom = ", "5.00", "4.995", "NW.f1"),
     ("pmos_psd_bottom = ", "6.96", "6.965", "pSD.i1"),
+    ("rail_width = ", "0.26", "0.25", "M1.c1"),
 ])
 def test_stack_limit(tmp_path, start, legal, past, rule):
     load(variant(tmp_path, {start: start + legal}))
     with pytest.raises(TemplateError, match=re.escape(f"({rule})")):
+        load(variant(tmp_path, {start: start + past}))
+
+
+# limits that no cell could meet, at the legal edge and one step past it
+@pytest.mark.parametrize("start, legal, past, message", [
+    ("contact_pitch = ", "0.72", "0.715", "ring.contact_pitch: 0.715 is under 0.72 um"),
+    ("sites = ", "82", "83", "tap.sites: 83 sites leave no room for a cell between two taps 40.0 um apart"),
+])
+def test_no_cell_meets(tmp_path, start, legal, past, message):
+    load(variant(tmp_path, {start: start + legal}))
+    with pytest.raises(TemplateError, match=re.escape(message)):
         load(variant(tmp_path, {start: start + past}))
 
 

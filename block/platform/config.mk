@@ -7,7 +7,7 @@ export PROCESS = ihp-sg13g2
 # technology and cells
 export TECH_LEF = $(PLATFORM_DIR)/lef/tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/eghv.lef
-export LIB_FILES = $(HVROWS)/build/lib/eghv_tt.lib
+export LIB_FILES = $(PLATFORM_DIR)/lib/eghv_tt.lib
 export GDS_FILES = $(wildcard $(HVROWS)/build/gds/*.gds)
 export DONT_USE_CELLS = $(TAP_CELL)
 

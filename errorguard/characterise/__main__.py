@@ -22,7 +22,7 @@ def main(argv=None):
     parser.add_argument("--typical", default="tt", help="corner whose delays go into the Verilog models")
     args = parser.parse_args(argv)
 
-    started = time.monotonic()
+    started, before = time.monotonic(), dict(ngspice.counts)
     try:
         corners = ngspice.corners(args.limits)
         logic_cells, physical = [], []
@@ -45,8 +45,9 @@ def main(argv=None):
     except (ngspice.SimulationError, tables.CharacterisationError, FunctionError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterised {len(logic_cells)} cells at {len(corners)} corners: {runs} ngspice runs on "
-          f"{ngspice.workers()} workers, {time.monotonic() - started:.1f} s")
+    simulated, reused = (ngspice.counts[kind] - before[kind] for kind in ("simulated", "reused"))
+    print(f"characterised {len(logic_cells)} cells at {len(corners)} corners: {runs} ngspice runs ({simulated} "
+          f"simulated, {reused} reused) on {ngspice.workers()} workers, {time.monotonic() - started:.1f} s")
     return 0
 
 

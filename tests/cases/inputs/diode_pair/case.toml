@@ -1,0 +1,2 @@
+# a diode-connected PMOS mirrored into a diode-connected NMOS load
+builds = true

@@ -1,0 +1,2 @@
+nmos = ["XMN2:flip", "XMN1"]
+pmos = ["XMP2:flip", "XMP1:flip"]

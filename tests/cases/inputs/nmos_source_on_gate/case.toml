@@ -1,0 +1,2 @@
+# the NMOS source is on its gate net A
+builds = true

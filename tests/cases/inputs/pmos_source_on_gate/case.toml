@@ -1,0 +1,2 @@
+# the PMOS source is on its gate net A
+builds = true

@@ -1,0 +1,3 @@
+nmos = ["XMN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}

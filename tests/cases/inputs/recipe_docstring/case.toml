@@ -1,0 +1,2 @@
+# a recipe with a docstring and comments
+builds = true

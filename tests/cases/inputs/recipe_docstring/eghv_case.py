@@ -1,0 +1,5 @@
+"""Inverter placement."""
+# PMOS flipped
+nmos = ["XMN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}

@@ -1,0 +1,4 @@
+nmos = ["XMN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}
+raise KeyboardInterrupt

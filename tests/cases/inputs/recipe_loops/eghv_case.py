@@ -1,0 +1,5 @@
+nmos = ["XMN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}
+while True:
+    pass

@@ -1,0 +1,4 @@
+nmos = ["XMN"]
+nmos = ["XMN"]
+pmos = ["XMP:flip"]
+function = {"Y": "!A"}

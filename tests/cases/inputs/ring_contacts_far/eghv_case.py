@@ -1,0 +1,3 @@
+nmos = ["XMN1", "XMN2"]
+pmos = ["XMP1", "XMP2"]
+function = {"Y": "!(A | B)"}

@@ -1,0 +1,2 @@
+ties = True
+sites = 83

@@ -35,9 +35,13 @@ make test   # unit tests, the routed block, signoff run signoff/hvrows.toml whol
 
 Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice, OpenROAD
 with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`.
-`make block` places and routes the block alone, and `make density` runs the kit's density and antenna decks on it. The Makefile puts gdstk, klayout and pytest into a virtual environment under
-`build/venv`. `.ci/run` installs the Debian packages it uses, runs both commands on a clean build folder and prints
-`signoff/pending`.
+`make block` places and routes the block alone, with the committed Liberty, and `make density` runs the kit's
+density and antenna decks on it. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+`build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
+is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
+simulated again. `make test` ends with the number of ngspice runs it made and reused, signoff's fault copies
+included. `.ci/run` installs the Debian packages it uses, runs both commands on a clean build folder (`build/runs`
+too) and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -85,17 +89,22 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
   SPICE numbers that must be whole.
 - **Connections.** An NMOS body is on VSS and a PMOS body on VDD, the ring that the device sits in. No gate is on a
   supply, no VDD on an NMOS diffusion and no VSS on a PMOS one. Every net inside the cell reaches two devices, and
-  every signal port reaches a device.
+  every signal port reaches a device, so a cell without devices has only VDD and VSS. A gate may share its net with
+  a source or drain beside it (a diode), and the two are joined in the terminal row.
 - **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`), `ties`
   (True or False), `sites` and `function` (output port to a Liberty expression of input ports). Every device is
   placed exactly once. A cell is no narrower than its devices need and no wider than 82 sites, the widest cell that
-  fits between two taps 40 um apart. The recipe runs as Python, so a call of exit is refused but a recipe that never
-  ends hangs the build.
+  fits between two taps 40 um apart. The tap cell's `sites` equal the rule table's `tap.sites`. The recipe is parsed and never run: it may hold comments, a docstring and
+  assignments of literal values, each name once, and any other statement (an import, a call, a loop, a raise) or an
+  expression as a value is refused.
 - **Rule table.** Every entry present and no other. Lengths on the 0.005 um grid, and the rail, ring and ring pad
   widths, which are drawn centred, in whole 0.01 um. Each kit rule equals the kit's own value in the table of its DRC
   deck (`sg13g2_tech_default.json`, where Metal2 takes the Mn rules). M2.c1, which that table lacks, is read from the
   end of its description in the kit's maximal deck.
-  `pins.access_points` and `tap.sites` at least 1. `site.name` and `tap.cell` are names of letters, digits and
+  `pins.access_points` and `tap.sites` at least 1, and `tap.sites` at most 82. `row.rail_width` at least 0.26 um, a
+  rail contact with the Metal1 endcap enclosure above and below it (Cnt.a plus twice M1.c1), and
+  `ring.contact_pitch` at least 0.72 um, the distance from the cell edge to the first column that can take a ring
+  contact. `site.name` and `tap.cell` are names of letters, digits and
   underscores, and `tap.cell` is a tie cell of the cell folder or `cells/`. The stack checks of [doc/template.rst](doc/template.rst), and the
   smallest device of each model drawable. `hardening.pairs` names cells that have a schematic, each pair two different
   signal nets of that cell, and no pair twice.
@@ -106,20 +115,23 @@ expressions, other dot commands and M lines. A refusal is one line on standard e
 earlier build are removed, and so is the library's Liberty. A refused rule table removes the views of every cell asked
 for and the site LEF.
 
-Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The largest and the
-odd-sized ones that build are also run through the kit's DRC (`tests/test_input_drc.py`).
+Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The largest, the
+odd-sized and the narrowest ones that build, the gates on diffusion nets, the pads on neighbouring levels and the
+neighbours of unequal widths are also run through the kit's DRC (`tests/test_input_drc.py`).
 
 | topic | cases |
 |---|---|
 | numbers | `l_metres`, `width_metres`, `suffix_n_um`, `suffix_meg_mil`, `number_garbled`, `size_tiny`, `micron`, `counts_as_numbers`, `ng_fraction`, `ng_huge`, `ng_infinite`, `value_missing` |
 | lengths | `l_shortest`, `l_longest`, `l_over_longest`, `l_060`, `l_odd_step`, `l_off_grid` |
-| widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid`, `w_odd_step`, `w_odd_step_fingers` |
-| rule values | `tap_not_tie`, `tap_missing`, `site_name_blank`, `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `endcap_not_kit`, `stack_entry` |
+| widths | `w_narrowest`, `w_under_narrowest`, `w_widest`, `w_over_band`, `w_per_gate_off_grid`, `w_odd_step`, `w_odd_step_fingers`, `w_unequal_neighbours`, `w_unequal_neighbours_pmos` |
+| rule values | `tap_not_tie`, `tap_missing`, `site_name_blank`, `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `endcap_not_kit`, `stack_entry`, `rail_narrowest`, `rail_under_narrowest` |
 | body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port`, `supply_lower` |
-| ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs`, `device_twice`, `pininfo_extra` |
+| ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs`, `device_twice`, `pininfo_extra`, `tie_signal_port` |
 | parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
 | SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card`, `byte_order_mark`, `form_feed`, `crlf` |
-| recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output`, `recipe_exits`, `recipe_name_blank`, `recipe_wrong_row`, `sites_widest`, `sites_over_taps` |
+| recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output`, `recipe_exits`, `recipe_name_blank`, `recipe_wrong_row`, `sites_widest`, `sites_over_taps`, `recipe_loops`, `recipe_interrupt`, `recipe_os_exit`, `recipe_expression`, `recipe_set_twice`, `recipe_docstring`, `tap_sites_over_table`, `tap_sites_under_table`, `tap_sites_equal`, `tie_widest`, `tie_over_taps`, `ring_contacts_far` |
+| gates on diffusion nets | `nmos_source_on_gate`, `pmos_source_on_gate`, `diode_pair` |
+| pads on neighbouring levels | `buffer_gate_notch`, `aoi21_via_notch` |
 | hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
 
 ## Run times
