@@ -355,4 +355,5 @@ and which test or run covers it now. A part that is not built yet is named as su
      - Where the fill fails, a search places the nets below-first, longest constraint chain first, and stops after
        20,000 level trials. A channel that the fill routes keeps its routing, so eghv_inv_1 and eghv_tap draw the
        same as before. ``Channel.blocked`` is marked as (level, column) pairs.
-     - ``tests/test_route.py`` (the three channels of the probe, the trial limit, 300 seeded channels)
+     - ``tests/test_route.py`` with ``tests/cases/route/`` (the three channels of the probe, the trial limit, 300
+       seeded channels)

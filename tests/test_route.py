@@ -174,16 +174,17 @@ def test_garbled_input(bottom, top):
 
 
 # channels the left-edge fill refused
-LEVEL_ORDER = [
-    (Channel(5, _trunks(2)), {1: "B", 4: "B"}, {0: "A", 2: "A", 3: "C", 4: "C"}),
-    (Channel(5, _trunks(2)), {0: "A", 2: "A", 4: "B"}, {1: "B", 3: "C", 4: "C"}),
-    (Channel(5, _trunks(4)), {0: "A", 1: "C", 2: "D", 3: "C", 4: "D"}, {0: "B", 2: "A", 3: "B"}),
-]
+def _level_order():
+    cases = tomllib.loads((CASES / "level_order.toml").read_text())["channel"]
+    terminals = [{int(column): net for column, net in case[side].items()} for case in cases for side in ("bottom", "top")]
+    return [(Channel(case["columns"], _trunks(case["levels"])), terminals[2 * at], terminals[2 * at + 1])
+            for at, case in enumerate(cases)], [case["name"] for case in cases]
 
 
-@pytest.mark.parametrize(
-    "channel, bottom, top", LEVEL_ORDER, ids=["pair", "pair_jumped", "via_clash"]
-)
+LEVEL_ORDER, LEVEL_ORDER_NAMES = _level_order()
+
+
+@pytest.mark.parametrize("channel, bottom, top", LEVEL_ORDER, ids=LEVEL_ORDER_NAMES)
 def test_level_order(channel, bottom, top):
     """Constrained nets find levels the fill gave away, in both column orders."""
     _check(route(channel, bottom, top), channel, bottom, top)

@@ -136,24 +136,24 @@ neighbours of unequal widths are also run through the kit's DRC (`tests/test_inp
 
 ## Run times
 
-Wall times on this machine (8 cores by `nproc`) and limited to two cores with `taskset -c 0,1`, with an empty HOME.
-The `.ci/run` rows are runs on clean clones, commit 379b2a3 on 8 cores and d7227c7 on 2 cores, which differ only in
-documents and a shared test fixture. The characterisation rows are the `make lib` step inside those runs, as the
-characteriser prints it. The `make block` and signoff rows are separate runs on the build of 379b2a3; `make block`
-includes the cells, the extraction and the characterisation that it depends on.
+Wall times of `.ci/run` on clean clones with an empty HOME, limited to two cores with `taskset -c 0,1`. Before is
+commit a81f1cb and after is commit 990928f. The commit after 990928f changes only documents.
 
-| step | 8 cores | 2 cores |
+| | before (a81f1cb) | after (990928f) |
 |---|---|---|
-| whole `.ci/run`, including the virtual environment | 5 min 29 s | 6 min 32 s |
-| characterisation, eghv_inv_1 at tt and ss (54 ngspice runs) | 2.8 s | 9.1 s |
-| pytest | 129 s | 122 s |
-| `make block` | 43 s | 52 s |
-| `signoff run signoff/hvrows.toml`, with its three planted faults | 1 min 59 s | 2 min 40 s |
+| whole `.ci/run`, including the virtual environment | 10 min 31 s | 6 min 44 s |
+| characterisations of the library, 54 ngspice runs each | 5 | 1, and the `swapped_edges` copy reads its 54 runs back |
+| pytest | 265 s, 443 tests | 183 s, 509 tests |
+| signoff's three planted faults | 176 s | 61 s |
+| ngspice runs during `make test` | not counted | 86, of which 30 simulated and 56 reused |
 
-With the generator input cases (commit 9e78502, 8 cores), the whole `.ci/run` took 5 min 6 s and pytest 110 s for
-443 tests. In separate runs of their files, the input cases took 2 s and their kit DRC runs 17 s to 19 s.
+Before, `make`, the `lib` prerequisite of `make test`, the `swapped_edges` copy and both copies of `vddl_band_open`
+each characterised the library again. The before run shared the machine with other jobs on the other six cores. A
+second run of a81f1cb on cores 2 and 3 took 9 min 55 s, beside a run of commit f1ef34c on cores 0 and 1 that took
+11 min 0 s, because its pytest ran the kit's DRC on 13 input cases one run at a time (438 s). From 990928f on they
+are one layout in one run.
 
-Most of the pytest time is the tests that run ngspice sweeps or the kit's DRC: the comparison of the lowest-VDD
-search with its plain sweep (about 50 s), and the kit DRC runs of the VDDL, gap and density tests (about 20 s, 26 s
-and 8 s). The planted faults take most of the signoff time, because `vddl_band_open` runs `make block` twice, on a
-clean copy and on the patched one.
+Most of the pytest time is the kit's DRC and one ngspice comparison. In a rerun of the tests of 990928f on the
+build of f1ef34c (two cores, 131 s), the VDDL wire took 43 s, the filled gaps 34 s, the input cases 28 s and the
+density count 9 s. The comparison of the lowest-VDD search with its plain sweep took 0.3 s there, because its runs
+were in `build/runs` already. In CI they are not, and it took about 50 s in earlier runs.
