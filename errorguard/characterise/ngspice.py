@@ -167,13 +167,16 @@ def _read_once(path):
     return found
 
 
+def _included(line, folder):
+    """(match, path) of a line that includes a file, else None. A .lib line with one word opens a section."""
+    match = INCLUDE.match(line)
+    if match and not SECTION.match(line):
+        return match, Path(folder) / match.group(2).strip("\"'")
+    return None
+
+
 def _includes(text, folder):
-    found = []
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match and not SECTION.match(line):
-            found.append(Path(folder) / match.group(2).strip("\"'"))
-    return found
+    return [found[1] for found in (_included(line, folder) for line in text.splitlines()) if found]
 
 
 def key(deck, folder):
@@ -181,9 +184,9 @@ def key(deck, folder):
     simulator's own settings and the ngspice program."""
     lines = []
     for line in deck.splitlines():
-        match = INCLUDE.match(line)
-        if match and not SECTION.match(line):
-            name = Path(folder) / match.group(2).strip("\"'")
+        found = _included(line, folder)
+        if found:
+            match, name = found
             line = match.group(1) + _file_digest(name) + line[match.end():]
         lines.append(line)
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
