@@ -137,7 +137,9 @@ neighbours of unequal widths are also run through the kit's DRC (`tests/test_inp
 ## Run times
 
 Wall times of `.ci/run` on clean clones with an empty HOME, limited to two cores with `taskset -c 0,1`. Before is
-commit a81f1cb and after is commit 990928f. The commit after 990928f changes only documents.
+commit a81f1cb and after is commit 990928f. The two commits after it move the router's level-order channels
+into a case file and join two copies of the run cache's include reader, and `.ci/run` on 580f9a1 took 5 min 10 s
+on all eight cores.
 
 | | before (a81f1cb) | after (990928f) |
 |---|---|---|
