@@ -176,9 +176,13 @@ def test_garbled_input(bottom, top):
 # channels the left-edge fill refused
 def _level_order():
     cases = tomllib.loads((CASES / "level_order.toml").read_text())["channel"]
-    terminals = [{int(column): net for column, net in case[side].items()} for case in cases for side in ("bottom", "top")]
-    return [(Channel(case["columns"], _trunks(case["levels"])), terminals[2 * at], terminals[2 * at + 1])
-            for at, case in enumerate(cases)], [case["name"] for case in cases]
+
+    def terminals(case, side):
+        return {int(column): net for column, net in case[side].items()}
+
+    channels = [(Channel(case["columns"], _trunks(case["levels"])), terminals(case, "bottom"), terminals(case, "top"))
+                for case in cases]
+    return channels, [case["name"] for case in cases]
 
 
 LEVEL_ORDER, LEVEL_ORDER_NAMES = _level_order()

@@ -281,11 +281,11 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_all(jobs, cache=None):
+def run_all(jobs):
     """Run (deck, folder, names) jobs on the worker pool; results in the jobs' order."""
     jobs = list(jobs)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return list(pool.map(lambda job: run(*job, cache=cache), jobs))
+        return list(pool.map(lambda job: run(*job), jobs))
 
 
 if __name__ == "__main__":
