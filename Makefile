@@ -4,7 +4,7 @@ PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
-CELLS := eghv_inv_1 eghv_tap
+CELLS := eghv_inv_1 eghv_tap eghv_lsup_adapt_1
 CORNERS := tt ss
 
 # what each step writes
@@ -57,7 +57,7 @@ $(EXTRACTED) &: $(GDS) signoff/hvrows.toml
 $(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(SCHEMATICS) $(RECIPES) $(CHARACTERISER) | $(READY)
 	$(PYTHON) -m errorguard.characterise $(CELLS)
 
-$(TEMPLATE_DOC): doc/template_tables.py rules/template.toml errorguard/template.py | $(READY)
+$(TEMPLATE_DOC): doc/template_tables.py $(GENERATOR) $(SCHEMATICS) $(RECIPES) | $(READY)
 	mkdir -p build/doc
 	$(PYTHON) doc/template_tables.py > $@
 

@@ -5,12 +5,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from errorguard import cell, template as rules  # noqa: E402
+from errorguard import cell, island, template as rules  # noqa: E402
+from errorguard.schematic import read as read_schematic  # noqa: E402
 
-KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_tap": (None, None)}
+# The kit's sg13g2_LevelUp has no cell boundary in its I/O library's GDS: its area is the bounding box of every
+# layer, 4.75 x 20.04 um.
+KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_tap": (None, None),
+             "eghv_lsup_adapt_1": ("sg13g2_LevelUp", 95.19)}
+SHIFTER, ISLAND_PMOS = "eghv_lsup_adapt_1", "XMP1"
 
-# Sketch sizes of cells that are not built yet
-LV_PMOS_WIDTH = 0.50
+# Sketch size of a cell that is not built yet
 LATCH_COLUMNS = 22
 
 
@@ -47,9 +51,7 @@ def entries(template):
                 f"{raw['tap']['spacing']:.0f} um (LU.a, LU.b: {template.rule('LU.a'):.0f} um)"),
         ("pair distance", f"{raw['hardening']['pair_distance']} um edge to edge; pairs listed: "
                           f"{sum(len(pairs) for pairs in raw['hardening']['pairs'].values())}"),
-        ("sg13_hv_nmos", f"L at least {raw['devices']['sg13_hv_nmos']['min_length']} um"),
-        ("sg13_hv_pmos", f"L at least {raw['devices']['sg13_hv_pmos']['min_length']} um"),
-    ]
+    ] + [(model, f"L at least {sizes['min_length']} um") for model, sizes in raw["devices"].items()]
 
 
 def stack(template):
@@ -109,7 +111,7 @@ def tracks(template):
     return table(("track", "y (um)", "use"), rows)
 
 
-def shifter_sketch(template):
+def shifter_sketch(template, width):
     """The VDDL NWell island of the adaptive shifter, stacked in the NMOS half."""
     rule, ring = template.rule, template.raw["ring"]["width"]
     rows, y = [], template.ring_half
@@ -117,7 +119,7 @@ def shifter_sketch(template):
              ("island NWell to its ntap1 ring (outside ThickGateOx)", rule("NW.e"), "NW.e"),
              ("island ntap1 ring side", ring, ""),
              ("ring to sg13_lv_pmos Activ", rule("pSD.d1") + rule("pSD.i"), "pSD.d1 + pSD.i"),
-             ("sg13_lv_pmos Activ (sketch width)", LV_PMOS_WIDTH, ""),
+             ("sg13_lv_pmos Activ", width, ""),
              ("gate contact row", rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d") + rule("Gat.d"), "Cnt.e, Cnt.d, Gat.d"),
              ("island ntap1 ring side", ring, ""),
              ("ring to island NWell edge", rule("NW.e"), "NW.e")]
@@ -141,7 +143,8 @@ def latch_sketch(template):
 def main():
     template = rules.load()
     stack_table, between = stack(template)
-    island_table, island_top, island_limit = shifter_sketch(template)
+    width = read_schematic(rules.ROOT / "cells" / f"{SHIFTER}.spice").device(ISLAND_PMOS).width
+    island_table, island_top, island_limit = shifter_sketch(template, width)
     fits = island_top <= island_limit + 1e-9
     latch_columns, latch_gap = latch_sketch(template)
     trunk_count = len(template.raw["channel"]["trunks"])
@@ -179,21 +182,26 @@ def main():
         "------",
         "",
         tracks(template),
-        "Cells that are not drawn yet",
-        "----------------------------",
+        "VDDL island",
+        "-----------",
         "",
         "The height was raised from 22 to 24 tracks for the adaptive shifter. Its sg13_lv_pmos sits in a VDDL NWell "
         "island in the NMOS half, cut out of ThickGateOx, and that island must stay 1.8 um (NW.b1) below the VDD "
         "NWell. With 22 tracks the VDD NWell started at 4.20 um, which left the island no room for its own closed "
-        "ntap1 ring. The sketch below stacks the island from the VSS ring upwards, with a "
-        f"{LV_PMOS_WIDTH:.2f} um wide input PMOS.",
+        "ntap1 ring. ``errorguard/island.py`` stacks the island from the VSS ring upwards as below, here with "
+        f"{SHIFTER}'s {um(width)} um wide input PMOS.",
         "",
         island_table,
         f"The island ends at {um(island_top)} um and may reach {um(island_limit)} um, so it "
         + ("fits." if fits else "does NOT fit.")
-        + " In x it sits beside the NMOS group, and the ThickGateOx cut-out around it stays "
-          f"{um(template.raw['edges']['thick_oxide_past_edge'])} um plus {um(template.rule('TGO.b'))} um (TGO.b) clear "
-          "of the cell edges, which is what the neighbours' oxide reaches.",
+        + f" The widest island PMOS is {island.widest(template):.3f} um. In x the island sits at the left of the cell, "
+          "and a ptap1 column on a site boundary closes the NMOS group's ring beside it. The ThickGateOx cut-out "
+          f"around it stays {um(template.raw['edges']['thick_oxide_past_edge'])} um plus "
+          f"{um(template.rule('TGO.b'))} um (TGO.b) clear of the cell edges, which is what the neighbours' oxide "
+          "reaches.",
+        "",
+        "Cells that are not drawn yet",
+        "----------------------------",
         "",
         "The hardened latch keeps its four storage nodes in two charge-sharing pairs. Each pair's drains must be "
         f"{template.raw['hardening']['pair_distance']} um apart, edge to edge. A diffusion column is "
@@ -214,8 +222,9 @@ def main():
         "Cell areas",
         "----------",
         "",
-        "Areas are those of the cells built by ``make cells`` from this template. The kit's 1.2 V cell is shown for "
-        "scale. It has thin-oxide devices, no guard rings and a 3.78 um row.",
+        "Areas are those of the cells built by ``make cells`` from this template. The kit's cells are shown for "
+        "scale. Its 1.2 V inverter has thin-oxide devices, no guard rings and a 3.78 um row. Its level shifter is an "
+        "I/O cell without a boundary layer, so its area is the bounding box of every layer.",
         "",
         table(("cell", "size (um)", "area (um2)", "kit cell", "kit area (um2)", "ratio"), areas),
     ]

@@ -1,12 +1,13 @@
 """One row cell: frame, devices, channel routing, tie contacts and pins."""
 
+from dataclasses import replace
 from pathlib import Path
 
-from errorguard import layers
+from errorguard import island as islands, layers
 from errorguard.devices import Drawing, Rect, contact, contact_column, mos_row, tie_ring, via1
 from errorguard.errors import InputError, shown
-from errorguard.place import check_function, place_row, read_recipe
-from errorguard.route import Channel, Level, route
+from errorguard.place import check_function, place_row, read_recipe, thin
+from errorguard.route import Channel, Level, Unrouted, route
 from errorguard.schematic import read as read_schematic
 from errorguard.template import on_grid, GRID
 
@@ -79,17 +80,35 @@ def _within(schematic, device, written, value, low, high, under, over):
     raise schematic.error(device, f"{written} is {limit}{hint}")
 
 
-def check_devices(schematic, template):
-    """Each device has a model in the rule table, its body on the ring it sits in, and a size the template draws."""
+def island_supply(schematic):
+    """The supply of a VDDL island: the one inout port besides VDD and VSS."""
+    others = [port for port in schematic.ports if schematic.directions[port] == "INOUT" and port not in SUPPLY.values()]
+    return others[0] if len(others) == 1 else None
+
+
+def check_devices(schematic, template, recipe=None):
+    """Each device has a model in the rule table, its body on the ring it sits in, and a size the template draws.
+    A thin-oxide PMOS sits in the recipe's island, whose ring ties its body to the island's supply."""
     pitch = template.raw["pins"]["pitch"]
     bands = {"nmos": template.nmos_top - template.nmos_bottom, "pmos": template.pmos_top - template.pmos_bottom}
+    island = {item.partition(":")[0].lower() for item in (recipe.island if recipe else ())}
     for device in schematic.devices:
         sizes = template.raw["devices"].get(device.model)
         if sizes is None:
             raise schematic.error(device, f"{device.model} has no entry in the rule table's devices "
                                           f"({shown(template.path)})")
         kind, other = device.kind, "pmos" if device.kind == "nmos" else "nmos"
-        if device.body != SUPPLY[kind]:
+        if device.name.lower() in island or (kind == "pmos" and thin(device)):
+            supply = island_supply(schematic)
+            if device.model != "sg13_lv_pmos" or device.name.lower() not in island:
+                raise schematic.error(device, "the VDDL island holds sg13_lv_pmos devices and nothing else, and "
+                                              "every sg13_lv_pmos goes in the recipe's island")
+            if supply is None or device.body != supply:
+                raise schematic.error(device, f"body on {device.body}, but an island PMOS sits in the NWell that the "
+                                              f"island's ring ties to the cell's one supply port besides VDD and VSS")
+            if "VSS" in (device.drain, device.source) or "VDD" in (device.drain, device.source):
+                raise schematic.error(device, "VDD or VSS on an island PMOS's diffusion")
+        elif device.body != SUPPLY[kind]:
             raise schematic.error(device, f"body on {device.body}, but {ARTICLE[kind]} {kind.upper()} sits in the "
                                           f"{WELL[kind]} that the {SUPPLY[kind]} ring ties")
         if device.gate in SUPPLY.values():
@@ -161,17 +180,47 @@ def _side_straps(drawing, template):
 def _logic(name, schematic, recipe, template):
     if not schematic.devices:
         raise CellError(recipe.path, "a cell without devices is a tie cell: write ties = True")
-    check_devices(schematic, template)
-    rows = {"nmos": place_row(schematic, recipe.nmos, "nmos", recipe.path),
-            "pmos": place_row(schematic, recipe.pmos, "pmos", recipe.path)}
-    listed = [schematic.device(item.partition(":")[0]).name for item in recipe.nmos + recipe.pmos]
+    check_devices(schematic, template, recipe)
+    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
+    widths = {device.name: round(device.width / device.fingers, 9) for device in schematic.devices}
+    lengths = {device.name: device.length for device in schematic.devices}
+    models = {device.name: device for device in schematic.devices}
+
+    # the island's region at the left of the NMOS half, found on a scratch drawing
+    island_fingers, island = [], None
+    if recipe.island:
+        if not recipe.groups.get("nmos"):
+            raise CellError(recipe.path, "an island needs an NMOS group beside it", entry="island")
+        first = islands.geometry(template, 0)["first"]
+        island_fingers = place_row(schematic, recipe.island, "pmos", recipe.path, first=first, cutout=False)
+        try:
+            island = islands.draw(Drawing(name, 0, template.height), template, island_fingers, widths, lengths,
+                                  island_supply(schematic), levels)
+        except islands.IslandError as error:
+            raise CellError(recipe.path, error.what, entry="island") from None
+
+    # groups left to right, each after its ring column
+    rows, columns = {}, {"nmos": [], "pmos": []}
+    for kind in ("nmos", "pmos"):
+        boundary = island.sites if island and kind == "nmos" else 0
+        rows[kind] = []
+        for group in recipe.groups.get(kind, ()):
+            if boundary:
+                columns[kind].append(boundary)
+            placed = place_row(schematic, group, kind, recipe.path, first=boundary + 1)
+            rows[kind] += placed
+            boundary = placed[-1].gate_column + 1 + (3 if thin(models[placed[-1].device]) else 2)
+        columns[kind] = columns[kind]
+    listed = [schematic.device(item.partition(":")[0]).name for item in recipe.nmos + recipe.pmos + recipe.island]
     unplaced = sorted(device.name for device in schematic.devices if device.name not in listed)
     twice = sorted({name for name in listed if listed.count(name) > 1})
     if unplaced:
         raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(unplaced)} is not")
     if twice:
         raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(twice)} is placed twice")
-    last = max(finger.gate_column + 1 for fingers in rows.values() for finger in fingers)
+    ends = [finger.gate_column + 1 + (3 if thin(models[finger.device]) else 2)
+            for fingers in rows.values() for finger in fingers[-1:]]
+    last = max(ends) - 2
     if recipe.sites is not None and recipe.sites < last + 2:
         raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {last + 2} that the devices need",
                         entry="sites")
@@ -183,12 +232,12 @@ def _logic(name, schematic, recipe, template):
     tie_ring(drawing, template, "ptap1", 0, template.ptap_row, drawing.width)
     tie_ring(drawing, template, "ntap1", template.ntap_row, template.height, drawing.width)
     _side_straps(drawing, template)
-
-    widths = {device.name: round(device.width / device.fingers, 9) for device in schematic.devices}
-    lengths = {device.name: device.length for device in schematic.devices}
+    blocked = set(island.blocked) if island else set()
+    for kind, boundaries in columns.items():
+        for boundary in boundaries:
+            blocked |= _ring_column(drawing, template, kind, boundary, levels)
 
     # devices and their channel terminals
-    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
     terminals, diffusions, pads = {}, {}, {}
     for kind, fingers in rows.items():
         nets, gates, spans = mos_row(drawing, template, kind, fingers, widths, lengths)
@@ -207,9 +256,28 @@ def _logic(name, schematic, recipe, template):
             if net != SUPPLY[kind] and column not in {diffusion for _, diffusion in joined}:
                 side[column] = net
         diffusions[kind] = (nets, spans, joined)
+    _thin_cutouts(drawing, template, rows["nmos"], models, recipe)
+    if island:
+        islands.draw(drawing, template, island_fingers, widths, lengths, island.supply, levels)
+        terminals["nmos"].update(island.terminals)
+        for column, net in island.terminals.items():
+            pads.setdefault(column, set()).add((-1, net))
 
-    channel = Channel(sites, tuple(Level(f"track{track}", track in template.raw["channel"]["trunks"]) for track in levels))
+    channel = Channel(sites, tuple(Level(f"track{track}", track in template.raw["channel"]["trunks"]) for track in levels),
+                      frozenset(blocked))
     routing = route(channel, terminals["nmos"], terminals["pmos"])
+
+    # Where the wires leave the inner ring sides without a contact every ring.contact_pitch, the channel is routed
+    # again with contact positions kept free, which costs it those crossings.
+    pitch = template.raw["ring"]["contact_pitch"]
+    if _ring_gap(template, _ring_free(template, routing, levels, sites), drawing.width)[0] > pitch + 1e-9:
+        reserved = replace(channel, blocked=channel.blocked | _ring_positions(template, levels, sites))
+        try:
+            second = route(reserved, terminals["nmos"], terminals["pmos"])
+        except Unrouted:
+            second = None
+        if second and _ring_gap(template, _ring_free(template, second, levels, sites), drawing.width)[0] <= pitch + 1e-9:
+            routing = second
     ys = {-1: template.y(template.raw["channel"]["bottom"]), len(levels): template.y(template.raw["channel"]["top"])}
     ys.update({index: template.y(track) for index, track in enumerate(levels)})
     routed = {piece.net for piece in routing.pieces} | {trunk.net for trunk in routing.trunks}
@@ -249,9 +317,86 @@ def _logic(name, schematic, recipe, template):
 
     _fill_notches(drawing, template, routing, pads, ys)
     _inner_ties(drawing, template, recipe, routing, levels, sites)
+    if island:
+        _vddl_pin(drawing, template, island.supply)
     _pins(drawing, template, schematic)
-    _check_vddl(drawing, template)
+    _check_vddl(drawing, template, island.supply if island else None)
     return drawing
+
+
+def _contact_tracks(template, kind, levels):
+    """Tracks of the contacts on a ring column between groups: no two more than ring.contact_pitch apart, as few
+    trunk tracks as may be, and the lowest of those."""
+    pitch, track_pitch = template.raw["ring"]["contact_pitch"], template.raw["row"]["track_pitch"]
+    reach = int(round(pitch / track_pitch, 6))
+    trunks = set(template.raw["channel"]["trunks"])
+    rows = template.raw["channel"]["ring_rows"]
+    start, end = (0, rows[0]) if kind == "nmos" else (rows[1], template.tracks)
+    best = {start: (0, 0, 0, (start,))}
+    for track in range(start + 1, end + 1):
+        options = []
+        for previous in range(max(start, track - reach), track):
+            if previous in best:
+                used, weight, count, path = best[previous]
+                trunk = track in trunks
+                options.append((used + trunk, weight + (track if trunk else 0), count + 1, path + (track,)))
+        if options:
+            best[track] = min(options)
+    return [track for track in best[end][3] if track not in (start, end)]
+
+
+def _ring_column(drawing, template, kind, boundary, levels):
+    """A tie column between two groups of a half, on a site boundary, closing both groups' rings. Its contacts are
+    pads on the tracks of _contact_tracks, and the channel leaves those positions on the two pin columns beside it."""
+    x, half = boundary * template.site, template.ring_half
+    low, high = (0, template.ptap_row) if kind == "nmos" else (template.ntap_row, template.height)
+    drawing.rect(layers.Activ, x - half, low, x + half, high)
+    if kind == "nmos":
+        grow = template.rule("pSD.c1")
+        drawing.rect(layers.pSD, x - half - grow, low - half - grow, x + half + grow, high + half + grow)
+    pad = template.raw["ring"]["pad"]
+    blocked = set()
+    for track in _contact_tracks(template, kind, levels):
+        contact(drawing, template, x, template.y(track))
+        drawing.centred(layers.Metal1, x, template.y(track), pad, pad, None)
+        if track in levels:
+            blocked |= {(levels.index(track), boundary - 1), (levels.index(track), boundary)}
+    return blocked
+
+
+def _thin_cutouts(drawing, template, fingers, models, recipe):
+    """ThickGateOx cut round each run of thin-oxide NMOS fingers, TGO.c clear of their gates."""
+    rule = template.rule
+    edge = rule("Cnt.a") / 2 + rule("Cnt.c")
+    runs, run = [], []
+    for finger in fingers:
+        if thin(models[finger.device]) and (not run or finger.gate_column <= run[-1].gate_column + 2):
+            run.append(finger)
+            continue
+        if run:
+            runs.append(run)
+        run = [finger] if thin(models[finger.device]) else []
+    if run:
+        runs.append(run)
+    for run in runs:
+        width = max(round(models[finger.device].width / models[finger.device].fingers, 9) for finger in run)
+        grow = rule("TGO.c")
+        x0 = template.x(run[0].gate_column - 1) - edge - grow
+        x1 = template.x(run[-1].gate_column + 1) + edge + grow
+        y0, y1 = template.nmos_top - width - grow, template.nmos_top + grow
+        if y0 < template.ring_half + rule("TGO.a") - 1e-9:
+            raise CellError(recipe.path, f"{run[0].device}: w={width:.3f} um leaves its ThickGateOx cut-out within "
+                                         f"TGO.a of the VSS ring; thin NMOS fingers may be at most "
+                                         f"{template.nmos_top - template.ring_half - rule('TGO.a') - grow:.3f} um wide")
+        drawing.cut(layers.ThickGateOx, x0, y0, x1, y1)
+
+
+def _vddl_pin(drawing, template, supply):
+    """The island's supply on Metal2 along the VDDL track, across the whole cell, so that abutted shifters share it."""
+    y = template.y(template.raw["vddl"]["track"])
+    half = template.rule("V1.a") / 2 + template.rule("M2.c1")
+    drawing.rect(layers.Metal2, 0, y - half, drawing.width, y + half, supply)
+    drawing.label(supply, drawing.width / 2, y, layers.Metal2)
 
 
 def _check_width(recipe, template, sites):
@@ -288,9 +433,9 @@ def _fill_notches(drawing, template, routing, gates, ys):
                     drawing.rect(layer, x - pad_width / 2, bottom, x + pad_width / 2, top, net)
 
 
-def _inner_ties(drawing, template, recipe, routing, levels, sites):
-    """Contacts on the inner ring sides, on every column that no wire of the channel needs there."""
-    pad, pitch = template.raw["ring"]["pad"], template.raw["ring"]["contact_pitch"]
+def _ring_free(template, routing, levels, sites):
+    """Columns of each inner ring side that no wire of the channel needs, by ring track."""
+    free = {}
     for track in template.raw["channel"]["ring_rows"]:
         row = levels.index(track)
         taken = {}
@@ -299,18 +444,51 @@ def _inner_ties(drawing, template, recipe, routing, levels, sites):
                 taken.setdefault(piece.column, set()).add(piece.net)
             if piece.layer == 2 and ({piece.low, piece.high} & {row - 1, row, row + 1}):
                 taken.setdefault(piece.column, set()).add(piece.net)
-        free = [column for column in range(1, sites - 1) if column not in taken]
-        stops = [0.0] + [template.x(column) for column in free] + [drawing.width]
-        gap, left, right = max((right - left, left, right) for left, right in zip(stops, stops[1:]))
+        free[track] = ([column for column in range(1, sites - 1) if column not in taken], taken)
+    return free
 
-        # The recipe is named, because its placement decides which columns the wires take.
-        if gap > pitch + 1e-9:
-            between = sorted({net for column, nets in taken.items() if left < template.x(column) < right
-                              for net in nets})
-            raise CellError(recipe.path, f"ring contacts {gap:.2f} um apart on track {track}, over ring.contact_pitch "
-                                         f"({pitch} um in {shown(template.path)}), because the wires of "
-                                         f"{', '.join(between)} take every column from x {left:.2f} to {right:.2f} um")
-        for column in free:
+
+def _ring_gap(template, free, width):
+    """The widest gap between ring contacts on a ring track, as (gap, track, left, right, nets between)."""
+    widest = None
+    for track, (columns, taken) in free.items():
+        stops = [0.0] + [template.x(column) for column in columns] + [width]
+        gap, left, right = max((right - left, left, right) for left, right in zip(stops, stops[1:]))
+        between = sorted({net for column, nets in taken.items() if left < template.x(column) < right for net in nets})
+        if widest is None or gap > widest[0]:
+            widest = (gap, track, left, right, between)
+    return widest
+
+
+def _ring_positions(template, levels, sites):
+    """A ring contact position on each inner ring side at least every ring.contact_pitch, for a second routing."""
+    pitch = template.raw["ring"]["contact_pitch"]
+    step = int(round(pitch / template.site, 6) // 1)
+    columns, column = [], 0
+    while True:
+        reach = [candidate for candidate in range(column + 1, sites - 1)
+                 if template.x(candidate) - (template.x(column) if columns else 0.0) <= pitch + 1e-9]
+        if not reach or (sites * template.site - (template.x(columns[-1]) if columns else 0.0)) <= pitch + 1e-9:
+            break
+        column = reach[-1] if len(reach) < step else reach[step - 1]
+        columns.append(column)
+    return frozenset((levels.index(track), column) for track in template.raw["channel"]["ring_rows"]
+                     for column in columns)
+
+
+def _inner_ties(drawing, template, recipe, routing, levels, sites):
+    """Contacts on the inner ring sides, on every column that no wire of the channel needs there."""
+    pad, pitch = template.raw["ring"]["pad"], template.raw["ring"]["contact_pitch"]
+    free = _ring_free(template, routing, levels, sites)
+    gap, track, left, right, between = _ring_gap(template, free, drawing.width)
+
+    # The recipe is named, because its placement decides which columns the wires take.
+    if gap > pitch + 1e-9:
+        raise CellError(recipe.path, f"ring contacts {gap:.2f} um apart on track {track}, over ring.contact_pitch "
+                                     f"({pitch} um in {shown(template.path)}), because the wires of "
+                                     f"{', '.join(between)} take every column from x {left:.2f} to {right:.2f} um")
+    for track, (columns, _) in free.items():
+        for column in columns:
             contact(drawing, template, template.x(column), template.y(track))
             drawing.centred(layers.Metal1, template.x(column), template.y(track), pad, pad, None)
 
@@ -318,7 +496,7 @@ def _inner_ties(drawing, template, recipe, routing, levels, sites):
 def _pins(drawing, template, schematic):
     """Pin shapes and labels; every signal pin needs its access points on the pin tracks."""
     for port in schematic.ports:
-        if port in SUPPLY.values():
+        if port in SUPPLY.values() or schematic.directions[port] == "INOUT":
             continue
         metal = [shape for shape in drawing.on(layers.Metal1) if shape.net == port]
         if not metal:
@@ -363,10 +541,10 @@ def access_points(drawing, template, net):
     return points
 
 
-def _check_vddl(drawing, template):
+def _check_vddl(drawing, template, supply=None):
     low, high = template.vddl_band
     for shape in drawing.on(layers.Metal2):
-        if shape.y0 < high and shape.y1 > low:
+        if shape.y0 < high and shape.y1 > low and (supply is None or shape.net != supply):
             raise CellError(template.path, f"{drawing.name}: Metal2 in the VDDL band at y {shape.y0:.3f} to "
                                            f"{shape.y1:.3f}", entry="vddl")
 

@@ -35,7 +35,7 @@ class Drawing:
     """Shapes of one cell. Metal and gates carry their net; metal with None is for no pin.
 
     diffusions holds each finger's source and drain Activ with its net, for the antenna areas,
-    and is never written to the GDS.
+    and is never written to the GDS. cuts are taken out of their layer after every shape is merged.
     """
     name: str
     width: float
@@ -43,10 +43,16 @@ class Drawing:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     diffusions: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         shape = Rect(layer, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4), net)
         self.shapes.append(shape)
+        return shape
+
+    def cut(self, layer, x0, y0, x1, y1):
+        shape = Rect(layer, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))
+        self.cuts.append(shape)
         return shape
 
     def centred(self, layer, x, y, width, height, net=None):
@@ -55,8 +61,9 @@ class Drawing:
     def on(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]
 
-    def label(self, net, x, y):
-        self.labels.append((net, round(x, 4), round(y, 4)))
+    def label(self, net, x, y, layer=None):
+        """A pin's text; layer is the metal that it lies on, Metal1 unless given."""
+        self.labels.append((net, round(x, 4), round(y, 4), layer or layers.Metal1))
 
 
 def contact(drawing, template, x, y):
@@ -134,6 +141,14 @@ def mos_row(drawing, template, kind, fingers, widths, lengths):
         start, end = min(x - pitch, left - rule("Act.c")), max(x + pitch, right + rule("Act.c"))
         drawing.rect(layers.Activ, start, low, end, high)
         drawing.rect(layers.GatPoly, left, poly[0], right, poly[1], finger.gate_net)
+
+        # a gate narrower than its contact gets a head round the contact, Gat.d clear of the Activ
+        head = half_contact + rule("Cnt.d")
+        if right - left < 2 * head - 1e-9:
+            if kind == "nmos":
+                drawing.rect(layers.GatPoly, x - head, high + rule("Gat.d"), x + head, poly[1], finger.gate_net)
+            else:
+                drawing.rect(layers.GatPoly, x - head, poly[0], x + head, low - rule("Gat.d"), finger.gate_net)
         drawing.diffusions.append(Rect(layers.Activ, start, low, left, high, finger.left_net))
         drawing.diffusions.append(Rect(layers.Activ, right, low, end, high, finger.right_net))
         contact(drawing, template, x, terminal)

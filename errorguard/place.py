@@ -1,14 +1,14 @@
 """Device placement from a cell's recipe."""
 
 import ast
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from errorguard.characterise.logic import FunctionError, parse
 from errorguard.devices import Finger
 from errorguard.errors import InputError
 
-RECIPE_KEYS = {"nmos", "pmos", "ties", "sites", "function"}
+RECIPE_KEYS = {"nmos", "pmos", "island", "ties", "sites", "function", "supply"}
 OPTIONS = ("", "flip")
 
 
@@ -18,12 +18,17 @@ class RecipeError(InputError):
 
 @dataclass(frozen=True)
 class Recipe:
+    """Device order. nmos and pmos hold every device of a half; groups holds them as the rings that enclose them,
+    left to right. island holds the thin-oxide PMOS of a VDDL island."""
     nmos: tuple
     pmos: tuple
     ties: bool
     sites: int | None
     function: dict
     path: Path = Path()
+    groups: dict = field(default_factory=dict)
+    island: tuple = ()
+    supply: dict = field(default_factory=dict)
 
 
 STATEMENTS = {ast.Import: "an import", ast.ImportFrom: "an import", ast.While: "a loop", ast.For: "a loop",
@@ -75,35 +80,65 @@ def read_recipe(path):
     unknown = set(values) - RECIPE_KEYS
     if unknown:
         raise RecipeError(path, f"unknown entry {', '.join(sorted(unknown))}")
-    rows = {}
+    rows, groups = {}, {}
     for side in ("nmos", "pmos"):
         row = values.get(side, [])
-        if not isinstance(row, list) or not all(isinstance(item, str) and item for item in row):
-            raise RecipeError(path, "must be a list of device names", entry=side)
-        for at, item in enumerate(row):
-            name, colon, option = item.partition(":")
-            if not name or colon and option not in OPTIONS[1:]:
-                raise RecipeError(path, f"{item!r}: write a device name, or a device name and ':flip'",
-                                  entry=f"{side}[{at}]")
-        rows[side] = tuple(row)
+        if isinstance(row, list) and row and all(isinstance(group, list) for group in row):
+            listed = row
+        elif isinstance(row, list) and all(isinstance(item, str) for item in row):
+            listed = [row] if row else []
+        else:
+            raise RecipeError(path, "must be a list of device names, or a list of such lists, one for each ring",
+                              entry=side)
+        for number, group in enumerate(listed):
+            if not group or not all(isinstance(item, str) and item for item in group):
+                raise RecipeError(path, "a ring's group must be a non-empty list of device names",
+                                  entry=f"{side}[{number}]")
+            for at, item in enumerate(group):
+                _check_item(path, item, f"{side}[{number}][{at}]" if len(listed) > 1 else f"{side}[{at}]")
+        groups[side] = tuple(tuple(group) for group in listed)
+        rows[side] = tuple(item for group in listed for item in group)
+    island = values.get("island", [])
+    if not isinstance(island, list) or not all(isinstance(item, str) and item for item in island):
+        raise RecipeError(path, "must be a list of device names", entry="island")
+    for at, item in enumerate(island):
+        _check_item(path, item, f"island[{at}]")
     sites = values.get("sites")
     if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
         raise RecipeError(path, f"must be a whole number of at least 1, not {sites!r}", entry="sites")
     ties = values.get("ties", False)
     if not isinstance(ties, bool):
         raise RecipeError(path, f"must be True or False, not {ties!r}", entry="ties")
-    if ties and (rows["nmos"] or rows["pmos"]):
+    if ties and (rows["nmos"] or rows["pmos"] or island):
         raise RecipeError(path, "a tie cell holds no devices", entry="ties")
     function = values.get("function", {})
     if not isinstance(function, dict) or not all(isinstance(key, str) and isinstance(value, str) and value.strip()
                                                  for key, value in function.items()):
         raise RecipeError(path, "must map output names to Liberty expressions", entry="function")
-    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path)
+    supply = values.get("supply", {})
+    if not isinstance(supply, dict) or not all(isinstance(key, str) and isinstance(value, str)
+                                               for key, value in supply.items()):
+        raise RecipeError(path, "must map pin names to the supply port that they swing to", entry="supply")
+    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path, groups, tuple(island), supply)
+
+
+def _check_item(path, item, entry):
+    name, colon, option = item.partition(":")
+    if not name or colon and option not in OPTIONS[1:]:
+        raise RecipeError(path, f"{item!r}: write a device name, or a device name and ':flip'", entry=entry)
 
 
 def check_function(recipe, schematic):
-    """Each function names an output port, in terms of the cell's input ports."""
+    """Each function names an output port, in terms of the cell's input ports. A pin's own supply is an inout
+    port of the cell."""
     inputs = {port for port, direction in schematic.directions.items() if direction == "INPUT"}
+    for pin, supply in recipe.supply.items():
+        entry = f"supply[{pin!r}]"
+        if schematic.directions.get(pin) not in ("INPUT", "OUTPUT"):
+            raise RecipeError(recipe.path, f"{pin} is no signal port of {schematic.name}", entry=entry)
+        if schematic.directions.get(supply) != "INOUT" or supply in ("VDD", "VSS"):
+            raise RecipeError(recipe.path, f"{supply} is no supply port of {schematic.name} other than VDD and VSS",
+                              entry=entry)
     for output, text in recipe.function.items():
         entry = f"function[{output!r}]"
         if schematic.directions.get(output) != "OUTPUT":
@@ -117,10 +152,16 @@ def check_function(recipe, schematic):
                                            f"{schematic.name}", entry=entry)
 
 
-def place_row(schematic, order, kind, path=None):
-    """Fingers left to right from column 1. Neighbours share a diffusion where its net agrees, else a column stays empty."""
+def thin(device):
+    return device.model.startswith("sg13_lv_")
+
+
+def place_row(schematic, order, kind, path=None, first=1, cutout=True):
+    """Fingers left to right from column first. Neighbours share a diffusion where its net and oxide agree, else a
+    column stays empty. With cutout, a thin-oxide device after a ring column starts one column later, to leave
+    room for its ThickGateOx cut-out."""
     path = schematic.path if path is None else path
-    fingers, column, right_net = [], None, None
+    fingers, column, right_net, right_thin = [], None, None, None
     for at, item in enumerate(order):
         entry = f"{kind}[{at}]"
         name, _, option = item.partition(":")
@@ -135,12 +176,12 @@ def place_row(schematic, order, kind, path=None):
                               entry=entry)
         outer, inner = (device.drain, device.source) if option == "flip" else (device.source, device.drain)
         if column is None:
-            column = 1
-        elif outer != right_net:
+            column = first + 1 if cutout and thin(device) else first
+        elif outer != right_net or thin(device) != right_thin:
             column += 2
         for finger in range(device.fingers):
             left, right = (outer, inner) if finger % 2 == 0 else (inner, outer)
             fingers.append(Finger(device.name, column + 1, left, device.gate, right))
             column += 2
-        right_net = fingers[-1].right_net
+        right_net, right_thin = fingers[-1].right_net, thin(device)
     return fingers

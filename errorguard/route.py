@@ -22,7 +22,8 @@ class Level:
 class Channel:
     columns: int
     levels: tuple[Level, ...]
-    # (level, column) pairs, level first
+    # (level, column) pairs, level first: Metal1 of something else, which trunks, branches and vias
+    # keep off and only a jumper passes over
     blocked: frozenset[tuple[int, int]] = frozenset()
 
 
@@ -61,27 +62,13 @@ class _Span:
 # count rather than searched at length.
 SEARCH_TRIALS = 20000
 
+# Mirror images searched after the channel as given, as (columns reversed, levels reversed).
+MIRRORS = ((True, False), (False, True), (True, True))
+
 
 def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -> Routing:
     _check(channel, bottom, top)
-    top_row = len(channel.levels)
-
-    # nets and their terminal columns
-    nets: dict[str, tuple[set[int], set[int]]] = {}
-    for column, net in bottom.items():
-        nets.setdefault(net, (set(), set()))[0].add(column)
-    for column, net in top.items():
-        nets.setdefault(net, (set(), set()))[1].add(column)
-    nets = {net: sides for net, sides in nets.items() if len(sides[0]) + len(sides[1]) > 1}
-    straight = {net for net, (low, high) in nets.items() if len(low) == 1 and low == high}
-
-    # trunk spans, split into doglegs where the constraints loop
-    spans = _spans(nets, straight, set())
-    below = _constraints(spans, bottom, top)
-    looped = {span.net for span in _cyclic(below)}
-    if looped:
-        spans = _spans(nets, straight, looped)
-        below = _constraints(spans, bottom, top)
+    nets, spans, below = _plan(channel, bottom, top)
 
     # trunk levels, left-edge fill first
     try:
@@ -89,17 +76,28 @@ def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -
     except Unrouted as error:
         refusal = error
     else:
-        pieces = _pieces(nets, placed, top_row)
+        pieces = _pieces(channel, nets, placed)
         clashes = _clashes(pieces)
         if not clashes:
             return _routing(placed, pieces)
         refusal = Unrouted(clashes)
 
     # The search runs only where the fill fails, so every channel the fill routes keeps its routing.
-    for placed in _search(channel, spans, below):
-        pieces = _pieces(nets, placed, top_row)
-        if not _clashes(pieces):
-            return _routing(placed, pieces)
+    routing = _searched(channel, nets, spans, below, SEARCH_TRIALS)
+    if routing is not None:
+        return routing
+
+    # A channel still refused is searched in its three mirror images, a third of the trials each.
+    # The search starts from the left edge and the lowest level, so the bound can cut it short in
+    # one image and not in another.
+    for across, upside in MIRRORS:
+        mirror = _Mirror(channel.columns, len(channel.levels), across, upside)
+        image = mirror.channel(channel)
+        routing = _searched(
+            image, *_plan(image, *mirror.terminals(bottom, top)), SEARCH_TRIALS // len(MIRRORS)
+        )
+        if routing is not None:
+            return mirror.routing(routing)
     raise refusal
 
 
@@ -116,10 +114,104 @@ def _check(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) 
             if not isinstance(net, str) or not net.strip():
                 raise ValueError(f"{side} terminal at column {column} has no net name")
 
+    # Blocks off the channel are allowed and ignored, but the terminal rows hold the device pads and
+    # a jumper's vias may land there.
+    if not isinstance(channel.blocked, (set, frozenset)):
+        raise ValueError(f"blocked positions {channel.blocked!r} are not a set")
+    for entry in sorted(channel.blocked, key=repr):
+        if not (
+            isinstance(entry, tuple)
+            and len(entry) == 2
+            and all(isinstance(index, int) and not isinstance(index, bool) for index in entry)
+        ):
+            raise ValueError(f"blocked position {entry!r} is not a (level, column) pair")
+        if entry[0] in (-1, len(channel.levels)):
+            raise ValueError(f"blocked position {entry!r} is on a terminal row")
+
+
+def _plan(
+    channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]
+) -> tuple[dict[str, tuple[set[int], set[int]]], list[_Span], dict[_Span, set[_Span]]]:
+    # nets and their terminal columns
+    nets: dict[str, tuple[set[int], set[int]]] = {}
+    for column, net in bottom.items():
+        nets.setdefault(net, (set(), set()))[0].add(column)
+    for column, net in top.items():
+        nets.setdefault(net, (set(), set()))[1].add(column)
+    nets = {net: sides for net, sides in nets.items() if len(sides[0]) + len(sides[1]) > 1}
+    straight = {net for net, (low, high) in nets.items() if len(low) == 1 and low == high}
+
+    # trunk spans, split into doglegs where the constraints loop
+    spans = _spans(nets, straight, set())
+    below = _constraints(spans, bottom, top)
+    looped = {span.net for span in _cyclic(below)}
+    if looped:
+        spans = _spans(nets, straight, looped)
+        below = _constraints(spans, bottom, top)
+    if _cyclic(below):
+        spans = _doglegs(channel, nets, spans, bottom, top)
+        below = _constraints(spans, bottom, top)
+    return nets, spans, below
+
+
+def _searched(
+    channel: Channel,
+    nets: Mapping[str, tuple[set[int], set[int]]],
+    spans: list[_Span],
+    below: dict[_Span, set[_Span]],
+    trials: int,
+) -> Routing | None:
+    for placed in _search(channel, spans, below, trials):
+        pieces = _pieces(channel, nets, placed)
+        if not _clashes(pieces):
+            return _routing(placed, pieces)
+    return None
+
+
+@dataclass(frozen=True)
+class _Mirror:
+    columns: int
+    levels: int
+    across: bool
+    # levels reversed, with bottom and top terminals swapped
+    upside: bool
+
+    def column(self, column: int) -> int:
+        return self.columns - 1 - column if self.across else column
+
+    def level(self, level: int) -> int:
+        return self.levels - 1 - level if self.upside else level
+
+    def channel(self, channel: Channel) -> Channel:
+        levels = tuple(reversed(channel.levels)) if self.upside else channel.levels
+        blocked = frozenset(
+            (self.level(level), self.column(column)) for level, column in channel.blocked
+        )
+        return Channel(channel.columns, levels, blocked)
+
+    def terminals(
+        self, bottom: Mapping[int, str], top: Mapping[int, str]
+    ) -> tuple[dict[int, str], dict[int, str]]:
+        low = {self.column(column): net for column, net in bottom.items()}
+        high = {self.column(column): net for column, net in top.items()}
+        return (high, low) if self.upside else (low, high)
+
+    def routing(self, routing: Routing) -> Routing:
+        trunks = []
+        for trunk in routing.trunks:
+            first, last = sorted((self.column(trunk.first), self.column(trunk.last)))
+            trunks.append(Trunk(trunk.net, self.level(trunk.level), first, last))
+        pieces = []
+        for piece in routing.pieces:
+            low, high = sorted((self.level(piece.low), self.level(piece.high)))
+            pieces.append(Piece(piece.net, self.column(piece.column), low, high, piece.layer))
+        return Routing(tuple(sorted(trunks)), tuple(sorted(pieces)))
+
 
 def _pieces(
-    nets: Mapping[str, tuple[set[int], set[int]]], placed: Mapping[_Span, int], top_row: int
+    channel: Channel, nets: Mapping[str, tuple[set[int], set[int]]], placed: Mapping[_Span, int]
 ) -> list[Piece]:
+    top_row = len(channel.levels)
     cover: dict[tuple[int, int], str] = {}
     for span, level in placed.items():
         for column in range(span.first, span.last + 1):
@@ -129,7 +221,9 @@ def _pieces(
     pieces: list[Piece] = []
     for net in sorted(nets):
         low_columns, high_columns = nets[net]
-        for column in sorted(low_columns | high_columns):
+        columns = low_columns | high_columns
+        columns |= {column for span in placed if span.net == net for column in span.taps}
+        for column in sorted(columns):
             ends = [
                 level for span, level in placed.items() if span.net == net and column in span.taps
             ]
@@ -137,7 +231,7 @@ def _pieces(
                 ends.append(-1)
             if column in high_columns:
                 ends.append(top_row)
-            pieces.extend(_branch(net, column, min(ends), max(ends), cover))
+            pieces.extend(_branch(net, column, min(ends), max(ends), cover, channel.blocked))
     return pieces
 
 
@@ -158,6 +252,45 @@ def _spans(
             spans.extend(_Span(net, a, b, (a, b)) for a, b in zip(columns, columns[1:]))
         else:
             spans.append(_Span(net, columns[0], columns[-1], tuple(columns)))
+    return spans
+
+
+def _doglegs(
+    channel: Channel,
+    nets: Mapping[str, tuple[set[int], set[int]]],
+    spans: list[_Span],
+    bottom: Mapping[int, str],
+    top: Mapping[int, str],
+) -> list[_Span]:
+    # A looped net is cut in two between its terminal columns, and both halves run on to a
+    # column with no terminals, where a vertical joins them. Each net and each free column take
+    # one dogleg at most, and a dogleg is kept only where it leaves fewer spans in loops.
+    free = [column for column in range(channel.columns) if column not in {*bottom, *top}]
+    looped = _cyclic(_constraints(spans, bottom, top))
+    doglegged: set[str] = set()
+    while looped and free:
+        candidates = []
+        for net in sorted({span.net for span in looped} - doglegged):
+            columns = sorted(nets[net][0] | nets[net][1])
+            for cut in range(1, len(columns)):
+                for column in free:
+                    parts = (columns[:cut], columns[cut:])
+                    halves = [tuple(sorted({*part, column})) for part in parts]
+                    length = sum(taps[-1] - taps[0] for taps in halves)
+                    candidates.append((net, length, column, cut, halves))
+
+        # by net, then shortest trunks
+        for net, _, column, _, halves in sorted(candidates, key=lambda candidate: candidate[:4]):
+            trial = [span for span in spans if span.net != net]
+            trial += [_Span(net, taps[0], taps[-1], taps) for taps in halves]
+            cyclic = _cyclic(_constraints(trial, bottom, top))
+            if len(cyclic) < len(looped):
+                spans, looped = trial, cyclic
+                doglegged.add(net)
+                free.remove(column)
+                break
+        else:
+            break
     return spans
 
 
@@ -218,7 +351,7 @@ def _place(
 
 
 def _search(
-    channel: Channel, spans: list[_Span], below: dict[_Span, set[_Span]]
+    channel: Channel, spans: list[_Span], below: dict[_Span, set[_Span]], limit: int
 ) -> Iterator[dict[_Span, int]]:
     if _cyclic(below):
         return
@@ -263,7 +396,7 @@ def _search(
         for rank, level in enumerate(levels):
             if level <= floor or len(levels) - 1 - rank < height[span]:
                 continue
-            if trials >= SEARCH_TRIALS:
+            if trials >= limit:
                 return
             trials += 1
             columns = range(span.first, span.last + 1)
@@ -286,10 +419,17 @@ def _overlap(one: _Span, other: _Span) -> bool:
 
 
 def _branch(
-    net: str, column: int, low: int, high: int, cover: Mapping[tuple[int, int], str]
+    net: str,
+    column: int,
+    low: int,
+    high: int,
+    cover: Mapping[tuple[int, int], str],
+    blocked: frozenset[tuple[int, int]],
 ) -> list[Piece]:
+    # A blocked position is hopped like another net's trunk: the Metal2 jumper may pass over the
+    # Metal1 there, and its vias land on the first clear levels either side.
     def crossed(level: int) -> bool:
-        return cover.get((level, column), net) != net
+        return (level, column) in blocked or cover.get((level, column), net) != net
 
     pieces = []
     start = low

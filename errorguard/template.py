@@ -30,7 +30,9 @@ SCHEMA = {
     "tap": {"cell": NAME, "sites": SOME, "spacing": NUMBER},
     "hardening": {"pair_distance": NUMBER, "pairs": PAIRS},
     "devices": {"sg13_hv_nmos": {"min_length": NUMBER, "min_width": NUMBER},
-                "sg13_hv_pmos": {"min_length": NUMBER, "min_width": NUMBER}},
+                "sg13_hv_pmos": {"min_length": NUMBER, "min_width": NUMBER},
+                "sg13_lv_nmos": {"min_length": NUMBER, "min_width": NUMBER},
+                "sg13_lv_pmos": {"min_length": NUMBER, "min_width": NUMBER}},
 }
 
 AREA_RULES = ("M1.d", "M2.d")
@@ -45,6 +47,7 @@ DESCRIBED = re.compile(r'output\("([^"]+)", "[^"]*= ([0-9]*\.?[0-9]+)"\)')
 CENTRED = (("row", "rail_width"), ("ring", "width"), ("ring", "pad"))
 KIT_RULES = ("Act.b Act.c Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Gat.b Gat.c Gat.d M1.a M1.b M1.c1 M1.d V1.a V1.b V1.c V1.c1 "
              "M2.a M2.b M2.c M2.c1 M2.d pSD.c1 pSD.d pSD.d1 pSD.i1 pSD.j1 NW.b1 NW.e NW.e1 NW.f1 TGO.a TGO.b pSD.i "
+             "TGO.c Gat.a NW.c NW.d "
              "LU.a LU.b").split()
 
 

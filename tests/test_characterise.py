@@ -100,12 +100,13 @@ def test_senses_and_side_states():
 
 # cell descriptions
 
-def _cell_files(tmp_path, function):
+def _cell_files(tmp_path, function, supply=None):
     cells = tmp_path / "cells"
     cells.mkdir()
     (cells / "probe_inv.spice").write_text((ROOT / "cells" / "eghv_inv_1.spice").read_text()
                                            .replace("eghv_inv_1", "probe_inv"))
-    (cells / "probe_inv.py").write_text(f"nmos = ['XMN']\npmos = ['XMP:flip']\nfunction = {function!r}\n")
+    recipe = f"nmos = ['XMN']\npmos = ['XMP:flip']\nfunction = {function!r}\n"
+    (cells / "probe_inv.py").write_text(recipe + (f"supply = {supply!r}\n" if supply is not None else ""))
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "probe_inv.spice").write_text("* placeholder\n")
     (tmp_path / "lef").mkdir()
@@ -128,6 +129,30 @@ def test_describe_refuses(tmp_path, function, message):
         tables.describe("probe_inv", **_cell_files(tmp_path, function))
 
 
+@pytest.mark.parametrize("supply, message", [
+    ({"A": "VDDL"}, "VDDL is no supply port of probe_inv"),
+    ({"A": "VSS"}, "VSS is no supply port of probe_inv other than VDD and VSS"),
+    ({"B": "VDD"}, "B is no signal port of probe_inv"),
+])
+def test_describe_refuses_a_supply_that_is_not_there(tmp_path, supply, message):
+    with pytest.raises(tables.CharacterisationError, match=message):
+        tables.describe("probe_inv", **_cell_files(tmp_path, {"Y": "!A"}, supply))
+
+
+def _adapt(tmp_path):
+    """The shifter as the characteriser reads it, before its layout exists."""
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "eghv_lsup_adapt_1.spice").write_text("* placeholder\n")
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "lef" / "eghv_lsup_adapt_1.lef").write_text("SIZE 16.32 BY 10.08 ;\n")
+    return tables.describe("eghv_lsup_adapt_1", extracted=tmp_path / "extracted", lef=tmp_path / "lef")
+
+
+def test_describe_reads_a_pin_on_another_supply(tmp_path):
+    cell = _adapt(tmp_path)
+    assert (cell.inputs, cell.outputs, cell.supply, cell.rails) == (("A",), ("X",), {"A": "VDDL"}, ("VDDL",))
+
+
 def test_describe_needs_the_extracted_netlist_and_size(tmp_path):
     files = _cell_files(tmp_path, {"Y": "!A"})
     (files["lef"] / "probe_inv.lef").write_text("MACRO probe_inv\nEND probe_inv\n")
@@ -136,6 +161,44 @@ def test_describe_needs_the_extracted_netlist_and_size(tmp_path):
     (files["extracted"] / "probe_inv.spice").unlink()
     with pytest.raises(tables.CharacterisationError, match="no extracted netlist"):
         tables.describe("probe_inv", **files)
+
+
+# decks
+
+def _nand():
+    return tables.Cell("probe_nand", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",),
+                       {"Y": ("!(A&B)", logic.parse("!(A&B)"))}, 4.8384, Path("probe_nand.spice"))
+
+
+def test_decks_of_a_cell_on_vdd_alone_are_unchanged():
+    corner = ngspice.corner("ss")
+    header = ngspice.header(corner).rstrip()
+    arc = tables.arc_deck(_nand(), corner, "A", {"B": 1}, "negative_unate", "Y", tables.SLEWS[2], tables.LOADS[3])[0]
+    leakage = tables.leakage_deck(_nand(), corner, {"A": 1, "B": 0})
+    assert arc.replace(header, "* header") == (CASES / "nand_arc_deck.sp").read_text()
+    assert leakage.replace(header, "* header") == (CASES / "nand_leakage_deck.sp").read_text()
+
+
+def test_deck_drives_a_vddl_input_to_vddl_and_ties_vddl(tmp_path):
+    cell, corner = _adapt(tmp_path), ngspice.corner("ss")
+    deck, edges, _ = tables.arc_deck(cell, corner, "A", {}, "positive_unate", "X", tables.SLEWS[2], tables.LOADS[2])
+    lines = deck.splitlines()
+    assert edges == ("rise", "fall") and ".param vddl=1.08" in lines
+    assert {"X1 a x vddl vdd 0 eghv_lsup_adapt_1", "Vvdd vdd 0 {vdd}", "Vvddl vddl 0 {vddl}"} <= set(lines)
+    assert re.search(r"^VA a 0 pwl\(0 0 \S+ 0 \S+ \{vddl\} \S+ \{vddl\} \S+ 0\)$", deck, re.MULTILINE), deck
+    # half of 1.08 V on A, half of 3 V on X, and X's slew on 3 V
+    delay = re.search(r"^\.meas tran delay2 trig v\(a\) val=(\S+) fall=1 targ v\(x\) val=(\S+) fall=1$", deck, re.M)
+    slew = re.search(r"^\.meas tran slew1 trig v\(x\) val=(\S+) rise=1 targ v\(x\) val=(\S+) rise=1$", deck, re.M)
+    assert (float(delay[1]), float(delay[2])) == pytest.approx((0.54, 1.5))
+    assert (float(slew[1]), float(slew[2])) == pytest.approx((0.6, 2.4))
+    assert any(line.startswith(".meas tran supply2_vddl integ i(vvddl) ") for line in lines)
+    leakage = set(tables.leakage_deck(cell, corner, {"A": 1}).splitlines())
+    assert {"VA a 0 {vddl}", "Vvddl vddl 0 {vddl}", "let leakage_vddl = -i(vvddl)", "print leakage_vddl"} <= leakage
+
+
+def test_a_supply_with_no_level_at_the_corner_fails(tmp_path):
+    with pytest.raises(tables.CharacterisationError, match="sets no vddl for VDDL"):
+        tables._jobs(_adapt(tmp_path), ngspice.Corner("tt", "tt", 3.3, 25), tmp_path / "char")
 
 
 # worst case over side states
@@ -196,6 +259,63 @@ def test_negative_leakage_fails():
         tables._assemble(_inverter(), ngspice.corner("tt"), _runs([1e-10], leakage=-1e-12))
 
 
+def _level_shifter():
+    return tables.Cell("probe_lsup", ("A", "X", "VDDL", "VDD", "VSS"), ("A",), ("X",), {"X": ("A", logic.parse("A"))},
+                       164.5056, Path("probe_lsup.spice"), {"A": "VDDL"}, ("VDDL",))
+
+
+def _shifter_runs(corner, charges=(2e-14,), final=None, leakage=(1e-12, 2e-11)):
+    """Fake runs of a VDDL-to-VDD shifter's arc, one side state per input charge, every grid point alike."""
+    runs = []
+    for state, charge in enumerate(charges):
+        for row in range(len(tables.SLEWS)):
+            for column in range(len(tables.LOADS)):
+                result = {"delay1": 4e-10, "slew1": 3e-10, "supply1": -1e-14, "supply1_vddl": -2e-15,
+                          "input1": -charge, "final1": corner.vdd if final is None else final,
+                          "delay2": 7e-10, "slew2": 2e-10, "supply2": -3e-14, "supply2_vddl": -4e-15,
+                          "input2": charge, "final2": 0.0}
+                runs.append((("arc", "X", "A", "positive_unate", state, row, column, ("rise", "fall"),
+                              (0.2, 5.0, 10.0)), Path(f"run{state}{row}{column}"), result))
+    for level in (0, 1):
+        runs.append((("leakage", {"A": level}), Path(f"leakage{level}"),
+                     {"leakage": leakage[0], "leakage_vddl": leakage[1]}))
+    return runs
+
+
+def test_shifter_energy_counts_each_supply_at_its_own_level():
+    corner = ngspice.corner("tt")
+    arc = tables._assemble(_level_shifter(), corner, _shifter_runs(corner, leakage=(0.0, 0.0))).arcs[0]
+    # rising X: 3.3 V times 10 fC and 1.2 V times 2 fC, less the load's C VDD^2; falling X: 30 fC and 4 fC
+    load = tables.LOADS[4] * 1e-12
+    assert arc.rise_power[0][4] == pytest.approx((3.3 * 1e-14 + 1.2 * 2e-15 - load * 3.3 ** 2) * 1e12)
+    assert arc.fall_power[0][0] == pytest.approx((3.3 * 3e-14 + 1.2 * 4e-15) * 1e12)
+
+
+def test_shifter_leakage_is_kept_for_each_supply():
+    corner = ngspice.corner("ss")
+    timing = tables._assemble(_level_shifter(), corner, _shifter_runs(corner))
+    assert [powers for _, powers in timing.leakage] == [pytest.approx({"VDD": 3.0, "VDDL": 21.6})] * 2
+
+
+def test_shifter_capacitance_is_charge_over_vddl_whichever_state_comes_first():
+    corner = ngspice.corner("tt")
+    for charges in ((2e-14, 3e-14), (3e-14, 2e-14)):
+        timing = tables._assemble(_level_shifter(), corner, _shifter_runs(corner, charges))
+        assert timing.capacitance["A"] == pytest.approx((3e-14 / 1.2 * 1e12, 3e-14 / 1.2 * 1e12))
+
+
+def test_shifter_output_settles_at_vdd():
+    corner = ngspice.corner("tt")
+    with pytest.raises(tables.CharacterisationError, match="not settled"):
+        tables._assemble(_level_shifter(), corner, _shifter_runs(corner, final=1.2))
+
+
+def test_negative_leakage_from_vddl_fails():
+    corner = ngspice.corner("tt")
+    with pytest.raises(tables.CharacterisationError, match="negative leakage .* from VDDL"):
+        tables._assemble(_level_shifter(), corner, _shifter_runs(corner, leakage=(1e-12, -1e-12)))
+
+
 def test_window_grows_with_slew_and_load():
     short, long = tables._window(tables.SLEWS[0], tables.LOADS[0]), tables._window(tables.SLEWS[-1], tables.LOADS[-1])
     assert short[0] == pytest.approx(tables.SLEWS[0] / 0.6) and long[1] > short[1] + 2 * long[0]
@@ -229,6 +349,60 @@ def test_liberty_header_names_its_command_and_thresholds():
     assert "operating_conditions (ss_3p00V_125C)" in text and "voltage_map (VDD, 3);" in text
     assert "slew_lower_threshold_pct_rise : 20;" in text and "input_threshold_pct_fall : 50;" in text
     assert "straight ramps from 0 V to VDD" in text and "divided by 0.6" in text
+
+
+def _group(text, head):
+    """A Liberty group from its head to its closing brace."""
+    start = text.index(head)
+    depth = 0
+    for at in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[start:at + 1]
+    raise AssertionError(f"{head} is not closed")
+
+
+@pytest.mark.parametrize("name, vddl", [("tt", 1.2), ("ss", 1.08)])
+def test_liberty_marks_a_low_to_high_level_shifter(name, vddl):
+    corner = ngspice.corner(name)
+    timing = tables._assemble(_level_shifter(), corner, _shifter_runs(corner))
+    text = liberty.library(corner, [timing], [], ngspice.corners())
+    cell = _group(text, "cell (probe_lsup)")
+    assert f"  voltage_map (VDDL, {vddl:g});" in text.splitlines()
+    assert "is_level_shifter : true;" in cell and "level_shifter_type : LH;" in cell
+    assert re.search(r"pg_pin \(VDD\) \{\s+voltage_name : VDD;\s+pg_type : primary_power;\s+std_cell_main_rail : true;",
+                     cell)
+    assert re.search(r"pg_pin \(VDDL\) \{\s+voltage_name : VDDL;\s+pg_type : primary_power;\s+"
+                     r"std_cell_main_rail : false;", cell)
+    assert re.search(r"when : \"A\";\s+related_pg_pin : VDDL;", cell)
+    pin = _group(cell, "pin (A)")
+    for line in ("related_power_pin : VDDL;", "level_shifter_data_pin : true;", "input_voltage_range (0.972, 1.32);"):
+        assert line in pin
+    output = _group(cell, "pin (X)")
+    assert "related_power_pin : VDD;" in output and "output_voltage_range (2.7, 3.63);" in output
+    assert "related_power_pin is VDDL swings from 0 V to that supply" in text
+
+
+def test_liberty_of_cells_on_vdd_alone_names_no_other_supply():
+    corner = ngspice.corner("tt")
+    timing = tables._assemble(_inverter(), corner, _runs([1e-10]))
+    text = liberty.library(corner, [timing], [("probe_tap", 9.6768)], ngspice.corners())
+    for word in ("VDDL", "level_shifter", "voltage_range", "std_cell_main_rail"):
+        assert word not in text
+
+
+def test_voltage_ranges_span_the_corners_in_either_order():
+    tt, ss = ngspice.corner("tt"), ngspice.corner("ss")
+    assert liberty.voltage_range("VDDL", [tt, ss]) == liberty.voltage_range("VDDL", [ss, tt])
+    assert liberty.voltage_range("VDDL", [ss, tt]) == pytest.approx((0.9 * 1.08, 1.1 * 1.2))
+    assert liberty.voltage_range("VDD", [tt, ss]) == pytest.approx((0.9 * 3.0, 1.1 * 3.3))
+
+
+def test_verilog_of_the_shifter_is_a_buffer_without_vddl():
+    timing = tables._assemble(_level_shifter(), ngspice.corner("tt"), _shifter_runs(ngspice.corner("tt")))
+    model = verilog.model(timing, "tt")
+    assert "module probe_lsup (A, X);" in model and "  assign X = A;" in model and "VDDL" not in model
+    assert "(A => X) = (0.4000, 0.7000);" in model
 
 
 def _table(text, cell, name):

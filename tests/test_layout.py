@@ -126,11 +126,13 @@ def test_poly_never_crosses_a_ring(layouts, name):
 
 @pytest.mark.parametrize("name", build.CELLS)
 def test_vddl_band_free_of_metal2(layouts, name):
+    """Only a shifter's own VDDL pin lies in the band."""
     layout = layouts[name]
     low, high = load().vddl_band
     extent = layout.top_cell().bbox()
     band = kdb.Box(extent.left, round(low / layout.dbu), extent.right, round(high / layout.dbu))
-    assert (shapes(layout, METAL2) & kdb.Region(band)).is_empty()
+    pin = shapes(layout, (10, 2))
+    assert ((shapes(layout, METAL2) - pin) & kdb.Region(band)).is_empty()
 
 
 def lef_rects(text, section, layer):
@@ -157,8 +159,10 @@ def test_vddl_band_is_blocked_in_lef(folder, name, where):
     text = path.read_text()
     width = float(text.split("SIZE ")[1].split()[0])
     assert width > 0
-    blocked = lef_rects(text, "OBS", "Metal2")
-    assert any(x0 <= 0 and y0 <= low and x1 >= width - 1e-6 and y1 >= high for x0, y0, x1, y1 in blocked), blocked
+    covered = kdb.Region([kdb.DBox(*rect).to_itype(0.001) for rect in lef_rects(text, "OBS", "Metal2")
+                          + lef_rects(text, "VDDL", "Metal2")])
+    band = kdb.Region(kdb.DBox(0, low, width, high).to_itype(0.001))
+    assert (band - covered).is_empty(), covered
 
 
 def test_antenna_areas(folder):

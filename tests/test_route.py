@@ -19,8 +19,24 @@ def _trunks(count):
     return tuple(Level(f"t{index}", True) for index in range(count))
 
 
+def _landed(routing, channel):
+    """Blocked positions under a trunk, a Metal1 branch or a jumper's via."""
+    positions = [(trunk.level, column) for trunk in routing.trunks for column in range(trunk.first, trunk.last + 1)]
+    for piece in routing.pieces:
+        levels = range(piece.low, piece.high + 1) if piece.layer == 1 else (piece.low, piece.high)
+        positions += [(level, piece.column) for level in levels]
+    return sorted(set(positions) & channel.blocked)
+
+
+def _hopped(routing, channel):
+    """Blocked positions that a jumper passes over."""
+    return {(level, piece.column) for piece in routing.pieces if piece.layer == 2
+            for level in range(piece.low + 1, piece.high)} & channel.blocked
+
+
 def _check(routing, channel, bottom, top):
     top_row = len(channel.levels)
+    assert _landed(routing, channel) == []
     metal1 = {}
     for trunk in routing.trunks:
         for column in range(trunk.first, trunk.last + 1):
@@ -61,7 +77,36 @@ def _mirror(channel, terminals):
     return {channel.columns - 1 - column: net for column, net in terminals.items()}
 
 
-def _draw(rng):
+def _images(channel, bottom, top):
+    """The channel as given, mirrored left to right, and mirrored top to bottom."""
+    last = len(channel.levels) - 1
+    across = Channel(channel.columns, channel.levels,
+                     frozenset((level, channel.columns - 1 - column) for level, column in channel.blocked))
+    upside = Channel(channel.columns, channel.levels[::-1],
+                     frozenset((last - level, column) for level, column in channel.blocked))
+    return [(channel, bottom, top), (across, _mirror(channel, bottom), _mirror(channel, top)), (upside, top, bottom)]
+
+
+def _routes(channel, bottom, top):
+    try:
+        routing = route(channel, bottom, top)
+    except Unrouted:
+        return None
+    _check(routing, channel, bottom, top)
+    return routing
+
+
+def _load(name):
+    channels = {}
+    for case in tomllib.loads((CASES / name).read_text())["channel"]:
+        bottom = {int(column): net for column, net in case["bottom"].items()}
+        top = {int(column): net for column, net in case["top"].items()}
+        blocked = frozenset(tuple(position) for position in case.get("blocked", []))
+        channels[case["name"]] = Channel(case["columns"], _trunks(case["levels"]), blocked), bottom, top
+    return channels
+
+
+def _draw(rng, blocking=0.02):
     columns = rng.randint(3, 7)
     levels = tuple(
         Level(f"t{index}", True) if rng.random() < 0.9 else Level(f"r{index}", False)
@@ -74,7 +119,7 @@ def _draw(rng):
         (level, column)
         for level in range(len(levels))
         for column in range(columns)
-        if rng.random() < 0.02
+        if rng.random() < blocking
     )
     return Channel(columns, levels, blocked), bottom, top
 
@@ -105,14 +150,22 @@ def test_crossed_pair_unrouted():
         route(Channel(2, _trunks(4)), {0: "A", 1: "B"}, {0: "B", 1: "A"})
 
 
-@pytest.mark.xfail(
-    raises=Unrouted, strict=True, reason="doglegs split only at terminal columns, not at column 1"
-)
 def test_crossed_pair_with_free_column():
-    """A dogleg on the empty column between them would route the pair."""
+    """A dogleg on the empty column between them routes the pair."""
     channel = Channel(3, _trunks(4))
     bottom, top = {0: "A", 2: "B"}, {0: "B", 2: "A"}
     _check(route(channel, bottom, top), channel, bottom, top)
+
+
+def test_dogleg_per_free_column():
+    """Two crossed pairs take a free column each; with one of them filled the second pair is refused."""
+    bottom, top = {0: "A", 2: "B", 3: "C", 5: "D"}, {0: "B", 2: "A", 3: "D", 5: "C"}
+    channel = Channel(6, _trunks(6))
+    routing = route(channel, bottom, top)
+    assert Piece("A", 1, 0, 2, 2) in routing.pieces and Piece("C", 4, 0, 2, 2) in routing.pieces
+    _check(routing, channel, bottom, top)
+    with pytest.raises(Unrouted, match=r"^unrouted: C, D$"):
+        route(channel, {**bottom, 4: "E"}, {**top, 4: "E"})
 
 
 def test_trunk_limit():
@@ -246,3 +299,111 @@ def test_seeded_channels():
         routed.add(index)
     assert set(record["routed"]) <= routed
     assert len(routed) > len(record["routed"])
+
+
+# the listed misses
+MISSES = _load("misses.toml")
+
+
+def test_mirror_miss():
+    """The listed mirror miss routes as given and in both mirror images."""
+    for image in _images(*MISSES["mirror"]):
+        assert _routes(*image) is not None
+
+
+def test_free_column_dogleg():
+    """G doglegs through free column 3 around S, as given and in both mirror images."""
+    channel, bottom, top = MISSES["free_column_dogleg"]
+    routing = route(channel, bottom, top)
+    assert routing.trunks == (Trunk("G", 0, 1, 3), Trunk("G", 2, 0, 3), Trunk("S", 1, 0, 1))
+    assert Piece("G", 3, 0, 2, 1) in routing.pieces
+    for image in _images(channel, bottom, top):
+        assert _routes(*image) is not None
+
+
+def test_blocked_branch():
+    """W's top branch hops the block on level 3 in Metal2, with its vias on levels 2 and 4."""
+    channel, bottom, top = MISSES["blocked_branch"]
+    routing = route(channel, bottom, top)
+    assert [piece for piece in routing.pieces if piece.column == 2 and piece.net == "W"] == [
+        Piece("W", 2, 1, 2, 1), Piece("W", 2, 2, 4, 2)]
+    for image in _images(channel, bottom, top):
+        assert _routes(*image) is not None
+
+
+# blocked positions
+def test_block_hopped():
+    """A straight net hops a block on level 1, with Metal1 either side."""
+    channel = Channel(1, _trunks(3), frozenset({(1, 0)}))
+    routing = route(channel, {0: "A"}, {0: "A"})
+    assert routing.pieces == (Piece("A", 0, -1, 0, 1), Piece("A", 0, 0, 2, 2), Piece("A", 0, 2, 3, 1))
+
+
+def test_blocks_over_bottom_terminal():
+    """Blocks on both levels over A's bottom terminal refuse A; a third level takes the trunk past them."""
+    bottom, top = {0: "A"}, {2: "A"}
+    blocked = frozenset({(0, 0), (1, 0)})
+    with pytest.raises(Unrouted, match=r"^unrouted: A$"):
+        route(Channel(3, _trunks(2), blocked), bottom, top)
+    channel = Channel(3, _trunks(3), blocked)
+    routing = route(channel, bottom, top)
+    assert routing.trunks == (Trunk("A", 2, 0, 2),)
+    assert Piece("A", 0, -1, 2, 2) in routing.pieces
+    _check(routing, channel, bottom, top)
+
+
+@pytest.mark.parametrize(
+    "blocked",
+    [None, [(0, 1)], frozenset({(0,)}), frozenset({("0", 1)}), frozenset({(True, 1)}),
+     frozenset({(-1, 1)}), frozenset({(2, 1)})],
+)
+def test_garbled_blocks(blocked):
+    """Blocks that are not a set of (level, column) pairs, or that sit on a terminal row, are rejected."""
+    with pytest.raises(ValueError):
+        route(Channel(5, _trunks(2), blocked), {0: "A"}, {4: "A"})
+
+
+def test_seeded_blocks():
+    """With a block at one position in ten, nothing lands on a block, and routed channels hop blocks."""
+    record = tomllib.loads((CASES / "seeded.toml").read_text())
+    rng = random.Random(record["seed"])
+    routed = hopped = 0
+    for _ in range(record["count"]):
+        channel, bottom, top = _draw(rng, blocking=0.1)
+        routing = _routes(channel, bottom, top)
+        if routing is not None:
+            routed += 1
+            hopped += len(_hopped(routing, channel))
+    assert routed >= 100 and hopped >= 50
+
+
+# mirror images
+MIRRORED = _load("mirror.toml")
+
+
+def test_mirror_top_bottom():
+    """A channel whose top-bottom image ran out of trials routes as given and in both images."""
+    for image in _images(*MIRRORED["top_bottom"]):
+        assert _routes(*image) is not None
+
+
+def test_mirror_trials(monkeypatch):
+    """The left-right image routes with 9 trials, so a bound of 27 routes the channel and 26 refuses it."""
+    channel, bottom, top = MIRRORED["left_right_trials"]
+    monkeypatch.setattr(router, "SEARCH_TRIALS", 27)
+    _check(route(channel, bottom, top), channel, bottom, top)
+    monkeypatch.setattr(router, "SEARCH_TRIALS", 26)
+    with pytest.raises(Unrouted):
+        route(channel, bottom, top)
+
+
+def test_seeded_mirrors():
+    """Every channel of the seeded draw routes, or is refused, alike as given and in both mirror images."""
+    record = tomllib.loads((CASES / "seeded.toml").read_text())
+    rng = random.Random(record["seed"])
+    routed = 0
+    for index in range(record["count"]):
+        outcomes = [_routes(*image) is not None for image in _images(*_draw(rng))]
+        assert len(set(outcomes)) == 1, index
+        routed += outcomes[0]
+    assert routed > len(record["routed"])

@@ -14,6 +14,7 @@ WIRE = 0.20
 RUNS = {
     "eghv_inv_1_vddl": ("eghv_inv_1", (0.0,)),
     "eghv_tap_vddl": ("eghv_tap", (0.0,)),
+    "eghv_lsup_adapt_1_vddl": ("eghv_lsup_adapt_1", (0.0,)),
     "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10)),
 }
 

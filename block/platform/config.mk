@@ -9,7 +9,8 @@ export TECH_LEF = $(PLATFORM_DIR)/lef/tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/eghv.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/eghv_tt.lib
 export GDS_FILES = $(wildcard $(HVROWS)/build/gds/*.gds)
-export DONT_USE_CELLS = $(TAP_CELL)
+# The shifter needs VDDL, which the block does not feed yet.
+export DONT_USE_CELLS = $(TAP_CELL) eghv_lsup_adapt_1
 
 # The tap is one site wide and is the only filler for now: an empty gap of one to four
 # sites breaks Act.b, pSD.b, TGO.e or NW.b, and a gap filled with taps is clean.

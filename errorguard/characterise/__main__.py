@@ -33,7 +33,8 @@ def main(argv=None):
                 logic_cells.append(tables.describe(name, extracted=args.out / "extracted", lef=args.out / "lef"))
         timings, runs = tables.characterise(logic_cells, corners, args.out / "char")
         for corner in corners:
-            text = liberty.library(corner, [timing for timing in timings if timing.corner == corner], physical)
+            text = liberty.library(corner, [timing for timing in timings if timing.corner == corner], physical,
+                                   corners)
             write(text, args.out / "lib" / f"eghv_{corner.name}.lib")
         typical = [timing for timing in timings if timing.corner.name == args.typical]
         if logic_cells and not typical:

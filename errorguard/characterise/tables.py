@@ -10,13 +10,17 @@ from errorguard.schematic import read as read_schematic
 
 ROOT = ngspice.ROOT
 
-# index_1 is the input transition (ns, 20 to 80 %), index_2 the output load (pF)
+# index_1 is the input transition (ns, 20 to 80 % of the input's own swing), index_2 the output load (pF)
 SLEWS = (0.02, 0.07, 0.25, 0.8, 2.5)
 LOADS = (0.001, 0.004, 0.015, 0.05, 0.2)
 SLEW_LOW, SLEW_HIGH, MIDDLE = 0.2, 0.8, 0.5
 STEP_NS = 0.01
 START_NS = 0.2
 SETTLED = 0.01
+WINDOW_NS = 1.0
+# A level shifter's diode-fed virtual supply leaves its output stage's gate a threshold short of VDD, so a falling
+# X creeps through its last 1 % and takes over 1 ns at ss. A cell with a pin on another supply waits longer.
+SHIFTER_WINDOW_NS = 3.0
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
 
@@ -33,6 +37,8 @@ class Cell:
     functions: dict
     area: float
     netlist: Path
+    supply: dict = field(default_factory=dict)     # pin: the supply port that it swings to, other than VDD
+    rails: tuple = ()                              # supply ports other than VDD and VSS
 
 
 @dataclass
@@ -54,7 +60,7 @@ class Timing:
     corner: ngspice.Corner
     arcs: list
     capacitance: dict      # pin: (rise, fall) in pF
-    leakage: list          # (state, power in pW)
+    leakage: list          # (state, {supply port: power in pW})
 
 
 def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lef=ROOT / "build" / "lef"):
@@ -69,10 +75,13 @@ def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted",
     functions = {output: (text, logic.parse(text)) for output, text in recipe.function.items()}
     if set(functions) != set(outputs):
         raise CharacterisationError(f"{name}: no function for {', '.join(sorted(set(outputs) - set(functions)))}")
+    rails = tuple(port for port in schematic.ports
+                  if schematic.directions[port] == "INOUT" and port not in SUPPLIES)
     netlist = Path(extracted) / f"{name}.spice"
     if not netlist.exists():
         raise CharacterisationError(f"{netlist}: no extracted netlist (run signoff extract first)")
-    return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(Path(lef) / f"{name}.lef"), netlist)
+    return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(Path(lef) / f"{name}.lef"), netlist,
+                dict(recipe.supply), rails)
 
 
 def lef_area(path):
@@ -94,41 +103,71 @@ def worst(values):
     return max(values)
 
 
+# supplies and levels
+
+def supply(cell, pin):
+    return cell.supply.get(pin, "VDD")
+
+
+def voltage(corner, port):
+    """A supply port's level at a corner: VDD is the corner's own, any other is the corner's parameter of that
+    name in lower case, which the deck header also sets."""
+    if port == "VDD":
+        return corner.vdd
+    try:
+        return float(corner.params[port.lower()])
+    except KeyError:
+        raise CharacterisationError(f"corner {corner.name} sets no {port.lower()} for {port}") from None
+    except (TypeError, ValueError):
+        raise CharacterisationError(f"corner {corner.name}: {port.lower()} is not a number") from None
+
+
+def _named(stem, port):
+    return stem if port == "VDD" else f"{stem}_{port.lower()}"
+
+
 # decks
 
 def _instance(cell, levels):
     nodes = [SUPPLIES.get(port, port.lower()) for port in cell.ports]
     lines = [f"X1 {' '.join(nodes)} {cell.name}", "Vvdd vdd 0 {vdd}"]
-    lines += [f"V{port} {port.lower()} 0 {'{vdd}' if level else 0}" for port, level in levels.items()]
+    lines += [f"V{rail.lower()} {rail.lower()} 0 {{{rail.lower()}}}" for rail in cell.rails]
+    lines += [f"V{port} {port.lower()} 0 {'{' + supply(cell, port).lower() + '}' if level else 0}"
+              for port, level in levels.items()]
     return lines
 
 
-def _window(slew, load):
+def _window(slew, load, settle=WINDOW_NS):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    return ramp, 1.0 + 2 * ramp + 80.0 * load
+    return ramp, settle + 2 * ramp + 80.0 * load
 
 
 def arc_deck(cell, corner, pin, state, sense, output, slew, load):
-    """Input rises then falls, each edge followed by its window; both output edges are measured."""
-    vdd = corner.vdd
-    ramp, window = _window(slew, load)
+    """Input rises then falls, each edge followed by its window; both output edges are measured, each pin's
+    levels taken from its own supply."""
+    swing, output_swing = voltage(corner, supply(cell, pin)), voltage(corner, supply(cell, output))
+    level = "{" + supply(cell, pin).lower() + "}"
+    ramp, window = _window(slew, load, SHIFTER_WINDOW_NS if cell.supply else WINDOW_NS)
     first, second = START_NS, START_NS + ramp + window
     end = second + ramp + window
     edges = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
     lines = [f"* {cell.name} {pin} to {output}", ngspice.header(corner).rstrip(), f".include {cell.netlist}"]
     lines += _instance(cell, state)
-    lines.append(f"V{pin} {pin.lower()} 0 pwl(0 0 {first}n 0 {first + ramp}n {{vdd}} {second}n {{vdd}} "
+    lines.append(f"V{pin} {pin.lower()} 0 pwl(0 0 {first}n 0 {first + ramp}n {level} {second}n {level} "
                  f"{second + ramp}n 0)")
     lines += [f"Cload {output.lower()} 0 {load}p", f".tran {STEP_NS}n {end + 5 * STEP_NS:.4f}n"]
     node, source = f"v({output.lower()})", f"v({pin.lower()})"
     for number, (edge, start, stop, input_edge) in enumerate(((edges[0], first, second, "rise"),
                                                               (edges[1], second, end, "fall")), 1):
         low, high = ((SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW))
-        lines += [f".meas tran delay{number} trig {source} val={MIDDLE * vdd} {input_edge}=1 "
-                  f"targ {node} val={MIDDLE * vdd} {edge}=1",
-                  f".meas tran slew{number} trig {node} val={low * vdd} {edge}=1 targ {node} val={high * vdd} {edge}=1",
-                  f".meas tran supply{number} integ i(vvdd) from={start}n to={stop}n",
-                  f".meas tran input{number} integ i(v{pin.lower()}) from={start}n to={stop}n",
+        lines += [f".meas tran delay{number} trig {source} val={MIDDLE * swing} {input_edge}=1 "
+                  f"targ {node} val={MIDDLE * output_swing} {edge}=1",
+                  f".meas tran slew{number} trig {node} val={low * output_swing} {edge}=1 "
+                  f"targ {node} val={high * output_swing} {edge}=1",
+                  f".meas tran supply{number} integ i(vvdd) from={start}n to={stop}n"]
+        lines += [f".meas tran {_named(f'supply{number}', rail)} integ i(v{rail.lower()}) from={start}n to={stop}n"
+                  for rail in cell.rails]
+        lines += [f".meas tran input{number} integ i(v{pin.lower()}) from={start}n to={stop}n",
                   f".meas tran final{number} find {node} at={stop}n"]
     return "\n".join(lines + [".end", ""]), edges, (first, second, end)
 
@@ -136,13 +175,22 @@ def arc_deck(cell, corner, pin, state, sense, output, slew, load):
 def leakage_deck(cell, corner, state):
     lines = [f"* {cell.name} leakage", ngspice.header(corner).rstrip(), f".include {cell.netlist}"]
     lines += _instance(cell, state)
-    lines += [".control", "op", "let leakage = -i(vvdd)", "print leakage", ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += [".control", "op"]
+    for port in ("VDD",) + cell.rails:
+        lines += [f"let {_named('leakage', port)} = -i(v{port.lower()})", f"print {_named('leakage', port)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
 # characterisation
 
 def _jobs(cell, corner, folder):
+    supplies = ("VDD",) + cell.rails
+    # every supply has a level at this corner
+    for port in supplies + tuple(cell.supply.values()):
+        voltage(corner, port)
+    measures = [name for number in (1, 2) for name in (
+        f"delay{number}", f"slew{number}", *(_named(f"supply{number}", port) for port in supplies),
+        f"input{number}", f"final{number}")]
     jobs, plan = [], []
     for output in cell.outputs:
         function = cell.functions[output][1]
@@ -158,11 +206,11 @@ def _jobs(cell, corner, folder):
                     for column, load in enumerate(LOADS):
                         deck, edges, times = arc_deck(cell, corner, pin, state, sense, output, slew, load)
                         where = Path(folder) / f"{pin}_{output}_s{number}_{row}{column}"
-                        jobs.append((deck, where, ["delay1", "slew1", "supply1", "input1", "final1",
-                                                   "delay2", "slew2", "supply2", "input2", "final2"]))
+                        jobs.append((deck, where, measures))
                         plan.append(("arc", output, pin, sense, number, row, column, edges, times))
     for number, state in enumerate(logic.vectors(list(cell.inputs))):
-        jobs.append((leakage_deck(cell, corner, state), Path(folder) / f"leakage_{number}", ["leakage"]))
+        jobs.append((leakage_deck(cell, corner, state), Path(folder) / f"leakage_{number}",
+                     [_named("leakage", port) for port in supplies]))
         plan.append(("leakage", state))
     return jobs, plan
 
@@ -185,13 +233,17 @@ def characterise(cells, corners, folder=ROOT / "build" / "char"):
 
 
 def _assemble(cell, corner, runs):
-    vdd = corner.vdd
-    leakage = [(item[1], result["leakage"]) for item, _, result in runs if item[0] == "leakage"]
-    for state, current in leakage:
-        if current < 0:
-            raise CharacterisationError(f"{cell.name} at {corner.name}: negative leakage {current:g} A "
-                                        f"with {state}")
-    leakage_current = sum(current for _, current in leakage) / len(leakage) if leakage else 0.0
+    supplies = ("VDD",) + cell.rails
+    levels = {port: voltage(corner, port) for port in supplies}
+    leakage = [(item[1], {port: result[_named("leakage", port)] for port in supplies})
+               for item, _, result in runs if item[0] == "leakage"]
+    for state, currents in leakage:
+        for port, current in currents.items():
+            if current < 0:
+                raise CharacterisationError(f"{cell.name} at {corner.name}: negative leakage {current:g} A "
+                                            f"from {port} with {state}")
+    leakage_current = {port: sum(currents[port] for _, currents in leakage) / len(leakage) if leakage else 0.0
+                       for port in supplies}
 
     arcs, entries, capacitance = {}, {}, {}
     for item, where, result in runs:
@@ -199,19 +251,21 @@ def _assemble(cell, corner, runs):
             continue
         _, output, pin, sense, _, row, column, edges, (first, second, end) = item
         load = LOADS[column]
+        swing, output_swing = voltage(corner, supply(cell, pin)), voltage(corner, supply(cell, output))
         for number, (edge, start, stop) in enumerate(((edges[0], first, second), (edges[1], second, end)), 1):
-            target = vdd if edge == "rise" else 0.0
-            if abs(result[f"final{number}"] - target) > SETTLED * vdd:
+            target = output_swing if edge == "rise" else 0.0
+            if abs(result[f"final{number}"] - target) > SETTLED * output_swing:
                 raise CharacterisationError(f"{where}: {output} has not settled at {stop} ns")
-            energy = -vdd * result[f"supply{number}"] - leakage_current * vdd * (stop - start) * 1e-9
+            energy = sum(-levels[port] * result[_named(f"supply{number}", port)]
+                         - leakage_current[port] * levels[port] * (stop - start) * 1e-9 for port in supplies)
             if edge == "rise":
-                energy -= load * 1e-12 * vdd * vdd
+                energy -= load * 1e-12 * output_swing * output_swing
             key = (output, pin, row, column, edge)
             entries.setdefault(key, []).append((result[f"delay{number}"] * 1e9, result[f"slew{number}"] * 1e9,
                                                 energy * 1e12))
         arcs.setdefault((output, pin), Arc(pin, output, sense))
         if (row, column) == (len(SLEWS) // 2, len(LOADS) // 2):
-            rise, fall = abs(result["input1"]) / vdd * 1e12, abs(result["input2"]) / vdd * 1e12
+            rise, fall = abs(result["input1"]) / swing * 1e12, abs(result["input2"]) / swing * 1e12
             old = capacitance.get(pin, (0.0, 0.0))
             capacitance[pin] = (worst([old[0], rise]), worst([old[1], fall]))
 
@@ -226,4 +280,5 @@ def _assemble(cell, corner, runs):
     for pin in cell.inputs:
         capacitance.setdefault(pin, None)
     return Timing(cell, corner, list(arcs.values()), capacitance,
-                  [(state, current * vdd * 1e12) for state, current in leakage])
+                  [(state, {port: current * levels[port] * 1e12 for port, current in currents.items()})
+                   for state, currents in leakage])

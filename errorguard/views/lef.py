@@ -29,28 +29,35 @@ def macro(drawing, template, schematic, tap=False):
              f"  SIZE {_number(drawing.width)} BY {_number(drawing.height)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {template.raw['site']['name']} ;"]
-    pins = set(schematic.ports)
+    pin_shapes = set()
     for port in schematic.ports:
-        shapes = [shape for shape in drawing.on(layers.Metal1) if shape.net == port]
-        use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "POWER" if schematic.directions[port] == "INOUT" else "SIGNAL")
+        layer = layers.Metal2 if use == "POWER" and port != "VDD" else layers.Metal1
+        shapes = [shape for shape in drawing.on(layer) if shape.net == port]
+        pin_shapes |= {id(shape) for shape in shapes}
         lines += [f"  PIN {port}", f"    DIRECTION {schematic.directions[port]} ;", f"    USE {use} ;"]
-        if use != "SIGNAL":
+        if port in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
-        else:
+        elif use == "SIGNAL":
             gate, diffusion = antenna_areas(drawing, port)
             if gate:
                 lines.append(f"    ANTENNAGATEAREA {_number(gate)} ;")
             if diffusion:
                 lines.append(f"    ANTENNADIFFAREA {_number(diffusion)} ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"] + [f"        {_rect(shape)}" for shape in _sorted(shapes)]
+        lines += ["    PORT", f"      LAYER {layers.LEF_NAMES[layer]} ;"] + [f"        {_rect(shape)}" for shape in _sorted(shapes)]
         lines += ["    END", f"  END {port}"]
 
-    obstructions = {layer: [shape for shape in drawing.on(layer) if shape.net not in pins or layer != layers.Metal1]
+    obstructions = {layer: [shape for shape in drawing.on(layer) if id(shape) not in pin_shapes]
                     for layer in layers.LEF_NAMES}
 
-    # Metal2 keep-out over the VDDL track, so that block routing never takes it
+    # Metal2 keep-out over the VDDL track, so that block routing never takes it; a shifter's own VDDL pin fills
+    # the track, and the keep-out stays on both sides of it
     low, high = template.vddl_band
-    obstructions[layers.Metal2].append(Band(0, low, drawing.width, high))
+    vddl = sorted((shape.y0, shape.y1) for shape in drawing.on(layers.Metal2) if id(shape) in pin_shapes)
+    edges = [low] + [edge for span in vddl for edge in span] + [high]
+    for bottom, top in zip(edges[::2], edges[1::2]):
+        if top > bottom:
+            obstructions[layers.Metal2].append(Band(0, bottom, drawing.width, top))
     if any(obstructions.values()):
         lines.append("  OBS")
         for layer, shapes in obstructions.items():

@@ -1,6 +1,6 @@
-* eghv_case: an sg13_lv_nmos, which the rule table has no entry for yet
+* eghv_case: an sg13_lv_pmos in the PMOS row, outside a VDDL island
 .subckt eghv_case A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-XMN Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMP Y A VDD VDD sg13_hv_pmos w=2.0u l=0.40u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMN Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 .ends eghv_case
