@@ -1,0 +1,1 @@
+"""Command benches that signoff runs once per corner."""
