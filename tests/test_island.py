@@ -101,13 +101,13 @@ def edit(folder, suffix, old, new):
 
 
 @pytest.mark.parametrize("suffix, old, new, message", [
-    (".spice", "XMP1 AN A VDDL VDDL sg13_lv_pmos w=0.50u", "XMP1 AN A VDDL VDDL sg13_lv_pmos w=0.55u", "widest PMOS"),
+    (".spice", "XMP1 AN A VDDL VDDL sg13_lv_pmos w=0.50u", "XMP1 AN A VDDL VDDL sg13_lv_pmos w=0.515u", "widest PMOS"),
     (".spice", "XMP1 AN A VDDL VDDL sg13_lv_pmos", "XMP1 AN A VDDL VDD sg13_lv_pmos", "body on VDD"),
     (".spice", "XMP1 AN A VDDL VDDL sg13_lv_pmos", "XMP1 AN A VDDL VDDL sg13_hv_pmos", "sg13_lv_pmos devices"),
     (".py", 'island = ["XMP1"]', "island = []", "sg13_lv_pmos goes in the recipe's island"),
     (".py", 'island = ["XMP1"]', 'island = ["XMP1", "XMP8"]', "sg13_lv_pmos devices"),
     (".py", 'island = ["XMP1"]', 'island = [1]', "list of device names"),
-    (".spice", "XMN1 AN A VSS VSS sg13_lv_nmos w=0.50u", "XMN1 AN A VSS VSS sg13_lv_nmos w=1.20u", "TGO.a"),
+    (".spice", "XMN1 AN A VSS VSS sg13_lv_nmos w=0.50u", "XMN1 AN A VSS VSS sg13_lv_nmos w=1.095u", "TGO.a"),
 ])
 def test_island_inputs_are_refused(cells, suffix, old, new, message):
     edit(cells, suffix, old, new)
@@ -118,4 +118,9 @@ def test_island_inputs_are_refused(cells, suffix, old, new, message):
 def test_widest_island_pmos_builds(cells):
     widest = island.widest(rules.load())
     edit(cells, ".spice", "XMP1 AN A VDDL VDDL sg13_lv_pmos w=0.50u", f"XMP1 AN A VDDL VDDL sg13_lv_pmos w={widest:.3f}u")
+    cell.build(CELL, rules.load(), cells)
+
+
+def test_widest_thin_nmos_builds(cells):
+    edit(cells, ".spice", "XMN1 AN A VSS VSS sg13_lv_nmos w=0.50u", "XMN1 AN A VSS VSS sg13_lv_nmos w=1.09u")
     cell.build(CELL, rules.load(), cells)

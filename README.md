@@ -3,7 +3,8 @@
 hvrows is an upset-hardened row library for the 3.3 V thick-oxide domain of IHP SG13G2. Detector chips keep their slow
 control and configuration logic in that domain, fed from a 1.2 V core through level shifters. Every cell is generated
 in Python with gdstk from our own device primitives (sg13_hv_nmos and sg13_hv_pmos in closed ptap1 and ntap1 guard
-rings) and wired by our own channel router. No kit cell or PCell is used.
+rings, and sg13_lv_nmos and sg13_lv_pmos for a shifter's input inverter) and wired by our own channel router. No kit
+cell or PCell is used.
 
 The cells built so far:
 
@@ -11,6 +12,7 @@ The cells built so far:
 |---|---|---|---|
 | eghv_inv_1 | Y = !A | 2.40 x 10.08 | NMOS 1.0/0.45 um, PMOS 2.0/0.40 um |
 | eghv_tap | well and substrate ties | 0.48 x 10.08 | also the row end cap and, for now, the filler |
+| eghv_lsup_adapt_1 | X = A, A on VDDL (1.2 V) | 16.80 x 10.08 | self-adapting level shifter, [doc/shifters.rst](doc/shifters.rst) |
 
 Each cell has a GDS and LEF view, Liberty at the tt (3.3 V, 25 C) and ss (3.0 V, 125 C) corners in
 `lib/eghv_tt.lib` and `lib/eghv_ss.lib`, and a Verilog model in `verilog/`. The Liberty tables come from ngspice on
@@ -76,23 +78,33 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
 
 - **Schematic.** One `.subckt NAME PORTS` ... `.ends [NAME]`, after an optional title line and before an optional
   `.end`. A `*.PININFO` line gives each port once with a direction (`I`, `O` or `B`), and the ports include VDD and
-  VSS. Each device is an X line, `XNAME D G S B MODEL w=... l=... [ng=...] [m=1]`, with the model sg13_hv_nmos or
-  sg13_hv_pmos (sg13_lv_nmos and sg13_lv_pmos are read, but the rule table has no entry for them yet).
+  VSS. Each device is an X line, `XNAME D G S B MODEL w=... l=... [ng=...] [m=1]`, with the model sg13_hv_nmos,
+  sg13_hv_pmos, sg13_lv_nmos or sg13_lv_pmos. A shifter has one more inout port, its VDDL.
 - **SPICE's rules.** Names and keywords in any case, but one spelling for each name. Numbers with the scale factors
   t, g, meg, k, mil, m, u, n, p and f, and letters after them ignored, so `1um` is 1 um and `450n` is 0.45 um. A number
   without a scale factor is in metres. Blanks are allowed round `=`. A `+` line continues the statement before it, and
   comment lines may lie between. Comments are `*` lines, and the rest of a line from `;`, or from `$` or `//` after a
   blank. An error names the line where its statement starts.
-- **Sizes.** l runs from the rule table's `min_length` (0.45 um NMOS, 0.40 um PMOS) to 0.58 um, the longest gate
+- **Sizes.** l runs from the rule table's `min_length` (0.45 um NMOS, 0.40 um PMOS, 0.13 um thin oxide) to 0.58 um,
+  the longest gate
   that the 0.48 um gate pitch holds (Cnt.f). w/ng runs from `min_width` (0.30 um) to the device band (1.27 um NMOS,
   2.11 um PMOS), and a wider device takes more gates with `ng=`. Both lie on the kit's 0.005 um grid. ng and m are
   SPICE numbers that must be whole.
-- **Connections.** An NMOS body is on VSS and a PMOS body on VDD, the ring that the device sits in. No gate is on a
+- **Thin oxide.** An sg13_lv_nmos sits in the NMOS row in its own ThickGateOx cut-out, TGO.c clear of its gate, one
+  column apart from thick-oxide neighbours, and at most 1.09 um wide, so that the cut-out stays TGO.a clear of the
+  VSS ring. Every sg13_lv_pmos goes in the recipe's `island`, at most 0.51 um wide: a VDDL NWell island at the left
+  of the NMOS half with its own ntap1 ring, tied to the cell's VDDL port, and its own cut-out. VDDL is then a Metal2
+  pin on the VDDL track across the whole cell.
+- **Connections.** An NMOS body is on VSS and a PMOS body on VDD, the ring that the device sits in; an island PMOS's
+  body is on VDDL. No gate is on a
   supply, no VDD on an NMOS diffusion and no VSS on a PMOS one. Every net inside the cell reaches two devices, and
   every signal port reaches a device, so a cell without devices has only VDD and VSS. A gate may share its net with
   a source or drain beside it (a diode), and the two are joined in the terminal row.
-- **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`), `ties`
-  (True or False), `sites` and `function` (output port to a Liberty expression of input ports). Every device is
+- **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`, or lists
+  of such lists, one for each ring of the half, left to right), `island` (the thin-oxide PMOS of a VDDL island),
+  `ties` (True or False), `sites`, `function` (output port to a Liberty expression of input ports) and `supply`
+  (input port to the supply port that it swings to, such as `{"A": "VDDL"}`). Groups of a half are parted by a tie
+  column on a site boundary, which closes both rings. Every device is
   placed exactly once. A cell is no narrower than its devices need and no wider than 82 sites, the widest cell that
   fits between two taps 40 um apart. The tap cell's `sites` equal the rule table's `tap.sites`. The recipe is parsed and never run: it may hold comments, a docstring and
   assignments of literal values, each name once, and any other statement (an import, a call, a loop, a raise) or an
