@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from errorguard.characterise import ngspice
-from errorguard.characterise.search import search
+from errorguard.characterise.search import Result, search
 
 ROOT = ngspice.ROOT
 RUNS = ROOT / "build" / "char" / "lsup"
@@ -69,7 +69,7 @@ class Setup:
 class Outcome:
     figures: dict
     note: str | None
-    search: object
+    search: Result
 
 
 # netlist
@@ -207,8 +207,8 @@ print vdd_current vddl_current x_level
 
 
 def follow_deck(cell, setup, vddl):
-    """A rises, falls and rises again, each edge 20 ns after the one before from 50 % to 50 %. The second and third
-    edges start from a state that the cell made itself, whatever the operating point held."""
+    """A rises, falls and rises again, and X is read 20 ns after each edge of A passes 50 %, as the next one starts.
+    The second and third edges start from a state that the cell made itself, whatever the operating point held."""
     fall = EDGE + RAMP / 2 + WINDOW
     rise = fall + RAMP / 2 + WINDOW
     stop = rise + RAMP / 2 + WINDOW
@@ -354,7 +354,7 @@ def kit_area(kit, macro):
     if not found or found[0].bounding_box() is None:
         raise BenchError(f"{lef} and {gds}: no {macro}")
     (left, bottom), (right, top) = found[0].bounding_box()
-    return round((right - left) * (top - bottom), 4), f"{gds} bounding box, no LEF macro"
+    return round((right - left) * (top - bottom), 4), f"bounding box in {gds} (no LEF macro)"
 
 
 def shown(path):
@@ -375,9 +375,9 @@ def compare(out, netlist, lef, runs, workers, run=ngspice.run):
         ours = area, f"{shown(lef)} SIZE"
     areas = {ADAPT.name: ours, LEVEL_UP.name: kit_area(kit, LEVEL_UP.name)}
 
-    rows = []
+    rows, corners = [], ngspice.corners()
     for cell, path in ((ADAPT, Path(netlist)), (LEVEL_UP, kit / "spice" / "sg13g2_io.spi")):
-        for corner in ngspice.corners():
+        for corner in corners:
             if "vddl" not in corner.params:
                 raise BenchError(f"corner {corner.name} has no vddl")
             folder = Path(runs) / cell.name / corner.name
@@ -407,11 +407,11 @@ def main(argv=None, environ=None, run=ngspice.run):
                         f"(default build/extracted/{ADAPT.name}.spice)")
     parser.add_argument("--lef", type=Path, help=f"LEF of {ADAPT.name} for --compare (default lef/{ADAPT.name}.lef)")
     parser.add_argument("--no-layout", action="store_true", help=f"--compare leaves the area of {ADAPT.name} blank")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="run folders of --compare")
+    parser.add_argument("--runs", type=Path, help="run folders of --compare (default build/char/lsup)")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one for each CPU)")
     args = parser.parse_args(argv)
-    if not args.compare and (args.netlist or args.lef or args.no_layout):
-        parser.error("--netlist, --lef and --no-layout go with --compare")
+    if not args.compare and (args.netlist or args.lef or args.no_layout or args.runs):
+        parser.error("--netlist, --lef, --no-layout and --runs go with --compare")
     if args.lef and args.no_layout:
         parser.error("--lef and --no-layout exclude each other")
     if args.workers is not None and args.workers < 1:
@@ -421,8 +421,11 @@ def main(argv=None, environ=None, run=ngspice.run):
         if args.compare:
             netlist = args.netlist or ROOT / "build" / "extracted" / f"{ADAPT.name}.spice"
             lef = None if args.no_layout else args.lef or ROOT / "lef" / f"{ADAPT.name}.lef"
-            rows = compare(args.compare, netlist, lef, args.runs, args.workers, run)
+            rows = compare(args.compare, netlist, lef, args.runs or RUNS, args.workers, run)
             print(f"{args.compare}: {len(rows)} rows")
+            for row in rows:
+                if row["lowest_vddl_bound"] == "yes":
+                    print(f"note: {row['cell']} at {row['corner']} works down to the sweep floor of {FLOOR:.2f} V")
             return 0
         outcome = measure(ADAPT, from_environment(os.environ if environ is None else environ), run, args.workers)
     except (BenchError, ngspice.SimulationError) as error:
