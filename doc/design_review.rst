@@ -7,7 +7,8 @@ while the characteriser was built, B1 to B8 with the first routed block, G1 to G
 generator inputs through ``make cells``, and G10 from a second seeded run of 460 mutated inputs against the
 reworked reader, whose built layouts went through the kit's DRC. A third reading, of the plan for the latch, its
 critical charge and the clock gate, gave H1 to H5, and a review of the landed work with seeded probes of 300 inputs
-and 3,000 channels gave G11 to G16 and W1. Each row says what fails, how bad it is, what we changed,
+and 3,000 channels gave G11 to G16 and W1. A second seeded draw of channels gave W2, and drawing the adaptive
+shifter gave I1. Each row says what fails, how bad it is, what we changed,
 and which test or run covers it now. A part that is not built yet is named as such, and its row in
 ``signoff/pending`` keeps it open.
 
@@ -59,13 +60,17 @@ and which test or run covers it now. A part that is not built yet is named as su
    * - R7
      - The NH/NL feedback cut can't be planted through the recipe, and a router told to skip a net stops the build.
      - serious
-     - The fault's build step removes the contact in the built GDS and must fail lvs. Not built yet.
-     - ``plan:fault:nh_nl_cut``
+     - The fault's build step, ``tests/faults/nh_feedback_cut.py``, removes the contact from NH to XMP10's gate in the
+       built GDS of eghv_lsup_adapt_1, and lvs fails on it.
+     - signoff faults (``nh_feedback_cut``)
    * - R8
      - Nothing checks the voltage across thin-oxide devices.
      - serious
-     - ``levels = {A = [0, "vddl"]}`` on the shifters and a stress bench held to 1.32 V. Not built yet.
-     - ``plan:bench:thin_oxide_stress``, ``hvrows:spec:adapt_thin_oxide_stress`` and the prot and sleep rows
+     - ``levels = {A = [0, "vddl"]}`` on the shifters, the characteriser drives A the same way, and the
+       ``lsup_adapt`` bench gives the largest voltage across any sg13_lv device, held to 1.32 V (1.27 V at tt). The
+       protected and sleep shifters are not built yet.
+     - signoff spec (``adapt_thin_oxide_stress``), ``tests/test_lsup.py`` (against VDDL at DC),
+       ``hvrows:spec:prot_thin_oxide_stress`` and ``hvrows:spec:sleep_thin_oxide_stress``
    * - R9
      - Characterisation at the kit's grids takes CI past 60 minutes.
      - serious
@@ -82,8 +87,10 @@ and which test or run covers it now. A part that is not built yet is named as su
    * - R11
      - ThickGateOx and NWell stopping at the cell edge fail TGO.a and NW.e1 in every single-cell DRC.
      - minor
-     - ThickGateOx reaches 0.45 um and NWell 0.80 um past the edges, as rule-table entries.
-     - ``tests/test_template.py``, signoff drc and abutment
+     - ThickGateOx reaches 0.45 um and NWell 0.80 um past the edges, as rule-table entries. The shifter's
+       ThickGateOx cut-outs keep TGO.b from the island's ring and TGO.c from the input NMOS's gate, and stay clear of
+       what the neighbours' oxide reaches.
+     - ``tests/test_template.py``, ``tests/test_island.py``, signoff drc and abutment
    * - R12
      - The benches run twice in CI, in the spec check and again for the study.
      - minor
@@ -126,8 +133,10 @@ and which test or run covers it now. A part that is not built yet is named as su
      - serious
      - The locked limits now hold rows with numbers for shifter delay, static current, thin-oxide stress, sleep
        clamp, VDDL collapse and critical charge. Each row whose cell or bench is not built yet is pending.
-       Signoff only notes a stretch row that is not measured, so those four are listed under ``plan:spec:``.
-     - ``hvrows:spec:*`` and ``plan:spec:*`` rows in ``signoff/pending``
+       Signoff only notes a stretch row that is not measured, so those four are listed under ``plan:spec:``. The
+       adaptive shifter's rows pass at tt and ss, and its lowest VDDL (0.64 and 0.65 V) misses the 0.6 V stretch
+       mark.
+     - signoff spec (``adapt_*``), ``hvrows:spec:*`` and ``plan:spec:*`` rows in ``signoff/pending``
    * - C1
      - Bisection by repeated halving put a threshold that lies exactly one step above the floor one step too high,
        through rounding.
@@ -357,3 +366,19 @@ and which test or run covers it now. A part that is not built yet is named as su
        same as before. ``Channel.blocked`` is marked as (level, column) pairs.
      - ``tests/test_route.py`` with ``tests/cases/route/`` (the three channels of the probe, the trial limit, 300
        seeded channels)
+   * - W2
+     - Seeded channels showed three router misses: a channel refused that routes once mirrored, a constraint loop
+       that only a dogleg in a free column breaks, and Metal1 branches and via pads drawn on blocked positions.
+     - minor
+     - A channel still refused is searched again in its three mirror images; a looped net may dogleg at one free
+       column; a branch hops a blocked position on a Metal2 jumper whose vias land on clear levels. eghv_inv_1 and
+       eghv_tap draw the same.
+     - ``tests/test_route.py`` with ``tests/cases/route/misses.toml`` and ``mirror.toml`` (seeded draws with and
+       without blocks)
+   * - I1
+     - The shifter's island and its first wiring left the inner ptap1 ring with contacts 2.40 um apart, over
+       ring.contact_pitch, because the wires of several nets crossed it side by side.
+     - minor
+     - Where the first routing leaves a gap over the pitch, the channel is routed again with a contact position on
+       each ring side kept free every contact pitch, and that routing is taken if it closes the gaps.
+     - ``make cells`` (eghv_lsup_adapt_1 routes on the second try), signoff drc

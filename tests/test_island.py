@@ -124,3 +124,41 @@ def test_widest_island_pmos_builds(cells):
 def test_widest_thin_nmos_builds(cells):
     edit(cells, ".spice", "XMN1 AN A VSS VSS sg13_lv_nmos w=0.50u", "XMN1 AN A VSS VSS sg13_lv_nmos w=1.09u")
     cell.build(CELL, rules.load(), cells)
+
+
+def test_ring_positions_keep_the_contact_pitch():
+    """The reserved ring contact positions of a second routing leave no gap over the pitch, at any width."""
+    template = rules.load()
+    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
+    pitch = template.raw["ring"]["contact_pitch"]
+    for sites in range(3, template.widest_cell + 1):
+        reserved = cell._ring_positions(template, levels, sites)
+        for track in template.raw["channel"]["ring_rows"]:
+            columns = sorted(column for level, column in reserved if level == levels.index(track))
+            stops = [0.0] + [template.x(column) for column in columns] + [sites * template.site]
+            assert max(b - a for a, b in zip(stops, stops[1:])) <= pitch + 1e-9, sites
+            assert all(0 < column < sites - 1 for column in columns)
+
+
+def test_ring_gap_takes_the_widest_in_either_order():
+    template = rules.load()
+    narrow = {10: ([1, 3, 5, 7], {}), 14: ([1, 6], {6: {"A"}})}
+    wide = {14: narrow[14], 10: narrow[10]}
+    for free in (narrow, wide):
+        gap, track, left, right, between = cell._ring_gap(template, free, 8 * template.site)
+        assert track == 14 and round(gap, 4) == round(template.x(6) - template.x(1), 4)
+
+
+def test_ring_column_contacts():
+    """Contacts on a ring column between groups: no gap over the pitch, the fewest trunk tracks, the lowest first."""
+    template = rules.load()
+    levels = sorted(template.raw["channel"]["trunks"] + template.raw["channel"]["ring_rows"])
+    reach = round(template.raw["ring"]["contact_pitch"] / template.raw["row"]["track_pitch"], 6)
+    trunks = set(template.raw["channel"]["trunks"])
+    rows = template.raw["channel"]["ring_rows"]
+    nmos, pmos = cell._contact_tracks(template, "nmos", levels), cell._contact_tracks(template, "pmos", levels)
+    for tracks, ends in ((nmos, (0, rows[0])), (pmos, (rows[1], template.tracks))):
+        stops = [ends[0], *tracks, ends[1]]
+        assert all(0 < b - a <= reach for a, b in zip(stops, stops[1:]))
+    assert sum(track in trunks for track in nmos) == 1 and min(t for t in nmos if t in trunks) == min(trunks)
+    assert not set(pmos) & trunks

@@ -63,10 +63,11 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | errorguard/platform.py, blockcheck.py, density.py | the platform writer, the block checks and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
+| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | block/ | the block's netlist, SDC, pin sides and flow configuration; `block/platform/` holds our platform's sources |
-| doc/ | the template page and its generator, the block, the design review |
+| doc/ | the template page and its generator, the shifters and their sizing runs, the block, the design review |
 
 After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
 `doc/template.rst` over the committed ones.
