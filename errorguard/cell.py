@@ -209,8 +209,7 @@ def _logic(name, schematic, recipe, template):
                 columns[kind].append(boundary)
             placed = place_row(schematic, group, kind, recipe.path, first=boundary + 1)
             rows[kind] += placed
-            boundary = placed[-1].gate_column + 1 + (3 if thin(models[placed[-1].device]) else 2)
-        columns[kind] = columns[kind]
+            boundary = _next_boundary(placed[-1], models)
     listed = [schematic.device(item.partition(":")[0]).name for item in recipe.nmos + recipe.pmos + recipe.island]
     unplaced = sorted(device.name for device in schematic.devices if device.name not in listed)
     twice = sorted({name for name in listed if listed.count(name) > 1})
@@ -218,13 +217,11 @@ def _logic(name, schematic, recipe, template):
         raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(unplaced)} is not")
     if twice:
         raise CellError(recipe.path, f"every device must be placed exactly once, and {', '.join(twice)} is placed twice")
-    ends = [finger.gate_column + 1 + (3 if thin(models[finger.device]) else 2)
-            for fingers in rows.values() for finger in fingers[-1:]]
-    last = max(ends) - 2
-    if recipe.sites is not None and recipe.sites < last + 2:
-        raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {last + 2} that the devices need",
+    needed = max(_next_boundary(fingers[-1], models) for fingers in rows.values() if fingers)
+    if recipe.sites is not None and recipe.sites < needed:
+        raise CellError(recipe.path, f"{recipe.sites} sites are fewer than the {needed} that the devices need",
                         entry="sites")
-    sites = max(last + 2, recipe.sites or 0)
+    sites = max(needed, recipe.sites or 0)
     _check_width(recipe, template, sites)
     drawing = Drawing(name, round(sites * template.site, 4), template.height)
 
@@ -322,6 +319,11 @@ def _logic(name, schematic, recipe, template):
     _pins(drawing, template, schematic)
     _check_vddl(drawing, template, island.supply if island else None)
     return drawing
+
+
+def _next_boundary(finger, models):
+    """The site boundary after a group's last finger: two columns past its diffusion, three past a thin one's."""
+    return finger.gate_column + 1 + (3 if thin(models[finger.device]) else 2)
 
 
 def _contact_tracks(template, kind, levels):
@@ -462,16 +464,14 @@ def _ring_gap(template, free, width):
 
 def _ring_positions(template, levels, sites):
     """A ring contact position on each inner ring side at least every ring.contact_pitch, for a second routing."""
-    pitch = template.raw["ring"]["contact_pitch"]
-    step = int(round(pitch / template.site, 6) // 1)
-    columns, column = [], 0
-    while True:
-        reach = [candidate for candidate in range(column + 1, sites - 1)
-                 if template.x(candidate) - (template.x(column) if columns else 0.0) <= pitch + 1e-9]
-        if not reach or (sites * template.site - (template.x(columns[-1]) if columns else 0.0)) <= pitch + 1e-9:
+    pitch, width = template.raw["ring"]["contact_pitch"], sites * template.site
+    columns, left = [], 0.0
+    while width - left > pitch + 1e-9:
+        reach = [column for column in range(1, sites - 1) if left < template.x(column) <= left + pitch + 1e-9]
+        if not reach:
             break
-        column = reach[-1] if len(reach) < step else reach[step - 1]
-        columns.append(column)
+        columns.append(reach[-1])
+        left = template.x(reach[-1])
     return frozenset((levels.index(track), column) for track in template.raw["channel"]["ring_rows"]
                      for column in columns)
 
