@@ -134,7 +134,7 @@ and which test or run covers it now. A part that is not built yet is named as su
      - The locked limits now hold rows with numbers for shifter delay, static current, thin-oxide stress, sleep
        clamp, VDDL collapse and critical charge. Each row whose cell or bench is not built yet is pending.
        Signoff only notes a stretch row that is not measured, so those four are listed under ``plan:spec:``. The
-       adaptive shifter's rows pass at tt and ss, and its lowest VDDL (0.64 and 0.65 V) misses the 0.6 V stretch
+       adaptive shifter's rows pass at tt and ss, and its lowest VDDL (0.63 and 0.64 V) misses the 0.6 V stretch
        mark.
      - signoff spec (``adapt_*``), ``hvrows:spec:*`` and ``plan:spec:*`` rows in ``signoff/pending``
    * - C1
@@ -380,5 +380,7 @@ and which test or run covers it now. A part that is not built yet is named as su
        ring.contact_pitch, because the wires of several nets crossed it side by side.
      - minor
      - Where the first routing leaves a gap over the pitch, the channel is routed again with a contact position on
-       each ring side kept free every contact pitch, and that routing is taken if it closes the gaps.
-     - ``make cells`` (eghv_lsup_adapt_1 routes on the second try), signoff drc
+       each ring side kept free every contact pitch, and with no via beside it on its column (a pad of the channel,
+       which the router treats like another net's via), and that routing is taken if it closes the gaps.
+     - ``make cells`` (eghv_lsup_adapt_1 routes on the second try), ``thin_nmos_last`` (kit DRC),
+       ``tests/test_route.py`` (``test_no_via_beside_a_pad``), ``tests/test_island.py``, signoff drc

@@ -97,16 +97,16 @@ w=1.00 and 1.00  0.25        0.65        0.602             0.45        1.08     
 w=1.27 and 0.70  0.29        0.61        0.609             0.52        1.02        0.611
 ===============  ==========  ==========  ================  ==========  ==========  ================
 
-The layout changed that. The cell is 16.8 um long, and NH, AN and NL each carry 6 to 9 fF of wiring. The falling
-edge of X waits for NH to rise through two PMOS in series from NHH, and with the first sizing it took 1.86 ns at ss,
-close to the 2.0 ns limit. Widening the pull-up chain to 1.00 um and skewing the output inverter towards a lower
-threshold (XMN8 1.27 um, XMP8 0.70 um) brings it to 1.68 ns for 6 mV of lowest VDDL at ss:
+The layout changed that. The cell is 16.8 um long, and NH, AN and NL each carry 6 to 8 fF of wiring. The falling
+edge of X waits for NH to rise through two PMOS in series from NHH, and with the first sizing it took 1.71 ns at ss,
+near the 2.0 ns limit. Widening the pull-up chain to 1.00 um and skewing the output inverter towards a lower
+threshold (XMN8 1.27 um, XMP8 0.70 um) brings it to 1.56 ns with the same lowest VDDL:
 
 =========  ==========  ==========  ================  ==========  ==========  ================
 extracted  tt rise ns  tt fall ns  tt lowest VDDL V  ss rise ns  ss fall ns  ss lowest VDDL V
 =========  ==========  ==========  ================  ==========  ==========  ================
-first      0.34        1.09        0.637             0.65        1.86        0.647
-final      0.40        0.97        0.637             0.77        1.68        0.653
+first      0.33        1.00        0.630             0.63        1.71        0.641
+final      0.39        0.90        0.630             0.75        1.56        0.641
 =========  ==========  ==========  ================  ==========  ==========  ================
 
 Layout
@@ -146,20 +146,20 @@ of the commit that added this page, and signoff's spec check gave the same figur
 figure                   eghv_lsup_adapt_1 tt  eghv_lsup_adapt_1 ss  LevelUp tt      LevelUp ss
 =======================  ====================  ====================  ==============  ==============
 netlist                  extracted             extracted             schematic       schematic
-delay rise (ns)          0.40                  0.77                  0.56            1.34
-delay fall (ns)          0.97                  1.68                  0.64            1.26
+delay rise (ns)          0.39                  0.75                  0.56            1.34
+delay fall (ns)          0.90                  1.56                  0.64            1.26
 VDD, X low (pA)          1.4                   118                   1.2             92
 VDD, X high (pA)         1.0                   89                    0.6             41
 VDDL, worse state (pA)   23                    189                   170             1761
-thin-oxide stress (V)    1.27                  1.18                  1.23            1.13
-lowest VDDL (V)          0.638                 0.653                 0.919           0.915
+thin-oxide stress (V)    1.27                  1.17                  1.23            1.13
+lowest VDDL (V)          0.630                 0.641                 0.919           0.915
 area (um2)               169.3                 169.3                 95.2            95.2
 =======================  ====================  ====================  ==============  ==============
 
 Our cell meets every locked limit at both corners: delays under 2.0 ns, static currents under 1 nA and the thin-
 oxide stress under 1.32 V. It rises faster than the kit's cell and falls slower. Part of the difference is the
 wiring, which the kit's schematic netlist leaves out: on our schematic the falling edge takes 0.61 ns at tt and
-1.02 ns at ss (sizing tables). It works 0.26 to 0.28 V lower in VDDL and draws about a seventh of the kit's VDDL
+1.02 ns at ss (sizing tables). It works 0.27 to 0.29 V lower in VDDL and draws about a seventh of the kit's VDDL
 current at tt and a ninth at ss, since its input inverter is 0.5 um wide where the kit's is 2.75 and 4.75 um. The lowest VDDL stays above the 0.6 V stretch mark at
 both corners, and that row stays open in signoff/pending with these figures. The kit's area is the bounding box of
 all its layers, because its I/O GDS draws no cell boundary.

@@ -268,7 +268,8 @@ def _logic(name, schematic, recipe, template):
     # again with contact positions kept free, which costs it those crossings.
     pitch = template.raw["ring"]["contact_pitch"]
     if _ring_gap(template, _ring_free(template, routing, levels, sites), drawing.width)[0] > pitch + 1e-9:
-        reserved = replace(channel, blocked=channel.blocked | _ring_positions(template, levels, sites))
+        positions = _ring_positions(template, levels, sites)
+        reserved = replace(channel, blocked=channel.blocked | positions, pads=channel.pads | positions)
         try:
             second = route(reserved, terminals["nmos"], terminals["pmos"])
         except Unrouted:

@@ -25,6 +25,8 @@ class Channel:
     # (level, column) pairs, level first: Metal1 of something else, which trunks, branches and vias
     # keep off and only a jumper passes over
     blocked: frozenset[tuple[int, int]] = frozenset()
+    # blocked positions that hold a contact pad, which no via may sit beside on its column either
+    pads: frozenset[tuple[int, int]] = frozenset()
 
 
 @dataclass(frozen=True, order=True)
@@ -77,7 +79,7 @@ def route(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) -
         refusal = error
     else:
         pieces = _pieces(channel, nets, placed)
-        clashes = _clashes(pieces)
+        clashes = _clashes(pieces, channel.pads)
         if not clashes:
             return _routing(placed, pieces)
         refusal = Unrouted(clashes)
@@ -127,6 +129,8 @@ def _check(channel: Channel, bottom: Mapping[int, str], top: Mapping[int, str]) 
             raise ValueError(f"blocked position {entry!r} is not a (level, column) pair")
         if entry[0] in (-1, len(channel.levels)):
             raise ValueError(f"blocked position {entry!r} is on a terminal row")
+    if not isinstance(channel.pads, (set, frozenset)) or not channel.pads <= channel.blocked:
+        raise ValueError(f"pads {channel.pads!r} are not a set of blocked positions")
 
 
 def _plan(
@@ -163,7 +167,7 @@ def _searched(
 ) -> Routing | None:
     for placed in _search(channel, spans, below, trials):
         pieces = _pieces(channel, nets, placed)
-        if not _clashes(pieces):
+        if not _clashes(pieces, channel.pads):
             return _routing(placed, pieces)
     return None
 
@@ -187,7 +191,8 @@ class _Mirror:
         blocked = frozenset(
             (self.level(level), self.column(column)) for level, column in channel.blocked
         )
-        return Channel(channel.columns, levels, blocked)
+        pads = frozenset((self.level(level), self.column(column)) for level, column in channel.pads)
+        return Channel(channel.columns, levels, blocked, pads)
 
     def terminals(
         self, bottom: Mapping[int, str], top: Mapping[int, str]
@@ -451,15 +456,16 @@ def _branch(
     return pieces
 
 
-def _clashes(pieces: list[Piece]) -> set[str]:
-    # Via pads of two nets one level apart on a column are too close to draw.
+def _clashes(pieces: list[Piece], pads: frozenset[tuple[int, int]] = frozenset()) -> set[str]:
+    # Via pads of two nets one level apart on a column are too close to draw, and so is a via beside a
+    # contact pad of the channel's own.
     vias = [
         (piece.column, level, piece.net)
         for piece in pieces
         if piece.layer == 2
         for level in (piece.low, piece.high)
     ]
-    clashes = set()
+    clashes = {net for column, level, net in vias if {(level - 1, column), (level + 1, column)} & pads}
     for column, level, net in vias:
         for other_column, other_level, other_net in vias:
             if column == other_column and net != other_net and abs(level - other_level) <= 1:

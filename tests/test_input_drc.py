@@ -15,7 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "inputs"
 CELL = "eghv_case"
 BUILT = ("l_longest", "l_odd_step", "w_widest", "w_odd_step", "w_odd_step_fingers", "rail_narrowest",
          "nmos_source_on_gate", "pmos_source_on_gate", "diode_pair", "buffer_gate_notch", "aoi21_via_notch",
-         "w_unequal_neighbours", "w_unequal_neighbours_pmos")
+         "w_unequal_neighbours", "w_unequal_neighbours_pmos", "groups_two_rings", "thin_nmos_between",
+         "thin_nmos_last")
 TOP = "input_cases"
 CONTROL = "control"
 

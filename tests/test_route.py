@@ -407,3 +407,26 @@ def test_seeded_mirrors():
         assert len(set(outcomes)) == 1, index
         routed += outcomes[0]
     assert routed > len(record["routed"])
+
+
+def test_no_via_beside_a_pad():
+    """A's jumper lands on level 1 of column 1, beside the block on level 2; a pad there moves A to level 0."""
+    levels = _trunks(5)
+    bottom, top = {1: "A", 2: "B"}, {3: "A", 0: "B"}
+
+    def vias(routing):
+        return {(level, piece.column) for piece in routing.pieces if piece.layer == 2
+                for level in (piece.low, piece.high)}
+
+    plain = route(Channel(4, levels, frozenset({(2, 1)})), bottom, top)
+    assert (1, 1) in vias(plain)
+    channel = Channel(4, levels, frozenset({(2, 1)}), frozenset({(2, 1)}))
+    padded = route(channel, bottom, top)
+    _check(padded, channel, bottom, top)
+    assert not vias(padded) & {(1, 1), (3, 1)}
+
+
+@pytest.mark.parametrize("pads", [frozenset({(1, 1)}), {(0, 0), "x"}, [(0, 0)]])
+def test_pads_outside_blocked_are_refused(pads):
+    with pytest.raises(ValueError, match="pads"):
+        route(Channel(3, _trunks(2), frozenset({(0, 0)}), pads), {0: "A"}, {2: "A"})

@@ -8,7 +8,7 @@ module eghv_lsup_adapt_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.5414, 1.0067);
+    (A => X) = (0.5291, 0.9438);
   endspecify
 endmodule
 `endcelldefine

@@ -129,8 +129,9 @@ earlier build are removed, and so is the library's Liberty. A refused rule table
 for and the site LEF.
 
 Each of these cases is an input folder in `tests/cases/inputs/`, run by `tests/test_inputs.py`. The largest, the
-odd-sized and the narrowest ones that build, the gates on diffusion nets, the pads on neighbouring levels and the
-neighbours of unequal widths are also run through the kit's DRC (`tests/test_input_drc.py`).
+odd-sized and the narrowest ones that build, the gates on diffusion nets, the pads on neighbouring levels, the
+neighbours of unequal widths and the groups and thin-oxide cases that build are also run through the kit's DRC
+(`tests/test_input_drc.py`).
 
 | topic | cases |
 |---|---|
@@ -140,11 +141,12 @@ neighbours of unequal widths are also run through the kit's DRC (`tests/test_inp
 | rule values | `tap_not_tie`, `tap_missing`, `site_name_blank`, `rule_on_grid`, `rule_1nm_off`, `rule_off_grid`, `access_points_0`, `access_points_1`, `rule_half_off_grid`, `rail_half_off_grid`, `rail_half_on_grid`, `metal2_not_kit`, `rule_not_kit`, `endcap_not_kit`, `stack_entry`, `rail_narrowest`, `rail_under_narrowest` |
 | body and supplies | `pmos_body_vss`, `nmos_body_vdd`, `no_vss_port`, `supply_lower` |
 | ports and nets | `port_twice`, `port_unconnected`, `drain_nowhere`, `net_one_device`, `case_two_spellings`, `name_differs`, `device_twice`, `pininfo_extra`, `tie_signal_port` |
-| parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad`, `lv_device` |
+| parameters | `m_1`, `m_2`, `nf_2`, `w_twice`, `as_ad` |
 | SPICE lines | `model_upper`, `equals_spaced`, `comments`, `comment_hides_size`, `continuation`, `continuation_line_number`, `param_card`, `m_card`, `byte_order_mark`, `form_feed`, `crlf` |
 | recipes | `sites_true`, `sites_too_few`, `sites_more`, `flag_empty`, `flag_unknown`, `recipe_not_python`, `recipe_unknown_device`, `function_of_output`, `recipe_exits`, `recipe_name_blank`, `recipe_wrong_row`, `sites_widest`, `sites_over_taps`, `recipe_loops`, `recipe_interrupt`, `recipe_os_exit`, `recipe_expression`, `recipe_set_twice`, `recipe_docstring`, `tap_sites_over_table`, `tap_sites_under_table`, `tap_sites_equal`, `tie_widest`, `tie_over_taps`, `ring_contacts_far` |
 | gates on diffusion nets | `nmos_source_on_gate`, `pmos_source_on_gate`, `diode_pair` |
 | pads on neighbouring levels | `buffer_gate_notch`, `aoi21_via_notch` |
+| groups and thin oxide | `groups_two_rings`, `thin_nmos_between`, `thin_nmos_last`, `lv_device` |
 | hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
 
 ## Run times
