@@ -57,6 +57,14 @@ point: the input rises, and after a window it falls again. Each window is 1 ns p
 pF of load, which scales the simulated time with the slew and the load. The output must be within 1 % of its rail at
 the end of each window, or the run fails. The transient runs with a 10 ps step.
 
+A level shifter's input swings to its own supply. The recipe names it (``supply = {"A": "VDDL"}`` for
+eghv_lsup_adapt_1), the deck ties VDDL to the corner's ``vddl`` parameter (1.2 V at tt, 1.08 V at ss) and drives A
+from 0 V to VDDL, and every threshold of that pin is a share of its own swing, while X's are shares of VDD. The
+shifter's window is 3 ns instead of 1 ns plus the slew and load terms, because its falling output creeps through its
+last percent while NH rises from the diode-fed NHH, and with 1 ns X was still 39 mV up at ss at the fastest slew and
+smallest load. Pin capacitance is the input's charge over VDDL. Energy and leakage count every supply at its own
+level, and Liberty gives the leakage of VDD and VDDL as separate groups.
+
 Where other inputs can hold a cell in several states that let the pin move the output, every such state is
 simulated, and each table entry is the slowest of them. The timing sense comes from the cell's function, which the
 recipe (``cells/NAME.py``) states in Liberty syntax, for example ``function = {"Y": "!A"}``. The function is never
