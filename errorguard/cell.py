@@ -191,7 +191,7 @@ def _logic(name, schematic, recipe, template):
     if recipe.island:
         if not recipe.groups.get("nmos"):
             raise CellError(recipe.path, "an island needs an NMOS group beside it", entry="island")
-        first = islands.geometry(template, 0)["first"]
+        first = islands.geometry(template)["first"]
         island_fingers = place_row(schematic, recipe.island, "pmos", recipe.path, first=first, cutout=False)
         try:
             island = islands.draw(Drawing(name, 0, template.height), template, island_fingers, widths, lengths,

@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass
 
 from errorguard import layers
-from errorguard.devices import Rect, contact, contact_column, via1
+from errorguard.devices import Rect, contact, contact_column
+from errorguard.template import grid_below
 
 
 class IslandError(ValueError):
@@ -23,37 +24,36 @@ class Island:
     supply: str
 
 
-def geometry(template, first):
-    """Vertical stack of the island and the first diffusion column, from the rule table."""
+def geometry(template):
+    """Bottom of the island PMOS's Activ and its first diffusion column, from the rule table. The island's ring keeps
+    the same distance from the VSS ring below and from the cell edge's tie column on its left."""
     rule = template.rule
     edge = rule("Cnt.a") / 2 + rule("Cnt.c")
     ring = template.raw["ring"]["width"]
     rail_tie = template.ring_half
 
-    # NWell clears the VSS ring by NW.f1, because that ring lies in thick oxide; the island's own ring is thin
-    well_bottom = rail_tie + rule("NW.f1")
-    ring_bottom = max(well_bottom + rule("NW.e"), rail_tie + rule("TGO.a") + rule("TGO.b"))
-    activ_bottom = ring_bottom + ring + rule("pSD.d1") + rule("pSD.i")
-    column = first
-    while template.x(column) - edge - rule("pSD.d1") - rule("pSD.i") - ring < rail_tie + rule("NW.f1") + rule("NW.e") - 1e-9:
+    # NWell clears the VSS ties by NW.f1, because they lie in thick oxide; the island's own ring is thin
+    ring_start = max(rail_tie + rule("NW.f1") + rule("NW.e"), rail_tie + rule("TGO.a") + rule("TGO.b"))
+    inside = ring + rule("pSD.d1") + rule("pSD.i")
+    column = 0
+    while template.x(column) - edge - inside < ring_start - 1e-9:
         column += 1
-    return {"ring_bottom": round(ring_bottom, 4), "activ_bottom": round(activ_bottom, 4), "first": column}
+    return {"activ_bottom": round(ring_start + inside, 4), "first": column}
 
 
 def widest(template):
     """The widest island PMOS finger: its ring and NWell must stay NW.b1 below the VDD NWell."""
     rule = template.rule
-    stack = geometry(template, 0)
     well_top = template.raw["edges"]["nwell_bottom"] - rule("NW.b1")
     over_activ = rule("Cnt.e") + rule("Cnt.a") + rule("Cnt.d") + rule("Gat.d") + template.raw["ring"]["width"] + rule("NW.e")
-    return math.floor(round((well_top - over_activ - stack["activ_bottom"]) / 0.005, 6)) * 0.005
+    return grid_below(well_top - over_activ - geometry(template)["activ_bottom"])
 
 
 def draw(drawing, template, fingers, widths, lengths, supply, levels):
     """Draw the island from the left cell edge. fingers are placed from column geometry()["first"] by the caller,
     and levels are the channel's tracks, bottom first."""
     rule = template.rule
-    stack = geometry(template, 0)
+    stack = geometry(template)
     pitch = template.raw["pins"]["pitch"]
     half = rule("M1.a") / 2
     edge = rule("Cnt.a") / 2 + rule("Cnt.c")

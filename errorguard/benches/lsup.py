@@ -12,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from errorguard.characterise import ngspice
+from errorguard.characterise import ngspice, tables
+from errorguard.errors import shown
 from errorguard.characterise.search import Result, search
 
 ROOT = ngspice.ROOT
@@ -321,28 +322,8 @@ def from_environment(environ):
 
 # kit comparison
 
-def lef_area(path, macro):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read the LEF ({error.strerror})") from error
-    block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
-                      re.MULTILINE | re.DOTALL)
-    if not block:
-        return None
-    size = re.search(rf"^\s*SIZE\s+({ngspice.NUMBER})\s+BY\s+({ngspice.NUMBER})\s*;", block.group(1), re.MULTILINE)
-    if not size:
-        raise BenchError(f"{path}: {macro} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 4)
-
-
 def kit_area(kit, macro):
-    lef = kit / "lef" / "sg13g2_io.lef"
-    area = lef_area(lef, macro)
-    if area is not None:
-        return area, f"{lef} SIZE"
-
-    # The kit's I/O LEF has no macro for its level shifters, so the drawn extent of the cell in its GDS stands in.
+    """The kit's I/O LEF has no macro for its level shifters, so the drawn extent of the cell in its GDS stands in."""
     import gdstk
 
     gds = kit / "gds" / "sg13g2_io.gds"
@@ -352,14 +333,9 @@ def kit_area(kit, macro):
         raise BenchError(f"{gds}: cannot read ({error})") from error
     found = [cell for cell in library.cells if cell.name == macro]
     if not found or found[0].bounding_box() is None:
-        raise BenchError(f"{lef} and {gds}: no {macro}")
+        raise BenchError(f"{gds}: no {macro}")
     (left, bottom), (right, top) = found[0].bounding_box()
     return round((right - left) * (top - bottom), 4), f"bounding box in {gds} (no LEF macro)"
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def compare(out, netlist, lef, runs, workers, run=ngspice.run):
@@ -369,10 +345,10 @@ def compare(out, netlist, lef, runs, workers, run=ngspice.run):
     if lef is None:
         ours = None, "no layout yet"
     else:
-        area = lef_area(lef, ADAPT.name)
-        if area is None:
-            raise BenchError(f"{lef}: no MACRO {ADAPT.name}")
-        ours = area, f"{shown(lef)} SIZE"
+        try:
+            ours = tables.lef_area(Path(lef)), f"{shown(lef)} SIZE"
+        except tables.CharacterisationError as error:
+            raise BenchError(str(error)) from None
     areas = {ADAPT.name: ours, LEVEL_UP.name: kit_area(kit, LEVEL_UP.name)}
 
     rows, corners = [], ngspice.corners()
