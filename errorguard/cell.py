@@ -318,6 +318,7 @@ def _logic(name, schematic, recipe, template):
     if island:
         _vddl_pin(drawing, template, island.supply)
     _pins(drawing, template, schematic)
+    _pair_texts(drawing, template)
     _check_vddl(drawing, template, island.supply if island else None)
     return drawing
 
@@ -508,6 +509,18 @@ def _pins(drawing, template, schematic):
                                             f"{template.raw['pins']['access_points']} are needed "
                                             f"(pins.access_points in {shown(template.path)})")
         drawing.label(port, *points[len(points) // 2])
+
+
+def _pair_texts(drawing, template):
+    """A Metal1 text on every inner net that a charge-sharing pair names, so that the hardening check finds it."""
+    nets = {net for pair in template.raw["hardening"]["pairs"].get(drawing.name, ()) for net in pair}
+    for net in sorted(nets):
+        metal = [shape for shape in drawing.on(layers.Metal1) if shape.net == net]
+        if not metal:
+            raise CellError(template.path, f"{drawing.name}: {net} has no Metal1 to carry its text",
+                            entry=f"hardening.pairs.{drawing.name}")
+        widest = max(metal, key=lambda shape: (shape.x1 - shape.x0, shape.y1 - shape.y0, -shape.x0, -shape.y0))
+        drawing.text(net, *widest.centre)
 
 
 def _distance(first, second):

@@ -42,6 +42,7 @@ class Drawing:
     height: float
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    texts: list = field(default_factory=list)
     diffusions: list = field(default_factory=list)
     cuts: list = field(default_factory=list)
 
@@ -64,6 +65,10 @@ class Drawing:
     def label(self, net, x, y, layer=None):
         """A pin's text; layer is the metal that it lies on, Metal1 unless given."""
         self.labels.append((net, round(x, 4), round(y, 4), layer or layers.Metal1))
+
+    def text(self, net, x, y):
+        """A text on Metal1 that names an inner net, with no pin shape."""
+        self.texts.append((net, round(x, 4), round(y, 4)))
 
 
 def contact(drawing, template, x, y):

@@ -35,6 +35,8 @@ def write(drawing, path):
     for net, x, y, layer in drawing.labels:
         _, text = PURPOSES[layer]
         cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
+    for net, x, y in drawing.texts:
+        cell.add(gdstk.Label(net, (x, y), layer=layers.Metal1_text[0], texttype=layers.Metal1_text[1]))
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
