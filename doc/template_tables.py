@@ -11,11 +11,9 @@ from errorguard.schematic import read as read_schematic  # noqa: E402
 # The kit's sg13g2_LevelUp has no cell boundary in its I/O library's GDS: its area is the bounding box of every
 # layer, 4.75 x 20.04 um.
 KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_tap": (None, None),
-             "eghv_lsup_adapt_1": ("sg13g2_LevelUp", 95.19)}
+             "eghv_lsup_adapt_1": ("sg13g2_LevelUp", 95.19), "eghv_dlhq_1": ("sg13g2_dlhq_1", 30.84)}
 SHIFTER, ISLAND_PMOS = "eghv_lsup_adapt_1", "XMP1"
-
-# Sketch size of a cell that is not built yet
-LATCH_COLUMNS = 22
+LATCH = "eghv_dlhq_1"
 
 
 def table(header, rows):
@@ -131,13 +129,19 @@ def shifter_sketch(template, width):
     return table(("part", "from", "to", "rule"), rows), y, limit
 
 
-def latch_sketch(template):
-    pitch, distance = template.raw["pins"]["pitch"], template.raw["hardening"]["pair_distance"]
-    edge = template.rule("Cnt.a") / 2 + template.rule("Cnt.c")
-    columns = 1
-    while (columns * pitch - 2 * edge) < distance:
-        columns += 1
-    return columns, columns * pitch - 2 * edge
+def latch_floorplan(template):
+    """The latch's groups, left to right in each half, as (devices, storage nodes on their drains), and its width."""
+    recipe = cell.read_recipe(rules.ROOT / "cells" / f"{LATCH}.py")
+    schematic = read_schematic(rules.ROOT / "cells" / f"{LATCH}.spice")
+    storage = {net for pair in template.raw["hardening"]["pairs"].get(LATCH, ()) for net in pair}
+    halves = {}
+    for kind in ("nmos", "pmos"):
+        halves[kind] = []
+        for group in recipe.groups[kind]:
+            devices = [schematic.device(item.partition(":")[0]) for item in group]
+            nodes = sorted({net for device in devices for net in (device.drain, device.source) if net in storage})
+            halves[kind].append(([device.name for device in devices], nodes))
+    return halves, cell.build(LATCH, template).width
 
 
 def main():
@@ -146,8 +150,10 @@ def main():
     width = read_schematic(rules.ROOT / "cells" / f"{SHIFTER}.spice").device(ISLAND_PMOS).width
     island_table, island_top, island_limit = shifter_sketch(template, width)
     fits = island_top <= island_limit + 1e-9
-    latch_columns, latch_gap = latch_sketch(template)
-    trunk_count = len(template.raw["channel"]["trunks"])
+    halves, latch_width = latch_floorplan(template)
+    rows = [f"    {kind.upper()} row   | " + " | ".join(" ".join(names) for names, _ in groups) + " |"
+            for kind, groups in halves.items()]
+    nodes = [" and ".join(found) if found else "no storage node" for _, found in halves["nmos"]]
     areas = []
     for name, (kit_cell, kit_area) in KIT_CELLS.items():
         drawing = cell.build(name, template)
@@ -200,24 +206,21 @@ def main():
           f"{um(template.rule('TGO.b'))} um (TGO.b) clear of the cell edges, which is what the neighbours' oxide "
           "reaches.",
         "",
-        "Cells that are not drawn yet",
-        "----------------------------",
+        "Hardened latch",
+        "--------------",
         "",
-        "The hardened latch keeps its four storage nodes in two charge-sharing pairs. Each pair's drains must be "
-        f"{template.raw['hardening']['pair_distance']} um apart, edge to edge. A diffusion column is "
-        f"{um(2 * (template.rule('Cnt.a') / 2 + template.rule('Cnt.c')))} um wide, so the two drains of a pair sit "
-        f"{latch_columns} pin columns apart ({um(latch_gap)} um edge to edge). The latch places one node of each pair in "
-        "its left half and the other in its right half, in both device rows:",
+        "The hardened latch keeps its four storage nodes in two charge-sharing pairs, and the drains of each pair "
+        f"must be {template.raw['hardening']['pair_distance']} um apart, edge to edge. Its recipe puts each half in "
+        f"{len(halves['nmos'])} groups, each in its own ring. Left to right, their drains hold "
+        f"{', '.join(nodes[:-1])} and {nodes[-1]}. So one node of each pair sits left of the clock and input "
+        "inverters and the other right of them, with two ring columns between:",
         "",
         "::",
         "",
-        "    NMOS row   | X1 X2 | clock and input devices | X3 X4 |",
-        "    PMOS row   | X1 X2 | clock and input devices | X3 X4 |",
-        f"                 <----- at least {latch_columns} columns ----->",
+        *rows,
         "",
-        f"About {LATCH_COLUMNS} columns ({um(LATCH_COLUMNS * template.raw['pins']['pitch'])} um) hold its devices. Its "
-        f"nets (D, GATE and its inverse, four storage nodes, Q) need about nine trunks, and the channel has "
-        f"{trunk_count}, so the latch fits the height, and its width is set by the pair distance.",
+        f"The cell is {um(latch_width)} um wide. ``make hardening`` measures the pairs on the built layout, and "
+        "``doc/hardening.rst`` gives its figures.",
         "",
         "Cell areas",
         "----------",
