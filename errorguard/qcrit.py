@@ -230,10 +230,10 @@ def read_levels(cell, values, supply, where, moment="before"):
 def upset(cell, strike, values, state, supply, where):
     """True when a storage node ends on the other rail from where it stood just before the pulse."""
     before = read_levels(cell, values, supply, where)
-    for node in strike.nodes:
-        if before[node] != state[node]:
-            raise QcritError(f"{where}: {node} stands at {before[node]} before the pulse, but the strike was set "
-                             f"up for {state[node]}")
+    for node, found in before.items():
+        if found != state[node]:
+            raise QcritError(f"{where}: {node} stands at {found} before the pulse, where the run without a strike "
+                             f"had {state[node]}")
     after = read_levels(cell, values, supply, where, "after")
     return any(after[node] != before[node] for node in cell.storage)
 
@@ -280,8 +280,8 @@ def critical(cell, setup, strike, levels, run):
 
     try:
         found = search(holds, math.log(LOW_FC), math.log(HIGH_FC), STEPS, works_above=False)
-    except ValueError as error:
-        raise QcritError(f"{folder}: {error}") from None
+    except ValueError:
+        raise QcritError(f"{folder}: no upset at {HIGH_FC:g} fC but an upset at {LOW_FC:g} fC") from None
     if found.bound == "works":
         return Figure(HIGH_FC, None, found.calls)
     if found.bound == "fails":
