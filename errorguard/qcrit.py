@@ -1,8 +1,5 @@
 """Critical charge of a latch's storage and clock nodes: python -m errorguard.qcrit CELL [--corners tt ss].
-
-Each strike writes the latch, closes it, sets D opposite to the stored bit and drives one or two nodes away from
-their level with a double-exponential current pulse. The charge is bisected on a geometric grid, and an end of the
-range where the cell still holds, or already flips, is reported as a bound."""
+Where the cell still holds at 500 fC, or already flips at 0.1 fC, the result is a bound and not a figure."""
 
 import argparse
 import csv

@@ -65,11 +65,12 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | errorguard/platform.py, blockcheck.py, gatesim.py, density.py | the platform writer, the block test, the gate-level simulation and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
+| errorguard/qcrit.py | critical charge of a latch's storage nodes, clock nodes and same-level pairs (`build/venv/bin/python -m errorguard.qcrit eghv_dlhq_1`), with a CSV table in `build/qcrit/CELL/` |
 | errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | block/ | the block's netlist, testbench, SDC, pin sides, shifter placement and flow configuration; `block/platform/` holds our platform's sources, VDDL wires included |
-| doc/ | the template page and its generator, the shifters and their sizing runs, the block, the design review |
+| doc/ | the template page and its generator, the shifters and their sizing runs, the latch's critical charge study (`doc/hardening_study.py`), the block, the design review |
 
 After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
 `doc/template.rst` over the committed ones.
