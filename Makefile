@@ -17,7 +17,7 @@ TEMPLATE_DOC := build/doc/template.rst
 PLATFORM := $(addprefix build/platform/,lef/tech.lef lef/eghv.lef sg13g2.lyt sg13g2.lyp sg13g2.map make_tracks.tcl \
 	rules.mk lib/eghv_tt.lib lib/eghv_ss.lib $(notdir $(wildcard block/platform/*)))
 BLOCK := $(addprefix build/block/6_final.,odb gds def v)
-PICTURE := build/block/block.png
+PICTURE := build/block/block.png build/doc/eghv_dlhq_1.png
 DENSITY := build/density/block_density.txt
 
 # what each step reads
@@ -101,8 +101,12 @@ gatesim: $(BLOCK) block/block_tb.v errorguard/gatesim.py | $(READY)
 	$(PYTHON) -m errorguard.gatesim --netlist build/block/6_final.v --bench block/block_tb.v --models verilog \
 		--out build/gatesim
 
-$(PICTURE): build/block/6_final.gds $(PLATFORM) doc/block_picture.py | $(READY)
+build/block/block.png: build/block/6_final.gds $(PLATFORM) doc/block_picture.py | $(READY)
 	$(PYTHON) doc/block_picture.py build/block/6_final.gds build/platform/sg13g2.lyp $@
+
+build/doc/eghv_dlhq_1.png: build/gds/eghv_dlhq_1.gds $(PLATFORM) doc/block_picture.py | $(READY)
+	mkdir -p build/doc
+	$(PYTHON) doc/block_picture.py build/gds/eghv_dlhq_1.gds build/platform/sg13g2.lyp $@ 1400 --cell
 
 # the kit's density and antenna decks on the merged block
 $(DENSITY): build/block/6_final.gds errorguard/density.py | $(READY)

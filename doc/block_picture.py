@@ -1,4 +1,4 @@
-"""Picture of the routed block: python doc/block_picture.py GDS LYP PNG [WIDTH]."""
+"""Picture of the routed block or of one cell: python doc/block_picture.py GDS LYP PNG [WIDTH] [--cell]."""
 
 import struct
 import sys
@@ -9,6 +9,9 @@ import klayout.lay as lay
 
 # layers shown: poly and the five routing metals, because the tie diffusion of the fill taps hides the rest
 SHOWN = {(5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)}
+
+# a single cell also shows its diffusion, implant, well, contacts and Via1
+CELL = SHOWN | {(1, 0), (6, 0), (14, 0), (19, 0), (31, 0)}
 
 
 def label(png, text):
@@ -23,6 +26,8 @@ def label(png, text):
 
 
 def main(argv):
+    shown = CELL if "--cell" in argv else SHOWN
+    argv = [argument for argument in argv if argument != "--cell"]
     if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
@@ -42,7 +47,7 @@ def main(argv):
     found = set()
     for layer in view.each_layer():
         key = (layer.source_layer, layer.source_datatype)
-        layer.visible = key in SHOWN
+        layer.visible = key in shown
         if layer.visible and layout.find_layer(*key) is not None:
             found.add(key)
     if not found:
