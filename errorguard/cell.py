@@ -358,6 +358,11 @@ def _ring_column(drawing, template, kind, boundary, levels):
     if kind == "nmos":
         grow = template.rule("pSD.c1")
         drawing.rect(layers.pSD, x - half - grow, low - half - grow, x + half + grow, high + half + grow)
+    else:
+        # The PMOS half's pSD spans the cell, and under it this column would be p+ Activ tied to VDD, not an ntap,
+        # leaving the groups on either side in one ring. The cut keeps pSD.d1 from the column.
+        grow = template.rule("pSD.d1")
+        drawing.cut(layers.pSD, x - half - grow, low - half - grow, x + half + grow, high + half + grow)
     pad = template.raw["ring"]["pad"]
     blocked = set()
     for track in _contact_tracks(template, kind, levels):
