@@ -19,17 +19,19 @@ PLATFORM := $(addprefix build/platform/,lef/tech.lef lef/eghv.lef sg13g2.lyt sg1
 BLOCK := $(addprefix build/block/6_final.,odb gds def v)
 PICTURE := build/block/block.png
 DENSITY := build/density/block_density.txt
+HARDENING := build/hardening/report.txt
 
 # what each step reads
 SCHEMATICS := $(CELLS:%=cells/%.spice)
 RECIPES := $(CELLS:%=cells/%.py)
 GENERATOR := rules/template.toml errorguard/characterise/logic.py errorguard/views/__init__.py errorguard/views/gds.py \
 	errorguard/views/lef.py $(filter-out errorguard/platform.py errorguard/blockcheck.py errorguard/density.py \
-	errorguard/gatesim.py,$(wildcard errorguard/*.py))
+	errorguard/gatesim.py errorguard/hardening.py,$(wildcard errorguard/*.py))
 CHARACTERISER := $(wildcard errorguard/characterise/*.py) errorguard/views/liberty.py errorguard/views/verilog.py \
 	signoff/hvrows.limits.toml
 
-.PHONY: all cells extract lib doc platform block gatesim picture density test unit signoff commit-views clean
+.PHONY: all cells extract lib doc platform block gatesim picture density hardening test unit signoff commit-views \
+	clean
 .DELETE_ON_ERROR:
 
 all: cells lib doc
@@ -41,6 +43,7 @@ platform: $(PLATFORM)
 block: $(BLOCK)
 picture: $(PICTURE)
 density: $(DENSITY)
+hardening: $(HARDENING)
 
 $(READY): requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -108,6 +111,10 @@ $(PICTURE): build/block/6_final.gds $(PLATFORM) doc/block_picture.py | $(READY)
 $(DENSITY): build/block/6_final.gds errorguard/density.py | $(READY)
 	$(PYTHON) -m errorguard.density build/block/6_final.gds --top block --out $@
 
+# guard rings and pair distances in each cell's GDS; a failing run leaves no report
+$(HARDENING): $(GDS) $(SCHEMATICS) rules/template.toml errorguard/hardening.py | $(READY)
+	$(PYTHON) -m errorguard.hardening --report $@ $(CELLS)
+
 unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
@@ -119,9 +126,9 @@ signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK)
 LEDGER := $(CURDIR)/build/runs/test.ledger
 test: | $(READY)
 	mkdir -p build/runs && : > $(LEDGER)
-	HVROWS_LEDGER=$(LEDGER) $(MAKE) --no-print-directory unit signoff gatesim density; status=$$?; \
+	HVROWS_LEDGER=$(LEDGER) $(MAKE) --no-print-directory unit signoff gatesim density hardening; status=$$?; \
 		$(PYTHON) -m errorguard.characterise.ngspice $(LEDGER) && exit $$status
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/char build/doc build/signoff build/extracted \
-		build/platform build/block build/gatesim build/density build/runs
+		build/platform build/block build/gatesim build/density build/hardening build/runs
