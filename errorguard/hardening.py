@@ -8,11 +8,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from errorguard import cell as cells, layers, template as rules
+from errorguard.build import CELLS
 from errorguard.errors import InputError, shown
 from errorguard.schematic import read as read_schematic
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1")
 KINDS = ("nmos", "pmos")
 TIES = {"nmos": "ptap", "pmos": "ntap"}
 

@@ -33,14 +33,16 @@ The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is des
 
 ```
 make        # builds every cell and view from source into build/ (GDS, LEF, extraction, Liberty, Verilog)
-make test   # unit tests, the routed block, signoff run signoff/hvrows.toml whole, gate-level simulation, density
+make test   # unit tests, the routed block, signoff run signoff/hvrows.toml whole, gate-level simulation, density,
+            # hardening check
 ```
 
 Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice, Icarus
 Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`.
 `make block` places and routes the block alone, with the committed Liberty, `make gatesim` simulates its routed
 netlist, `make picture` draws it into `build/block/block.png`, and `make density` runs the kit's density and antenna
-decks on it. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+decks on it. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
+[doc/hardening.rst](doc/hardening.rst) describes. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
 is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
 simulated again. `make test` ends with the number of ngspice runs it made and reused, signoff's fault copies
