@@ -55,9 +55,11 @@ run covers it now. A part that is not built yet is named as such, and its row in
    * - R6
      - A hardening check that loops over the rings and pairs it finds passes when they are missing.
      - serious
-     - The check starts from the gates and counts the listed pairs. Not built yet. The layout tests already find a
-       ring open when one side has a gap and when there is no ring at all.
-     - ``plan:study:hardening``, ``tests/test_layout.py``
+     - ``make hardening`` starts from the gates, needs every group alone in a closed tie loop on its supply, and
+       fails when fewer pairs are measured than listed, on an empty pair list and on a garbled entry. Its tests draw
+       a group with no ring and rings with a one-step gap in an outer and in a shared side, and the fault
+       ``ring_opened`` cuts the latch's first NMOS ring column.
+     - ``tests/test_hardening.py``, ``tests/test_layout.py``, fault ``ring_opened``
    * - R7
      - The NH/NL feedback cut can't be planted through the recipe, and a router told to skip a net stops the build.
      - serious
@@ -296,9 +298,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Striking pairs of nodes away from their own levels lists neighbours of opposite value that no particle hits
        together, and the pair distance check then fails a clean latch.
      - serious
-     - Not built yet. Pairs are struck with one sign on two nodes of one value, listed only when their joint
-       critical charge lies under both single figures, and measured between drains of one type.
-     - ``plan:spec:dlhq_pair_qcrit``, ``plan:fault:pair_distance``
+     - Pairs are struck with one sign on two nodes of one value and listed only when their joint critical charge
+       lies under both single figures, which waits for the bench. ``make hardening`` measures them between drains
+       of one type only.
+     - ``plan:spec:dlhq_pair_qcrit``, ``tests/test_hardening.py``, fault ``pair_distance``
    * - H3
      - The kit's clock gate judged with our 3.3 V latch never shows an upset, because its 1.2 V GCLK pulse never
        reaches that latch's threshold.
