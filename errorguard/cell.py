@@ -48,9 +48,10 @@ def check_references(template, folder=CELLS):
                         entry="tap.cell")
     for name, pairs in template.raw["hardening"]["pairs"].items():
         entry = f"hardening.pairs.{name}"
-        path = Path(folder) / f"{name}.spice"
-        if not path.exists():
-            raise CellError(template.path, f"no cell {name} in {shown(folder)}", entry=entry)
+        paths = [Path(place) / f"{name}.spice" for place in (folder, CELLS) if (Path(place) / f"{name}.spice").exists()]
+        if not paths:
+            raise CellError(template.path, f"no cell {name} in {shown(folder)} or {shown(CELLS)}", entry=entry)
+        path = paths[0]
         schematic = read_schematic(path)
         nets = set(schematic.ports) | {getattr(device, role) for device in schematic.devices
                                        for role in ("drain", "gate", "source")}
