@@ -4,4 +4,5 @@ nmos = [["XMN11:flip", "XMN12", "XMN4"],
 pmos = [["XMP11:flip", "XMP12", "XMP4"],
         ["XMP2:flip", "XMP3", "XMP1:flip", "XMP8", "XMP6:flip", "XMP5"],
         ["XMP7:flip", "XMP14:flip", "XMP13"]]
-function = {"Q": "D"}
+latch = {"enable": "GATE", "data_in": "D"}
+function = {"Q": "IQ"}

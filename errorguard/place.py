@@ -8,8 +8,11 @@ from errorguard.characterise.logic import FunctionError, parse
 from errorguard.devices import Finger
 from errorguard.errors import InputError
 
-RECIPE_KEYS = {"nmos", "pmos", "island", "ties", "sites", "function", "supply"}
+RECIPE_KEYS = {"nmos", "pmos", "island", "ties", "sites", "function", "supply", "latch"}
 OPTIONS = ("", "flip")
+# a latch's state and its inverse, named as in the kit's Liberty
+STATE, INVERSE = "IQ", "IQN"
+LATCH_KEYS = ("enable", "data_in")
 
 
 class RecipeError(InputError):
@@ -29,6 +32,7 @@ class Recipe:
     groups: dict = field(default_factory=dict)
     island: tuple = ()
     supply: dict = field(default_factory=dict)
+    latch: dict = field(default_factory=dict)
 
 
 STATEMENTS = {ast.Import: "an import", ast.ImportFrom: "an import", ast.While: "a loop", ast.For: "a loop",
@@ -119,7 +123,12 @@ def read_recipe(path):
     if not isinstance(supply, dict) or not all(isinstance(key, str) and isinstance(value, str)
                                                for key, value in supply.items()):
         raise RecipeError(path, "must map pin names to the supply port that they swing to", entry="supply")
-    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path, groups, tuple(island), supply)
+    latch = values.get("latch", {})
+    if not isinstance(latch, dict) or latch and sorted(latch) != sorted(LATCH_KEYS) \
+            or "latch" in values and not latch or not all(isinstance(value, str) and value.strip() for value in latch.values()):
+        raise RecipeError(path, "must map enable and data_in, and nothing else, to input port names, as in "
+                                "{'enable': 'GATE', 'data_in': 'D'}", entry="latch")
+    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path, groups, tuple(island), supply, latch)
 
 
 def _check_item(path, item, entry):
@@ -130,8 +139,19 @@ def _check_item(path, item, entry):
 
 def check_function(recipe, schematic):
     """Each function names an output port, in terms of the cell's input ports. A pin's own supply is an inout
-    port of the cell."""
+    port of the cell. A latch's enable and data_in are two of its input ports, and each output is its state IQ or
+    the inverse IQN."""
     inputs = {port for port, direction in schematic.directions.items() if direction == "INPUT"}
+    for key in LATCH_KEYS if recipe.latch else ():
+        pin = recipe.latch[key]
+        if pin not in inputs:
+            raise RecipeError(recipe.path, f"{pin} is not an input port of {schematic.name}", entry=f"latch[{key!r}]")
+    if recipe.latch and recipe.latch["enable"] == recipe.latch["data_in"]:
+        raise RecipeError(recipe.path, f"enable and data_in are both {recipe.latch['enable']}", entry="latch")
+    if recipe.latch and (recipe.supply or inputs != set(recipe.latch.values())):
+        extra = sorted(inputs - set(recipe.latch.values())) + sorted(recipe.supply)
+        raise RecipeError(recipe.path, f"a latch has no pins but its enable and data_in on VDD, and "
+                                       f"{schematic.name} also has {', '.join(extra)}", entry="latch")
     for pin, supply in recipe.supply.items():
         entry = f"supply[{pin!r}]"
         if schematic.directions.get(pin) not in ("INPUT", "OUTPUT"):
@@ -147,6 +167,14 @@ def check_function(recipe, schematic):
             names = parse(text).variables()
         except FunctionError as error:
             raise RecipeError(recipe.path, str(error), entry=entry) from None
+        if recipe.latch:
+            if text.strip() not in (STATE, INVERSE):
+                raise RecipeError(recipe.path, f"a latch's output is its state {STATE} or the inverse {INVERSE}, "
+                                               f"not {text!r}", entry=entry)
+            continue
+        if names & {STATE, INVERSE} and not names <= inputs:
+            raise RecipeError(recipe.path, f"{', '.join(sorted(names & {STATE, INVERSE}))} is a latch's state, and "
+                                           f"the recipe sets no latch", entry=entry)
         if not names <= inputs:
             raise RecipeError(recipe.path, f"{', '.join(sorted(names - inputs))} is not an input port of "
                                            f"{schematic.name}", entry=entry)

@@ -1,0 +1,2 @@
+# data for data_in
+says = "eghv_case.py: latch: must map enable and data_in, and nothing else"

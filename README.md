@@ -105,8 +105,12 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
   a source or drain beside it (a diode), and the two are joined in the terminal row.
 - **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`, or lists
   of such lists, one for each ring of the half, left to right), `island` (the thin-oxide PMOS of a VDDL island),
-  `ties` (True or False), `sites`, `function` (output port to a Liberty expression of input ports) and `supply`
-  (input port to the supply port that it swings to, such as `{"A": "VDDL"}`). Groups of a half are parted by a tie
+  `ties` (True or False), `sites`, `function` (output port to a Liberty expression of input ports), `supply`
+  (input port to the supply port that it swings to, such as `{"A": "VDDL"}`) and `latch`. A latch that is
+  transparent while its enable is high names its two input ports, `latch = {"enable": "GATE", "data_in": "D"}`,
+  and each of its outputs is then the stored state `IQ` or its inverse `IQN`, as in the kit's Liberty, so
+  eghv_dlhq_1 has `function = {"Q": "IQ"}`. A latch has no other input and no pin on another supply, and `IQ` in a
+  recipe without `latch` is refused. Groups of a half are parted by a tie
   column on a site boundary, which closes both rings. Every device is
   placed exactly once. A cell is no narrower than its devices need and no wider than 82 sites, the widest cell that
   fits between two taps 40 um apart. The tap cell's `sites` equal the rule table's `tap.sites`. The recipe is parsed and never run: it may hold comments, a docstring and
@@ -150,6 +154,7 @@ neighbours of unequal widths and the groups and thin-oxide cases that build are 
 | pads on neighbouring levels | `buffer_gate_notch`, `aoi21_via_notch` |
 | groups and thin oxide | `groups_two_rings`, `thin_nmos_between`, `thin_nmos_last`, `lv_device` |
 | hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
+| latches | `latch_list`, `latch_key_unknown`, `latch_empty`, `latch_pin_blank`, `latch_no_pin`, `latch_output_pin`, `latch_same_pin`, `latch_function_of_data`, `latch_extra_input`, `state_without_latch` |
 
 ## Run times
 
