@@ -25,6 +25,7 @@ PORT = re.compile(r"^\s*(input|output)\s+(\w+)\s*;", re.MULTILINE)
 ASSIGN = re.compile(r"^\s*assign\s+(\w+)\s*=\s*(~?)\s*(\w+)\s*;", re.MULTILINE)
 PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*(\d+(?:\.\d+)?)\s*,\s*(\d+(?:\.\d+)?)\s*\)\s*;")
 SPECIFY = re.compile(r"\bspecify\b(.*?)\bendspecify\b", re.DOTALL)
+ALWAYS = re.compile(r"\balways\b")
 
 FOLLOWS = re.compile(r"follows (\w+) (\w+) (same|inverted)")
 STEP = re.compile(r"step (\d+) (\d+)")
@@ -48,6 +49,7 @@ class Cell:
     fall: Fraction = Fraction(0)
     unit: int = -9
     precision: int = -12
+    storage: bool = False
 
     def delay(self, rising):
         """Delay of one output edge in ps, as written and as the simulator rounds it to the model's precision."""
@@ -113,6 +115,8 @@ def read_model(path):
     ports = PORT.findall(code)
     if not ports:
         return Cell(name)
+    if ALWAYS.search(code):
+        return Cell(name, storage=True)
 
     # one input, one output, one assign and one (rise, fall) path between them
     inputs = [port for kind, port in ports if kind == "input"]
@@ -167,6 +171,9 @@ def drivers(netlist, cells):
         cell = cells.get(cell_name)
         if cell is None:
             raise GateSimError(f"{netlist}: instance {name}: no model of {cell_name}")
+        if cell.storage:
+            raise GateSimError(f"{netlist}: instance {name}: {cell_name} stores a level, and the path sums follow "
+                               f"combinational cells only")
         if cell.input is None:
             if pins:
                 raise GateSimError(f"{netlist}: instance {name}: {cell_name} has no signal pins")
@@ -384,6 +391,13 @@ def simulate(netlist, bench, models, out):
     files = sorted(models.glob("*.v"))
     if not files:
         raise GateSimError(f"{models}: no Verilog models")
+    # Only the models that the netlist uses are compiled, because Icarus warns about the timing checks of a latch
+    # model and any message fails the compile.
+    try:
+        used = {cell for cell, _ in instances(netlist).values()}
+    except BlockCheckError as error:
+        raise GateSimError(str(error)) from error
+    files = [path for path in files if set(MODULE.findall(COMMENTS.sub("", path.read_text()))) & used]
     try:
         top = MODULE.findall(COMMENTS.sub("", bench.read_text()))
     except (OSError, UnicodeDecodeError) as error:

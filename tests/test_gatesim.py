@@ -213,6 +213,15 @@ def test_garbled_model_fails(tmp_path):
         read_model(path)
 
 
+def test_latch_model_is_read_and_refused_on_a_path(tmp_path):
+    assert read_model(MODELS / "eghv_dlhq_1.v").storage
+    netlist = tmp_path / "latched.v"
+    netlist.write_text("module latched (d, g, q);\n  input d, g;\n  output q;\n"
+                       "  eghv_dlhq_1 u0 (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    with pytest.raises(GateSimError, match="eghv_dlhq_1 stores a level"):
+        drivers(netlist, read_models(MODELS))
+
+
 @pytest.mark.parametrize("tools, missing", [((), "iverilog"), (("iverilog",), "vvp")])
 def test_missing_tool_fails(capsys, tmp_path, monkeypatch, tools, missing):
     folder = tmp_path / "bin"
