@@ -6,12 +6,42 @@ import time
 from pathlib import Path
 
 from errorguard.build import CELLS
-from errorguard.characterise import ngspice, tables
+from errorguard.characterise import latch, ngspice, tables
 from errorguard.characterise.logic import FunctionError
 from errorguard.place import read_recipe
 from errorguard.views import liberty, verilog, write
 
 ROOT = ngspice.ROOT
+
+
+def characterise(cells, corners, folder=ROOT / "build" / "char"):
+    """Timing of every cell at every corner, and the number of ngspice runs, all on one worker pool. Each setup or
+    hold search is one task that runs its trials one after the other, and the searches go first because they take
+    longest."""
+    jobs, plans, searches = [], [], []
+    for corner in corners:
+        for cell in cells:
+            where = Path(folder) / corner.name / cell.name
+            cell_jobs, plan = (latch.jobs if cell.latch else tables._jobs)(cell, corner, where)
+            jobs += cell_jobs
+            plans += [(corner, cell, item, job[1]) for item, job in zip(plan, cell_jobs)]
+            searches += latch.searches(cell, corner, where) if cell.latch else []
+    results = ngspice.pool([search.run for search in searches] + [lambda job=job: ngspice.run(*job) for job in jobs])
+    found, results = results[:len(searches)], results[len(searches):]
+
+    runs, constraints = {}, {}
+    for (corner, cell, item, where), result in zip(plans, results):
+        runs.setdefault((corner.name, cell.name), []).append((item, where, result))
+    for search, (value, _) in zip(searches, found):
+        constraints.setdefault((search.corner.name, search.cell.name), {})[
+            (search.kind, search.edge, search.row, search.column)] = value
+    timings = []
+    for corner in corners:
+        for cell in cells:
+            cell_runs = runs.get((corner.name, cell.name), [])
+            timings.append(latch.assemble(cell, corner, cell_runs, constraints[(corner.name, cell.name)])
+                           if cell.latch else tables._assemble(cell, corner, cell_runs))
+    return timings, len(jobs) + sum(count for _, count in found)
 
 
 def main(argv=None):
@@ -31,7 +61,7 @@ def main(argv=None):
                 physical.append((name, tables.lef_area(args.out / "lef" / f"{name}.lef")))
             else:
                 logic_cells.append(tables.describe(name, extracted=args.out / "extracted", lef=args.out / "lef"))
-        timings, runs = tables.characterise(logic_cells, corners, args.out / "char")
+        timings, runs = characterise(logic_cells, corners, args.out / "char")
         for corner in corners:
             text = liberty.library(corner, [timing for timing in timings if timing.corner == corner], physical,
                                    corners)

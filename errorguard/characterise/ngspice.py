@@ -281,11 +281,17 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def pool(tasks):
+    """Call each task, a function without arguments that runs ngspice, on the worker pool; results in the tasks'
+    order. A task may run several decks one after the other, as a search does."""
+    tasks = list(tasks)
+    with ThreadPoolExecutor(max_workers=workers()) as executor:
+        return list(executor.map(lambda task: task(), tasks))
+
+
 def run_all(jobs):
     """Run (deck, folder, names) jobs on the worker pool; results in the jobs' order."""
-    jobs = list(jobs)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+    return pool([lambda job=job: run(*job) for job in jobs])
 
 
 if __name__ == "__main__":

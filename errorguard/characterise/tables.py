@@ -21,6 +21,9 @@ WINDOW_NS = 1.0
 # A level shifter's diode-fed virtual supply leaves its output stage's gate a threshold short of VDD, so a falling
 # X creeps through its last 1 % and takes over 1 ns at ss. A cell with a pin on another supply waits longer.
 SHIFTER_WINDOW_NS = 3.0
+# A latch writes its storage nodes through transmission gates against the interlock's keepers, so a falling Q of
+# eghv_dlhq_1 takes 1.8 ns at ss at the fastest slew and lightest load, and is within 1 % of VSS 2.2 ns after D.
+LATCH_WINDOW_NS = 4.0
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
 
@@ -39,6 +42,7 @@ class Cell:
     netlist: Path
     supply: dict = field(default_factory=dict)     # pin: the supply port that it swings to, other than VDD
     rails: tuple = ()                              # supply ports other than VDD and VSS
+    latch: dict = field(default_factory=dict)      # enable and data_in of a latch
 
 
 @dataclass
@@ -46,6 +50,7 @@ class Arc:
     pin: str
     output: str
     sense: str
+    timing_type: str = "combinational"
     cell_rise: list = field(default_factory=list)
     cell_fall: list = field(default_factory=list)
     rise_transition: list = field(default_factory=list)
@@ -61,6 +66,16 @@ class Timing:
     arcs: list
     capacitance: dict      # pin: (rise, fall) in pF
     leakage: list          # (state, {supply port: power in pW})
+    constraints: list = field(default_factory=list)
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    timing_type: str       # setup_falling or hold_falling
+    rise_constraint: list  # ns, index_1 the pin's transition and index_2 the related pin's
+    fall_constraint: list
 
 
 def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lef=ROOT / "build" / "lef"):
@@ -81,7 +96,7 @@ def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted",
     if not netlist.exists():
         raise CharacterisationError(f"{netlist}: no extracted netlist (run signoff extract first)")
     return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(Path(lef) / f"{name}.lef"), netlist,
-                dict(recipe.supply), rails)
+                dict(recipe.supply), rails, dict(recipe.latch))
 
 
 def lef_area(path):
@@ -137,6 +152,10 @@ def _instance(cell, levels):
     return lines
 
 
+def settling(cell):
+    return SHIFTER_WINDOW_NS if cell.supply else LATCH_WINDOW_NS if cell.latch else WINDOW_NS
+
+
 def _window(slew, load, settle=WINDOW_NS):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     return ramp, settle + 2 * ramp + 80.0 * load
@@ -147,7 +166,7 @@ def arc_deck(cell, corner, pin, state, sense, output, slew, load):
     levels taken from its own supply."""
     swing, output_swing = voltage(corner, supply(cell, pin)), voltage(corner, supply(cell, output))
     level = "{" + supply(cell, pin).lower() + "}"
-    ramp, window = _window(slew, load, SHIFTER_WINDOW_NS if cell.supply else WINDOW_NS)
+    ramp, window = _window(slew, load, settling(cell))
     first, second = START_NS, START_NS + ramp + window
     end = second + ramp + window
     edges = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
@@ -215,26 +234,9 @@ def _jobs(cell, corner, folder):
     return jobs, plan
 
 
-def characterise(cells, corners, folder=ROOT / "build" / "char"):
-    """Timing of every cell at every corner, and the number of runs, all on one worker pool."""
-    jobs, plans = [], []
-    for corner in corners:
-        for cell in cells:
-            cell_jobs, plan = _jobs(cell, corner, Path(folder) / corner.name / cell.name)
-            jobs += cell_jobs
-            plans += [(corner, cell, item, job[1]) for item, job in zip(plan, cell_jobs)]
-    results = ngspice.run_all(jobs)
-    runs = {}
-    for (corner, cell, item, where), result in zip(plans, results):
-        runs.setdefault((corner.name, cell.name), []).append((item, where, result))
-    timings = [_assemble(cell, corner, runs.get((corner.name, cell.name), []))
-               for corner in corners for cell in cells]
-    return timings, len(jobs)
-
-
-def _assemble(cell, corner, runs):
+def leakage_currents(cell, corner, runs):
+    """(state, {supply port: current}) of every leakage run, and the mean current of each supply."""
     supplies = ("VDD",) + cell.rails
-    levels = {port: voltage(corner, port) for port in supplies}
     leakage = [(item[1], {port: result[_named("leakage", port)] for port in supplies})
                for item, _, result in runs if item[0] == "leakage"]
     for state, currents in leakage:
@@ -242,8 +244,21 @@ def _assemble(cell, corner, runs):
             if current < 0:
                 raise CharacterisationError(f"{cell.name} at {corner.name}: negative leakage {current:g} A "
                                             f"from {port} with {state}")
-    leakage_current = {port: sum(currents[port] for _, currents in leakage) / len(leakage) if leakage else 0.0
-                       for port in supplies}
+    return leakage, {port: sum(currents[port] for _, currents in leakage) / len(leakage) if leakage else 0.0
+                     for port in supplies}
+
+
+def energy(cell, corner, result, number, start, stop, leakage_current):
+    """pJ drawn from the supplies over one edge's window, less leakage."""
+    supplies = ("VDD",) + cell.rails
+    return 1e12 * sum(-voltage(corner, port) * result[_named(f"supply{number}", port)]
+                      - leakage_current[port] * voltage(corner, port) * (stop - start) * 1e-9 for port in supplies)
+
+
+def _assemble(cell, corner, runs):
+    supplies = ("VDD",) + cell.rails
+    levels = {port: voltage(corner, port) for port in supplies}
+    leakage, leakage_current = leakage_currents(cell, corner, runs)
 
     arcs, entries, capacitance = {}, {}, {}
     for item, where, result in runs:
@@ -256,13 +271,11 @@ def _assemble(cell, corner, runs):
             target = output_swing if edge == "rise" else 0.0
             if abs(result[f"final{number}"] - target) > SETTLED * output_swing:
                 raise CharacterisationError(f"{where}: {output} has not settled at {stop} ns")
-            energy = sum(-levels[port] * result[_named(f"supply{number}", port)]
-                         - leakage_current[port] * levels[port] * (stop - start) * 1e-9 for port in supplies)
+            drawn = energy(cell, corner, result, number, start, stop, leakage_current)
             if edge == "rise":
-                energy -= load * 1e-12 * output_swing * output_swing
+                drawn -= load * output_swing * output_swing
             key = (output, pin, row, column, edge)
-            entries.setdefault(key, []).append((result[f"delay{number}"] * 1e9, result[f"slew{number}"] * 1e9,
-                                                energy * 1e12))
+            entries.setdefault(key, []).append((result[f"delay{number}"] * 1e9, result[f"slew{number}"] * 1e9, drawn))
         arcs.setdefault((output, pin), Arc(pin, output, sense))
         if (row, column) == (len(SLEWS) // 2, len(LOADS) // 2):
             rise, fall = abs(result["input1"]) / swing * 1e12, abs(result["input2"]) / swing * 1e12

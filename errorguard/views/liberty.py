@@ -1,6 +1,6 @@
 """Liberty view of the library at one corner."""
 
-from errorguard.characterise import logic
+from errorguard.characterise import latch, logic
 from errorguard.characterise.tables import LOADS, MIDDLE, SLEW_HIGH, SLEW_LOW, SLEWS, supply, voltage
 
 COMMAND = "make lib (python -m errorguard.characterise)"
@@ -22,10 +22,10 @@ def _index(values):
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(name, template, values, indent):
+def _table(name, template, values, indent, first=SLEWS, second=LOADS):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "' + ", ".join(_number(value) for value in row) + '"' for row in values)
-    return [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(SLEWS)});", f"{pad}  index_2 ({_index(LOADS)});",
+    return [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({_index(first)});", f"{pad}  index_2 ({_index(second)});",
             f"{pad}  values ( \\", rows + " \\", f"{pad}  );", f"{pad}}}"]
 
 
@@ -84,6 +84,10 @@ def library(corner, timings, physical, corners=()):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {slew};",
                   "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_index(SLEWS)});",
                   f"    index_2 ({_index(LOADS)});", "  }"]
+    if any(timing.constraints for timing in timings):
+        lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({_index(latch.CONSTRAINT_SLEWS)});",
+                  f"    index_2 ({_index(latch.CONSTRAINT_SLEWS)});", "  }"]
     for timing in timings:
         if timing.corner != corner:
             raise LibertyError(f"{timing.cell.name}: characterised at {timing.corner.name}, not {corner.name}")
@@ -127,6 +131,18 @@ def _range(name, port, corners):
     return f"      {name} ({_number(low)}, {_number(high)});"
 
 
+def expected_sense(cell, output, arc):
+    """The sense that the function gives: a latch's enable moves its output either way on the opening edge, and its
+    data moves it through the open latch as IQ or IQN says."""
+    if not cell.latch:
+        return logic.sense(cell.functions[output][1], cell.inputs, arc.pin)
+    if arc.pin == cell.latch["enable"] and arc.timing_type == "rising_edge":
+        return "non_unate"
+    if arc.pin == cell.latch["data_in"] and arc.timing_type == "combinational":
+        return latch.data_sense(cell, output)
+    raise LibertyError(f"{cell.name}: no {arc.timing_type} arc from {arc.pin} in a latch")
+
+
 def _cell(timing, corners):
     cell = timing.cell
     leakage = timing.leakage
@@ -143,6 +159,9 @@ def _cell(timing, corners):
             lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";',
                       f"      related_pg_pin : {port};", "    }"]
     lines += _supplies(cell.rails)
+    if cell.latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
+                  f'      data_in : "{cell.latch["data_in"]}";', "    }"]
     for pin in cell.inputs:
         capacitance = timing.capacitance.get(pin)
         if capacitance is None:
@@ -150,14 +169,26 @@ def _cell(timing, corners):
         rise, fall = capacitance
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      related_power_pin : {supply(cell, pin)};",
                   "      related_ground_pin : VSS;"]
+        if pin == cell.latch.get("enable"):
+            lines.append("      clock : true;")
         if pin in data:
             lines += ["      level_shifter_data_pin : true;",
                       _range("input_voltage_range", supply(cell, pin), corners)]
         lines += [f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};", f"      fall_capacitance : {_number(fall)};",
-                  f"      max_transition : {_number(SLEWS[-1])};", "    }"]
+                  f"      max_transition : {_number(SLEWS[-1])};"]
+        for constraint in timing.constraints:
+            if constraint.pin != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                      f"        timing_type : {constraint.timing_type};"]
+            for name in ("rise_constraint", "fall_constraint"):
+                lines += _table(name, "constraint_3x3", getattr(constraint, name), 8, latch.CONSTRAINT_SLEWS,
+                                latch.CONSTRAINT_SLEWS)
+            lines.append("      }")
+        lines.append("    }")
     for output in cell.outputs:
-        text, function = cell.functions[output]
+        text = cell.functions[output][0]
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{text}";',
                   f"      related_power_pin : {supply(cell, output)};", "      related_ground_pin : VSS;"]
         if kind:
@@ -166,10 +197,10 @@ def _cell(timing, corners):
         for arc in timing.arcs:
             if arc.output != output:
                 continue
-            if arc.sense != logic.sense(function, cell.inputs, arc.pin):
+            if arc.sense != expected_sense(cell, output, arc):
                 raise LibertyError(f"{cell.name}: {arc.pin} to {output} was characterised as {arc.sense}")
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.timing_type};"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(name, "delay_5x5", getattr(arc, name), 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";']

@@ -1,14 +1,19 @@
 """Verilog models with specify delays taken from the Liberty tables."""
 
+from errorguard.characterise.latch import CONSTRAINT_SLEWS
 from errorguard.characterise.tables import LOADS, SLEWS
 from errorguard.views.liberty import COMMAND
 
 
-def middle(table):
+def middle(table, rows=len(SLEWS), columns=len(LOADS)):
     """The table's middle entry, which stands for the arc in the specify block."""
-    if len(table) != len(SLEWS) or any(len(row) != len(LOADS) for row in table):
-        raise ValueError(f"expected a {len(SLEWS)} by {len(LOADS)} table")
-    return table[len(SLEWS) // 2][len(LOADS) // 2]
+    if len(table) != rows or any(len(row) != columns for row in table):
+        raise ValueError(f"expected a {rows} by {columns} table")
+    return table[rows // 2][columns // 2]
+
+
+def _limit(table):
+    return middle(table, len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
 
 
 def model(timing, corner_name):
@@ -18,12 +23,46 @@ def model(timing, corner_name):
              "`timescale 1ns/1ps", "`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  input {pin};" for pin in cell.inputs] + [f"  output {pin};" for pin in cell.outputs]
     lines.append("")
-    lines += [f"  assign {output} = {cell.functions[output][1].verilog()};" for output in cell.outputs]
+    if cell.latch:
+        lines += _latch(cell)
+    else:
+        lines += [f"  assign {output} = {cell.functions[output][1].verilog()};" for output in cell.outputs]
     lines += ["", "  specify"]
     for arc in timing.arcs:
-        lines.append(f"    ({arc.pin} => {arc.output}) = ({middle(arc.cell_rise):.4f}, {middle(arc.cell_fall):.4f});")
+        delays = f"({middle(arc.cell_rise):.4f}, {middle(arc.cell_fall):.4f})"
+        if arc.timing_type == "rising_edge":
+            lines.append(f"    (posedge {arc.pin} => ({arc.output} +: {cell.latch['data_in']})) = {delays};")
+        else:
+            lines.append(f"    ({arc.pin} => {arc.output}) = {delays};")
+    for setup, hold in _pairs(timing.constraints):
+        for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            lines.append(f"    $setuphold(negedge {setup.related}, {edge} {setup.pin}, "
+                         f"{_limit(getattr(setup, name)):.4f}, {_limit(getattr(hold, name)):.4f}, notifier);")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def _latch(cell):
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    lines = ["  reg IQ;", "  reg notifier;", "", f"  always @({data} or {enable})", f"    if ({enable})",
+             f"      IQ = {data};", "", "  // a setup or hold violation leaves the state unknown",
+             "  always @(notifier)", "    IQ = 1'bx;", ""]
+    return lines + [f"  assign {output} = {'~IQ' if cell.functions[output][0].strip() == 'IQN' else 'IQ'};"
+                    for output in cell.outputs]
+
+
+def _pairs(constraints):
+    """(setup, hold) of each data pin and enable."""
+    found = {}
+    for constraint in constraints:
+        kind = constraint.timing_type.split("_")[0]
+        found.setdefault((constraint.pin, constraint.related), {})[kind] = constraint
+    pairs = []
+    for (pin, related), kinds in found.items():
+        if set(kinds) != {"setup", "hold"}:
+            raise ValueError(f"{pin} to {related} has {' and '.join(sorted(kinds))} only")
+        pairs.append((kinds["setup"], kinds["hold"]))
+    return pairs
 
 
 def empty(name):
