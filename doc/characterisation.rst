@@ -128,6 +128,123 @@ process. The same search at 3.0 V with one of the two changed at a time (a one-o
 ``supply.switches``, not kept as a command) gave 0.701 V for the ss process at 25 C and 0.543 V for the tt process at
 125 C.
 
+The latch
+---------
+
+eghv_dlhq_1 is transparent while GATE is high. Its recipe says so with ``latch = {"enable": "GATE", "data_in":
+"D"}`` and ``function = {"Q": "IQ"}``, and its Liberty entry gets the kit's ``latch (IQ, IQN)`` group with
+``enable : "GATE"`` and ``data_in : "D"``, and ``clock : true`` on GATE. The characteriser knows the latch only from
+these two entries, so the device sizes may change without any change to the code.
+
+=====================  =============================  ======================================================
+timing group           type and sense                 how it is simulated
+=====================  =============================  ======================================================
+D to Q                 combinational, positive_unate  as any other arc, with GATE held high, 5 by 5
+GATE to Q              rising_edge, non_unate         GATE closes on one level, D moves 1 ns later, GATE
+                                                      opens 1 ns after that and Q follows D; then the same
+                                                      towards the other level, both in one run, 5 by 5
+D to GATE              setup_falling, hold_falling    a search at each point of a 3 by 3 table, for a
+                                                      rising D (``rise_constraint``) and a falling one
+                                                      (``fall_constraint``)
+=====================  =============================  ======================================================
+
+The arcs use the delay tables' grid and window, except that a latch's window is 4 ns instead of 1 ns plus the slew
+and load terms. D writes the storage nodes through the transmission gates against the interlock's keepers, so a
+falling Q takes 1.83 ns at ss at the fastest slew and lightest load. In the GATE deck, Q must also still be within
+1 % of its old rail when GATE opens, which shows that the closed latch held while D moved.
+
+The index of both constraint axes is 0.02, 0.25 and 2.5 ns, the ends and middle of the delay grid. index_1 is D's
+transition and index_2 GATE's, and Q carries 1 fF. Setup and hold are measured between the middles of the two edges,
+as signoff times them. In a trial GATE is high with D at its old level, so Q starts there, and GATE falls. For setup,
+D's middle comes the setup time before GATE's middle, and for hold it comes the hold time after it.
+
+* A setup trial captures when Q ends within 10 % of VDD of the new level, 2 ns after the later edge has ended, and
+  Q's last crossing of its middle comes no more than 10 % later after D's middle than it does with D at the far end
+  of the range. A late but correct Q therefore counts as a failure once it is 10 % late. The far end is the search's
+  working end, simulated first, so it costs no extra run. In eghv_dlhq_1 the D to Q delay does not push out before
+  the value is lost, so its setup is where the value is lost.
+* A hold trial keeps the old level when Q never moves further than 10 % of VDD from it, from the start to the end.
+  Signoff's arcs check allows a glitch of half the swing at the stated hold. Our tenth leaves that margin, and it is
+  also the output level that signoff's logic check takes as a rail.
+
+Setup runs from D the ramp half-widths plus 0.5 ns after GATE's middle, where the closed latch no longer sees it, to
+the half-widths plus 2.5 ns ahead of it, the longest way from D to the storage nodes that we allow for. Hold runs
+over the same span mirrored. Each search takes 8 steps, so its resolution is the range over 256, 12 ps at the
+fastest slews and 44 ps at the slowest. A search whose ends agree stops the build with the table point, the bound
+and the range, so a cell slower than the range is never written with a bound as its figure. Each point is 10 runs,
+one after the other, and each search is one task on the worker pool, started before the single runs because it takes
+longest. These are the middle points (0.25 ns on D and on GATE, 15 fF on Q for the delays), as OpenSTA's
+``report_dcalc`` reads them from ``lib/``.
+
+======  ============  ============  ===========  ===========  ============  ============  =========  =========
+corner  setup D rise  setup D fall  hold D rise  hold D fall  D to Q rise   D to Q fall   GATE to Q  GATE to Q
+                                                                                          Q rise     Q fall
+======  ============  ============  ===========  ===========  ============  ============  =========  =========
+tt      0.311 ns      0.865 ns      -0.117 ns    -0.506 ns    0.525 ns      1.058 ns      0.593 ns   0.960 ns
+ss      0.491 ns      1.779 ns      -0.162 ns    -1.210 ns    0.742 ns      2.089 ns      0.867 ns   1.938 ns
+======  ============  ============  ===========  ===========  ============  ============  =========  =========
+
+A falling D needs the longer setup, because it has to drive X1 and X3 high through the transmission gates against
+the keepers. Its negative hold is the same effect seen from the other side. A falling D reaches the storage nodes so
+late that it may move half a nanosecond before GATE at tt, and 1.2 ns at ss, without being stored.
+
+``tests/test_latch.py`` compares the setup at tt and the fastest slews with a plain row of trials in one ngspice
+run, 5 ps apart around the search's figure and judged by Q's end alone. The row's deck is written by hand
+(``tests/cases/latch/setup_sweep.sp``) and shares no code with the search. The figures of the two D edges are 500 ps
+apart, and a setup taken against GATE rising would lie nowhere near either, so the comparison would catch a swapped
+edge.
+
+======  ================================  =========================================
+D edge  search (8 steps of 12.0 ps)       row of trials, 5 ps apart
+======  ================================  =========================================
+rise    0.317 ns (fails at 0.305 ns)      last stored at 0.317 ns, lost at 0.312 ns
+fall    0.820 ns (fails at 0.808 ns)      last stored at 0.810 ns, lost at 0.805 ns
+======  ================================  =========================================
+
+The search's figures are the tt setup tables' first entries in ``lib/eghv_tt.lib``, and the rows are those that
+``python -m pytest tests/test_latch.py -k plain_sweep`` leaves in ``build/char/tests/``.
+
+The latch has six leakage states, like the kit's sg13g2_dlhq_1, and each ``when`` names the stored Q. With GATE high,
+Q equals D and an operating point gives the state. With GATE low, D and Q are each either level, and an operating
+point may land in either stored state. These four come from a DC sweep that opens at D equal to the stored level,
+closes GATE and then moves D, each point starting from the one before, so that the latch keeps its state. Every
+sweep point stops iterating within abstol, and the default of 1 pA is as large as the leakage at tt. With it, the
+sweep gave 3.02 pW for holding 1 with D low, where signoff's arcs check, which sets every node of the state before
+an operating point, found 4.86 pW. The leakage sweeps therefore run with ``abstol=1e-15``, which gives 4.86 pW. The
+output's level at the end of the sweep must be the stored one.
+
+D's pin capacitance comes from the D to Q runs, as for any input. GATE's comes from the GATE runs at the middle
+point, its rise capacitance from the two opening edges and its fall capacitance from the two closing edges, each the
+larger of the two. The GATE to Q energy is that of the opening edge's window, and the energy of a GATE edge that does
+not move Q has no table in the Liberty.
+
+The Verilog model holds the state in a ``reg`` written while GATE is high. Its specify block has ``(D => Q)`` and
+``(posedge GATE => (Q +: D))`` with the middle of each table at tt, and a ``$setuphold`` on GATE falling for each D
+edge with the middle of the setup and hold tables. A violation sets the state to x in a simulator that checks timing.
+Icarus Verilog reads the checks, warns that it does not support them, and ignores them, so the gate-level simulation
+compiles only the models of the cells that its netlist uses, and refuses a latch on a path. Signoff's liberty and
+arcs checks pass without a ``min_pulse_width`` on GATE, which is therefore not characterised.
+
+The characterisation of the library before and after the latch was timed on this machine (eight cores), with an
+empty ``build/runs`` unless the row says otherwise. After is commit 82b7f8d, with ``time make lib`` after ``rm -rf
+build/runs build/char build/lib build/verilog``, and with ``taskset -c 0,1`` in front of ``make`` for two workers.
+Before is commit 73127c5, where ``make lib`` stops at the latch's first D to Q run, because its recipe still said
+``Q = D`` and the deck held GATE low. Its row is ``python -m errorguard.characterise eghv_inv_1 eghv_tap
+eghv_lsup_adapt_1`` on a copy of that commit with the same extracted netlists.
+
+===================  ====================================  ===========================================
+                     before (73127c5), without the latch   after (82b7f8d)
+===================  ====================================  ===========================================
+ngspice runs         108                                   940, of which 720 are setup and hold trials
+eight workers        17.7 s                                110 s (``make lib`` 1 min 50 s)
+two workers          36.4 s, and 28.7 s in a second run    385 s (``make lib`` 6 min 25 s)
+every run read back  3.8 s on two workers, 4.3 s on eight  27.6 s on two workers, 44.4 s on eight
+===================  ====================================  ===========================================
+
+Reading a run back costs about 30 ms, most of it in the run's key, which walks the kit's model files that every
+deck includes. With nine times the runs, reading back now takes half a minute, on two workers less than on eight.
+Both rebuilds wrote exactly the committed Liberty and Verilog views.
+
 eghv_inv_1 beside sg13g2_inv_1
 ------------------------------
 
