@@ -61,7 +61,7 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | rules/ | `template.toml`, the one rule table |
 | errorguard/ | the generator: template reader, primitives, placement, channel router, GDS and LEF writers |
 | cells/ | `NAME.spice` (schematic) and `NAME.py` (recipe) for every cell |
-| errorguard/characterise/ | the characteriser: ngspice runs, tables, the bounded search, the kit comparison |
+| errorguard/characterise/ | the characteriser: ngspice runs, tables, the latch's arcs and searches, the bounded search, the kit comparison |
 | errorguard/platform.py, blockcheck.py, gatesim.py, density.py | the platform writer, the block test, the gate-level simulation and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
