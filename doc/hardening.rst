@@ -1,5 +1,119 @@
+Hardened latch
+==============
+
+eghv_dlhq_1 is a transparent-high D-latch for the 3.3 V domain. Q follows D while GATE is high and holds while GATE
+is low, and its pins are those of the kit's sg13g2_dlhq_1, so a netlist can swap one for the other. The bit is kept
+in four interlocked storage nodes instead of two, so that a particle that hits one node does not flip the cell.
+
+Circuit
+-------
+
+.. figure:: hardening_latch.svg
+
+   eghv_dlhq_1, drawn by ``doc/hardening_latch.py``. The switches are transmission gates, each with its NMOS on the
+   first clock named and its PMOS on the second.
+
+The storage core has four nodes, X1 to X4, in a ring. Each node is pulled up by a PMOS whose gate is the node before
+it and pulled down by an NMOS whose gate is the node after it. The stored states are X1 = X3 = 0, X2 = X4 = 1 and
+the opposite one. When one node is struck and flips, it turns on one device of each of its two neighbours, and each
+neighbour is then held by its other device. The neighbours fight but keep their values, because the NMOS of every
+node is stronger than its PMOS, and once the charge is gone the struck node is pulled back by the two nodes that were
+never disturbed.
+
+The latch is written on X1 and X3, the two nodes that hold the same value. D is buffered to DN, and two transmission
+gates pass DN to X1 and to X3 while GATE is high. Forcing both X1 and X3 turns X2 and X4 over, and those then hold X1
+and X3. Q is driven from X1 through an inverter, so Q = !DN = D.
+
+Each transmission gate has its own clock pair. GN1 = !GATE and GP1 = !GN1 open the gate to X1, and a second pair,
+GN2 and GP2, from its own inverters, opens the gate to X3. A single clock node therefore never opens a write path to
+more than one storage node (design review H1). If one clock inverter wrote two nodes, a strike on it while the latch is
+closed and D is opposite would write both. When the two nodes hold the same value that is a normal write, and when
+they hold opposite values each holds off the other's restoring device, so the cell flips in one of its states
+either way. A strike on GN1 or GP1 instead rewrites only X1, which the core restores like any single hit.
+
+The devices are the kit's thick-oxide sg13_hv_nmos (L = 0.45 um) and sg13_hv_pmos (L = 0.40 um). The core devices are
+the smallest that the template draws (W = 0.30 um), so that the write path (a 2 um PMOS and 1 um NMOS input inverter
+and a transmission gate of 1 um PMOS and 0.6 um NMOS) overpowers them. The output inverter is the size of eghv_inv_1.
+
+Charge-sharing pairs
+--------------------
+
+One particle track can deposit charge on two drains at once. Only drains of the same type collect charge of the same
+sign, and a single track drives both nodes the same way, so the pairs that matter are two nodes that hold the same
+value (design review H2). In this latch those are (X1, X3) and (X2, X4). Struck together, either pair is a write, and
+the cell flips.
+
+Critical charge
+---------------
+
+We found the pairs by simulation. ``errorguard/qcrit.py`` strikes a node with a double-exponential current pulse
+(20 ps rise and 500 ps fall time constants, an ideal current source that drives the node away from its level) while
+the latch is closed and D is opposite to the stored bit. It reads every node's level just before the pulse, judges a
+flip from all four storage nodes 5 ns after it, and bisects the charge over ten geometric steps between 0.1 fC and
+500 fC after simulating both ends. Where nothing flips at 500 fC the result is a bound, not a critical charge. A pair
+of storage nodes that hold the same level is struck at once, with the same sign and the charge split equally, and it
+is listed as charge-sharing when its total lies below both of its nodes' single figures (a bound counts as 500 fC).
+
+The tables below come from ``build/venv/bin/python doc/hardening_study.py`` on the extracted netlist of commit
+6623a99 (40 strikes, 164 ngspice runs, 39 s on eight workers). No single strike flips the latch up to 500 fC, at
+either corner, on any storage node or on any of the four clock nodes:
+
+====  =======  ======  =====================  =====================
+node  kind     stored  tt                     ss
+====  =======  ======  =====================  =====================
+X1    storage  0       no upset up to 500 fC  no upset up to 500 fC
+X1    storage  1       no upset up to 500 fC  no upset up to 500 fC
+X2    storage  0       no upset up to 500 fC  no upset up to 500 fC
+X2    storage  1       no upset up to 500 fC  no upset up to 500 fC
+X3    storage  0       no upset up to 500 fC  no upset up to 500 fC
+X3    storage  1       no upset up to 500 fC  no upset up to 500 fC
+X4    storage  0       no upset up to 500 fC  no upset up to 500 fC
+X4    storage  1       no upset up to 500 fC  no upset up to 500 fC
+GN1   clock    0       no upset up to 500 fC  no upset up to 500 fC
+GN1   clock    1       no upset up to 500 fC  no upset up to 500 fC
+GP1   clock    0       no upset up to 500 fC  no upset up to 500 fC
+GP1   clock    1       no upset up to 500 fC  no upset up to 500 fC
+GN2   clock    0       no upset up to 500 fC  no upset up to 500 fC
+GN2   clock    1       no upset up to 500 fC  no upset up to 500 fC
+GP2   clock    0       no upset up to 500 fC  no upset up to 500 fC
+GP2   clock    1       no upset up to 500 fC  no upset up to 500 fC
+====  =======  ======  =====================  =====================
+
+Struck together, both same-value pairs flip it:
+
+=========  ======  =====  ========  =========  ========  =========
+pair       stored  level  tt joint  tt listed  ss joint  ss listed
+=========  ======  =====  ========  =========  ========  =========
+X1 and X3  0       1      184 fC    yes        137 fC    yes
+X1 and X3  1       0      272 fC    yes        204 fC    yes
+X2 and X4  0       0      257 fC    yes        191 fC    yes
+X2 and X4  1       1      165 fC    yes        120 fC    yes
+=========  ======  =====  ========  =========  ========  =========
+
+So the rule table lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The least pair figure is 120 fC, for
+X2 and X4 holding 1 at ss. The library's critical charge bench, which signoff will judge, is not built yet, and its
+rows stay in ``signoff/pending``.
+
+Layout
+------
+
+.. figure:: eghv_dlhq_1.png
+
+   eghv_dlhq_1 from ``make picture``: diffusion, poly, contacts, Metal1, Via1 and Metal2, the NWell and pSD.
+
+The latch is drawn by the generator like every other cell, in three NMOS and three PMOS groups, each in its own ring.
+The drains of X1 and X2 sit in the left groups, those of X3 and X4 in the right ones, and the clock and input
+inverters and the output inverter fill the middle groups. ``make hardening`` measures X1 to X3 at 10.26 um and X2 to
+X4 at 14.10 um, edge to edge, in both device rows, against the rule's 2.5 um. The generator writes a Metal1 text on
+X1 to X4, which the check and the extracted netlist use.
+
+The cell is 19.68 x 10.08 um (198.37 um2), 6.4 times the kit's sg13g2_dlhq_1 (8.16 x 3.78 um, 30.84 um2). Most of
+that is the 3.3 V row and the rings: the kit's latch has 18 thin-oxide devices in a 3.78 um row without guard rings,
+and ours has 24 thick-oxide devices. Its timing and power at tt and ss are in ``lib/eghv_tt.lib`` and
+``lib/eghv_ss.lib``, and ``doc/characterisation.rst`` describes how they were found.
+
 Hardening check
-===============
+---------------
 
 Two layout rules carry the library's upset hardening, and the hardening check reads them back from each cell's GDS.
 Every MOS group sits alone in its own closed guard ring, tied to the right supply, and the drains of each
@@ -8,7 +122,7 @@ charge-sharing pair of a hardened cell stay at least ``hardening.pair_distance``
 schematics, and takes nothing else from the generator.
 
 Groups and rings
-----------------
+~~~~~~~~~~~~~~~~
 
 We start from the gates and not from the rings, so that a ring that was never drawn, or was drawn open, can't make
 its group disappear from the check. A gate is GatPoly over device Activ, and the implants tell the kinds of Activ
@@ -38,7 +152,7 @@ thick-oxide PMOS on VDD. A ring round thin-oxide PMOS (gates outside ThickGateOx
 which is the one inout port of its schematic besides VDD and VSS (VDDL in a shifter).
 
 Pair distance
--------------
+~~~~~~~~~~~~~
 
 ``[hardening.pairs]`` in the rule table lists the pairs of each hardened cell by net name, and the generator writes a
 Metal1 text on every net that a pair names. The drains of a net are the pieces of device Activ outside GatPoly on
@@ -48,7 +162,7 @@ exactly at the rule passes. Drains of opposite type are not measured, because th
 5.48 um apart.
 
 Running it
-----------
+~~~~~~~~~~
 
 ``make hardening`` checks every cell of the Makefile's CELLS and writes ``build/hardening/report.txt``. ``make test``
 runs it too. A single cell is checked with::
@@ -67,7 +181,7 @@ run for a current one. The planted faults ``ring_opened`` and ``pair_distance`` 
 built latch, and signoff's faults check expects this command to fail on each of them.
 
 Messages
---------
+~~~~~~~~
 
 ================================================  ==============================================================
 message                                           cause
@@ -89,7 +203,7 @@ message                                           cause
 ================================================  ==============================================================
 
 What it does not check
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 The check does not look at the rings' contacts. A ring passes when its Activ is on the right net, even through a
 single contact, so the contact pitch of at most 2 um (``ring.contact_pitch``) is not checked here. It does not check
