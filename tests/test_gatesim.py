@@ -5,14 +5,31 @@ from pathlib import Path
 
 import pytest
 
-from errorguard.gatesim import (GateSimError, arrivals, chain, drivers, judge, main, path_delay, read_model,
-                                read_models, read_run, simulate)
+from errorguard.gatesim import (GateSimError, Latch, arrivals, chain, drivers, judge, main, path_delay,
+                                read_model, read_models, read_run, simulate)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gatesim"
 BLOCK = ROOT / "block" / "block.v"
 BENCH = ROOT / "block" / "block_tb.v"
 MODELS = ROOT / "verilog"
+LATCH = "eghv_dlhq_1.v"
+STAND_IN = CASES / LATCH
+
+
+def _stand_in(folder):
+    """The committed models with the latch's stand-in in place of its own model, whose delays change at each
+    characterisation."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for model in MODELS.glob("*.v"):
+        shutil.copy(model, folder)
+    shutil.copy(STAND_IN, folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    return _stand_in(tmp_path_factory.mktemp("models"))
 
 
 def _main(capsys, tmp_path, netlist=BLOCK, bench=BENCH, models=MODELS):
@@ -22,12 +39,11 @@ def _main(capsys, tmp_path, netlist=BLOCK, bench=BENCH, models=MODELS):
     return status, captured.out + captured.err
 
 
-def _models(tmp_path, name, change):
-    """The committed models, with the path delays of one rewritten by change(rise, fall)."""
-    folder = tmp_path / "models"
-    shutil.copytree(MODELS, folder)
+def _models(tmp_path, name, change, pin=r"\w+"):
+    """The models, with the delays of one path rewritten by change(rise, fall)."""
+    folder = _stand_in(tmp_path / "models")
     model = folder / name
-    delays = re.compile(r"(=>\s*\w+\s*\)\s*=\s*\()\s*([\d.]+)\s*,\s*([\d.]+)\s*\)")
+    delays = re.compile(rf"(\(\s*{pin}\s*=>\s*\w+\s*\)\s*=\s*\()\s*([\d.]+)\s*,\s*([\d.]+)\s*\)")
     text, count = delays.subn(lambda match: match.group(1) + "{:g}, {:g})".format(
         *change(float(match.group(2)), float(match.group(3)))), model.read_text())
     assert count == 1, f"{model}: {count} path delays"
@@ -66,25 +82,35 @@ LONG_NORTH3 = {
 
 
 @pytest.fixture(scope="module")
-def lines(tmp_path_factory):
-    return simulate(BLOCK, BENCH, MODELS, tmp_path_factory.mktemp("gatesim"))
+def lines(tmp_path_factory, models):
+    return simulate(BLOCK, BENCH, models, tmp_path_factory.mktemp("gatesim"))
 
 
 # whole runs
 
 @pytest.mark.parametrize("netlist", [BLOCK, CASES / "block_final_style.v"])
-def test_block_passes(capsys, tmp_path, netlist):
-    status, text = _main(capsys, tmp_path, netlist)
+def test_block_passes(capsys, tmp_path, models, netlist):
+    status, text = _main(capsys, tmp_path, netlist, models=models)
     assert status == 0, text
-    assert "gatesim: pass (11 steps, 50 output changes, slowest 1.498 ns from west0 to east0)" in text
-    assert "40 arrivals agree" in text and "west0 rise to east0 1083 ps" in text
-    assert (tmp_path / "out" / "block_tb" / "vvp.log").read_text().endswith("done 220000\n")
+    assert "gatesim: pass (18 steps, 67 output changes, slowest 1.498 ns from west0 to east0)" in text
+    assert "55 arrivals agree" in text and "west0 rise to east0 1083 ps" in text
+    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
+    assert (tmp_path / "out" / "block_tb" / "vvp.log").read_text().endswith("done 360000\n")
 
 
-def test_extra_inverter_fails(capsys, tmp_path):
-    status, text = _main(capsys, tmp_path, _block(tmp_path, EXTRA_INVERTER))
+@pytest.mark.xfail(not (MODELS / LATCH).exists(), strict=True,
+                   reason="the latch's model is not in verilog/ until its characterisation lands")
+def test_block_passes_with_committed_models(capsys, tmp_path):
+    status, text = _main(capsys, tmp_path)
+    assert status == 0, text
+    assert "gatesim: pass (18 steps, 67 output changes, slowest" in text and "55 arrivals agree" in text
+    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
+
+
+def test_extra_inverter_fails(capsys, tmp_path, models):
+    status, text = _main(capsys, tmp_path, _block(tmp_path, EXTRA_INVERTER), models=models)
     assert status == 1
-    assert "gatesim: FAIL (12 problems in east0)" in text
+    assert "gatesim: FAIL (19 problems in east0)" in text
     assert "east0 ends step 1 at 0, expected 1" in text
     assert "east0 is inverted from west0 in the netlist" in text
 
@@ -94,14 +120,14 @@ def test_extra_inverter_fails(capsys, tmp_path):
     (LONG_EAST0, "west0 to east0"),
     (LONG_NORTH3, "south0 to north3"),
 ])
-def test_slowest(capsys, tmp_path, changes, path):
-    status, text = _main(capsys, tmp_path, _block(tmp_path, changes))
+def test_slowest(capsys, tmp_path, models, changes, path):
+    status, text = _main(capsys, tmp_path, _block(tmp_path, changes), models=models)
     assert status == 0, text
     assert f"slowest 1.775 ns from {path})" in text
 
 
-def test_unknown_cell_fails(capsys, tmp_path):
-    status, text = _main(capsys, tmp_path, _block(tmp_path, {"eghv_inv_1 ub1 ": "eghv_inv_2 ub1 "}))
+def test_unknown_cell_fails(capsys, tmp_path, models):
+    status, text = _main(capsys, tmp_path, _block(tmp_path, {"eghv_inv_1 ub1 ": "eghv_inv_2 ub1 "}), models=models)
     assert status == 1
     assert "gatesim: FAIL (iverilog exit" in text and "eghv_inv_2" in text
 
@@ -119,7 +145,8 @@ def test_delay_sum():
     assert path_delay(cells, False) == (Fraction("1374.6"), 1374)
 
 
-# The level shifter's rise is below its fall and the inverter's above, so the two swaps cover both orders.
+# The level shifter's rise is below its fall and the inverter's above, so the two swaps cover both orders, and
+# the same holds for the stand-in latch's data and enable paths.
 def _swapped(rise, fall):
     return fall, rise
 
@@ -128,27 +155,29 @@ def _doubled(rise, fall):
     return 2 * rise, 2 * fall
 
 
-@pytest.mark.parametrize("name, change, output", [
-    ("eghv_inv_1.v", _swapped, "north1"),
-    ("eghv_lsup_adapt_1.v", _swapped, "east0"),
-    ("eghv_inv_1.v", _doubled, "east0"),
+@pytest.mark.parametrize("name, change, pin, output", [
+    ("eghv_inv_1.v", _swapped, "A", "north1"),
+    ("eghv_lsup_adapt_1.v", _swapped, "A", "east0"),
+    ("eghv_inv_1.v", _doubled, "A", "east0"),
+    (LATCH, _swapped, "D", "east3"),
+    (LATCH, _swapped, "GATE", "east3"),
 ])
-def test_models_differ_from_simulated(tmp_path, name, change, output):
-    simulated = _models(tmp_path, name, change)
+def test_models_differ_from_simulated(tmp_path, models, name, change, pin, output):
+    simulated = _models(tmp_path, name, change, pin)
     run = read_run(simulate(BLOCK, BENCH, simulated, tmp_path / "out"))
     assert judge(run) == []
 
-    _, problems = arrivals(run, drivers(BLOCK, read_models(MODELS)))
+    _, problems = arrivals(run, drivers(BLOCK, read_models(models)))
     assert output in {name for name, _ in problems}
     _, problems = arrivals(run, drivers(BLOCK, read_models(simulated)))
     assert problems == []
 
 
 @pytest.mark.parametrize("late, agree", [(1, True), (2, False)])
-def test_arrival_limit(lines, late, agree):
+def test_arrival_limit(lines, models, late, agree):
     edited = [line.replace("change 21083 east0 1", f"change {21083 + late} east0 1") for line in lines]
     assert edited != lines
-    _, problems = arrivals(read_run(edited), drivers(BLOCK, read_models(MODELS)))
+    _, problems = arrivals(read_run(edited), drivers(BLOCK, read_models(models)))
     assert (problems == []) == agree
     if not agree:
         assert problems == [("east0", "west0 rise to east0 in step 1: 1085 ps simulated, 1083 ps from the models")]
@@ -157,8 +186,8 @@ def test_arrival_limit(lines, late, agree):
 # judgement
 
 def test_glitch_fails(lines):
-    at = lines.index("change 21083 east0 1")
-    edited = lines[:at] + ["change 20900 east0 1", "change 21000 east0 0"] + lines[at:]
+    at = lines.index("change 20994 east3 1")
+    edited = lines[:at] + ["change 20900 east0 1", "change 20950 east0 0"] + lines[at:]
     assert ("east0", "east0 changes 3 times in step 1, a glitch") in judge(read_run(edited))
 
 
@@ -169,9 +198,203 @@ def test_change_with_input_held_fails(lines):
 
 
 def test_change_at_edge_fails(lines):
-    edited = [line.replace("change 21083 east0 1", "change 20000 east0 1") for line in lines]
+    edited = [line for line in lines if line != "change 21083 east0 1"]
+    edited.insert(edited.index("change 20994 east3 1"), "change 20000 east0 1")
     assert judge(read_run(edited)) == [("east0", "east0 changes at 20000 ps in step 1, not after the west0 edge "
                                                  "at 20000 ps")]
+
+
+# latches
+
+# two inverters after the latch, so east3 keeps its polarity and its arrivals grow
+AFTER_LATCH = {
+    "wire d0, d1, d2, d3, d4;": "wire d0, d1, d2, d3, d4;\n    wire l0, l1;",
+    "eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(east3));": "eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(l0));\n"
+                                                       "    eghv_inv_1 ul1 (.A(l0), .Y(l1));\n"
+                                                       "    eghv_inv_1 ul2 (.A(l1), .Y(east3));",
+}
+
+
+def test_latch_follows_while_open_and_holds_while_closed(lines):
+    run = read_run(lines)
+    assert run.latches == {"east3": Latch("west0", False, "west1", True)}
+    assert judge(run) == []
+    changed = sorted({step.number for step in run.steps for _, output, _ in step.changes if output == "east3"})
+    assert changed == [0, 1, 2, 11, 14, 16, 17]
+    closed = [step.number for step in run.steps
+              if list(step.edges) == ["west0"] and step.before["west1"] == step.after["west1"] == "1"]
+    assert closed == [10, 13]
+
+
+def test_latch_change_while_closed_fails(lines):
+    edited = [line for line in lines if line != "change 221347 east3 1"]
+    edited.insert(edited.index("edge 200000 west0 1") + 1, "change 200994 east3 1")
+    assert judge(read_run(edited)) == [
+        ("east3", "east3 changes to 1 at 200994 ps in step 10, with its latch closed by west1"),
+        ("east3", "east3 ends step 10 at 1, expected 0"),
+    ]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("expect 10 east3 0", "expect 10 east3 1", "expects east3 at 1 with west0 at 1 and west1 at 1, where its own "
+                                               "table keeps 0"),
+    ("expect 1 east3 1", "expect 1 east3 0", "expects east3 at 0 with west0 at 1 and west1 at 0, where its own "
+                                             "table keeps 1"),
+])
+def test_latch_wrong_expected_value_fails(lines, old, new, message):
+    assert lines.count(old) == 1
+    with pytest.raises(GateSimError, match=message):
+        read_run([new if line == old else line for line in lines])
+
+
+# Data edge while open: 806 ps to D and 188 ps through the stand-in. Enable edge: 1097 ps to GATE and 250 ps.
+@pytest.mark.parametrize("line, offset, problem", [
+    ("change 20994 east3 1", 1, None),
+    ("change 20994 east3 1", 2, "west0 rise to east3 in step 1: 996 ps simulated, 994 ps from the models"),
+    ("change 20994 east3 1", -2, "west0 rise to east3 in step 1: 992 ps simulated, 994 ps from the models"),
+    ("change 221347 east3 1", 1, None),
+    ("change 221347 east3 1", 2, "west1 fall to east3 in step 11: 1349 ps simulated, 1347 ps from the models"),
+    ("change 221347 east3 1", -2, "west1 fall to east3 in step 11: 1345 ps simulated, 1347 ps from the models"),
+])
+def test_latch_arrival_limit(lines, models, line, offset, problem):
+    time, rest = line.split()[1], " ".join(line.split()[2:])
+    edited = [f"change {int(time) + offset} {rest}" if entry == line else entry for entry in lines]
+    assert edited != lines
+    found, problems = arrivals(read_run(edited), drivers(BLOCK, read_models(models)))
+    assert problems == ([] if problem is None else [("east3", problem)])
+    assert [(arrival.through, arrival.step) for arrival in found if arrival.output == "east3"] == [
+        ("data", 1), ("data", 2), ("enable", 11), ("enable", 14), ("data", 17)]
+
+
+def test_latch_with_cells_after_it(capsys, tmp_path, models):
+    status, text = _main(capsys, tmp_path, _block(tmp_path, AFTER_LATCH), models=models)
+    assert status == 0, text
+    # west0 fall: 944 + 153 + 124 ps to D, 210 ps through the latch, then 153 + 124 ps
+    assert "slowest 1.708 ns from west0 to east3)" in text
+    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({".D(a2)": ".D(a1)"}, "east3 is inverted from west0 in the netlist, the bench has the opposite"),
+    ({".GATE(b1)": ".GATE(b2)"}, "GATE of ul0 is not inverted from west1 in the netlist, the bench has the opposite"),
+    ({".D(a2)": ".D(c1)"}, "D of ul0 comes from north0 in the netlist, the bench has west0"),
+    ({".GATE(b1)": ".GATE(a1)"}, "GATE of ul0 comes from west0 in the netlist, the bench has west1"),
+])
+def test_latch_netlist_differs_from_bench(lines, models, tmp_path, changes, problem):
+    _, problems = arrivals(read_run(lines), drivers(_block(tmp_path, changes), read_models(models)))
+    assert ("east3", problem) in problems
+
+
+def test_latch_pin_missing_fails(models, tmp_path):
+    netlist = _block(tmp_path, {".GATE(b1), ": ""})
+    with pytest.raises(GateSimError, match="instance ul0: expected pins D, GATE and Q of eghv_dlhq_1, found D, Q"):
+        drivers(netlist, read_models(models))
+
+
+def test_follows_row_through_latch_fails(lines, models, tmp_path):
+    netlist = _block(tmp_path, {"eghv_inv_1 ua3 (.A(a3), .Y(east0));":
+                                "eghv_dlhq_1 ua3 (.D(a3), .GATE(b1), .Q(east0));"})
+    _, problems = arrivals(read_run(lines), drivers(netlist, read_models(models)))
+    assert ("east0", "east0 comes through latch ua3 in the netlist, the bench has it follow west0") in problems
+
+
+# A small run of one latch q with data d and enable g, both the same polarity.
+OPENED = ["latches q d same g same", "step 0 0", "edge 0 d 0", "edge 0 g 1", "change 300 q 0", "expect 0 q 0"]
+
+
+@pytest.mark.parametrize("run_lines, message", [
+    (OPENED + ["step 1 20000", "edge 20000 d 1", "edge 20000 g 0", "expect 1 q 0", "done 40000"],
+     "step 1 closes the latch of q while d changes, so the value it keeps is a race"),
+    (["latches q d same g same", "step 0 0", "edge 0 d 0", "edge 0 g 0", "expect 0 q 0", "done 20000"],
+     "the bench expects q in step 0, before its latch has taken a known value"),
+    (["latches q d same d same"], "q has d as both its data and its enable"),
+    (["latches q d same g"], "cannot read 'latches q d same g'"),
+    (["follows q d same", "latches q d same g same"], "a second table row for q"),
+])
+def test_latch_rows_garbled_fail(run_lines, message):
+    with pytest.raises(GateSimError, match=message):
+        read_run(run_lines)
+
+
+def test_latch_row_opens_and_holds():
+    run = read_run(OPENED + ["step 1 20000", "edge 20000 g 0", "expect 1 q 0",
+                             "step 2 40000", "edge 40000 d 1", "expect 2 q 0",
+                             "step 3 60000", "edge 60000 g 1", "change 60400 q 1", "expect 3 q 1", "done 80000"])
+    assert judge(run) == []
+
+
+# latch models
+
+def _latch_model(tmp_path, changes):
+    text = STAND_IN.read_text()
+    for old, new in changes.items():
+        assert text.count(old) == 1, f"{old!r} is not in {STAND_IN.name} exactly once"
+        text = text.replace(old, new)
+    path = tmp_path / LATCH
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("changes, enable, setup", [
+    ({}, ("0.2504", "0.2306"), ("0.1", "0.05")),
+    ({"(GATE => Q)": "(posedge GATE => (Q +: D))"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
+    ({"    $setuphold(negedge GATE, D, 0.1, 0.05, notifier);\n": "", "  reg notifier;\n": "",
+      " or notifier": ""}, ("0.2504", "0.2306"), None),
+    ({"$setuphold(negedge GATE, D, 0.1, 0.05, notifier)": "$setuphold(negedge GATE, D, -0.02, 0.05)",
+      "  reg notifier;\n": "", " or notifier": ""}, ("0.2504", "0.2306"), ("-0.02", "0.05")),
+    ({"output Q;": "output reg Q;", "  reg IQ;\n": "", "  assign Q = IQ;\n": "", "IQ = D": "Q <= D",
+      "@(D or GATE or notifier)": "@*"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
+    ({"if (GATE) IQ = D;": "begin\n      if (GATE) IQ <= D;\n    end", "assign Q = IQ;": "buf (Q, IQ);",
+      "(D or GATE or notifier)": "(GATE, D, notifier)"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
+])
+def test_latch_model_forms(tmp_path, changes, enable, setup):
+    cell = read_model(_latch_model(tmp_path, changes))
+    assert (cell.name, cell.input, cell.enable, cell.output, cell.inverting) == ("eghv_dlhq_1", "D", "GATE", "Q", False)
+    assert (cell.rise, cell.fall) == (Fraction("0.1875"), Fraction("0.2101"))
+    assert (cell.enable_rise, cell.enable_fall) == tuple(map(Fraction, enable))
+    assert (cell.setup, cell.hold) == ((None, None) if setup is None else tuple(map(Fraction, setup)))
+    assert cell.pins == ("D", "GATE", "Q")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("if (GATE) IQ = D;", "if (!GATE) IQ = D;", r"expected one 'always @\(D or GATE\) if \(GATE\) IQ = D;'"),
+    ("if (GATE) IQ = D;", "if (GATE) IQ = GATE;", r"must test one input and copy the other"),
+    ("if (GATE) IQ = D;", "if (GATE) IQ = D; else IQ = 1'bx;", r"cannot read \"else IQ = 1'bx;\" in a latch model"),
+    ("assign Q = IQ;", "assign Q = ~IQ;", r"expected 'reg IQ;' and 'assign Q = IQ;'"),
+    ("always @(D or GATE or notifier)", "always @(D or notifier)", r"must wait on D and GATE, not D, notifier"),
+    ("  reg notifier;\n", "", r"notifier notifier is not a reg"),
+    ("(D => Q) = (0.1875, 0.2101);", "(D => Q) = (0.1875 0.2101);",
+     r"cannot read specify statement '\(D => Q\) = \(0.1875 0.2101\)'"),
+    ("(D => Q)", "(D => IQ)", r"cannot read specify statement '\(D => IQ\)"),
+    ("$setuphold(negedge GATE", "$setuphold(posedge GATE", r"cannot read specify statement '\$setuphold\(posedge"),
+    ("(GATE => Q) = (0.2504, 0.2306);", "(GATE => Q) = (0.2504, 0.2306);\n    (GATE => Q) = (0.25, 0.23);",
+     r"cannot read specify statement '\(GATE => Q\) = \(0.25, 0.23\)', or it is a second one"),
+    ("`timescale 1ns/1ps\n", "", r"expected one `timescale"),
+])
+def test_garbled_latch_model_fails(tmp_path, old, new, message):
+    with pytest.raises(GateSimError, match=message):
+        read_model(_latch_model(tmp_path, {old: new}))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(D => Q) = (0.1875, 0.2101);", "(D => Q) = (0.1875);", r"cannot read specify statement '\(D => Q\) = "
+                                                             r"\(0.1875\)'"),
+    ("(GATE => Q) = (0.2504, 0.2306);", "(GATE => Q) = (, 0.2306);", r"cannot read specify statement"),
+    ("    (D => Q) = (0.1875, 0.2101);\n", "", r"no data path '\(D => Q\) = \(rise, fall\);'"),
+    ("    (GATE => Q) = (0.2504, 0.2306);\n", "", r"no enable path '\(GATE => Q\) = \(rise, fall\);'"),
+])
+def test_latch_model_missing_delay_fails(tmp_path, old, new, message):
+    with pytest.raises(GateSimError, match=message):
+        read_model(_latch_model(tmp_path, {old: new}))
+
+
+def test_timing_check_outside_models_fails(capsys, tmp_path, models):
+    netlist = _block(tmp_path, {"endmodule": "    specify\n        $setuphold(negedge west1, west0, 0.1, 0.05);\n"
+                                             "    endspecify\nendmodule"})
+    status, text = _main(capsys, tmp_path, netlist, models=models)
+    assert status == 1
+    assert "gatesim: FAIL (iverilog exit 0: " in text and "block.v:" in text
+    assert "warning: Timing checks are not supported." in text
 
 
 # simulator output
@@ -179,7 +402,7 @@ def test_change_at_edge_fails(lines):
 @pytest.mark.parametrize("old, new, message", [
     ("change 21083 east0 1", "change 21083 east0 one", "cannot read 'change 21083 east0 one'"),
     ("expect 1 east0 1", "expect 1 east0 0", "the bench expects east0 at 0 with west0 at 1"),
-    ("done 220000", "", "cannot read ''"),
+    ("done 360000", "", "cannot read ''"),
 ])
 def test_garbled_output_fails(lines, old, new, message):
     assert lines.count(old) == 1
@@ -188,7 +411,7 @@ def test_garbled_output_fails(lines, old, new, message):
 
 
 def test_missing_final_line_fails(lines):
-    assert lines[-1] == "done 220000"
+    assert lines[-1] == "done 360000"
     with pytest.raises(GateSimError, match="no final 'done' line"):
         read_run(lines[:-1])
 

@@ -2,6 +2,7 @@
 module block (east0,
     east1,
     east2,
+    east3,
     north0,
     north1,
     north2,
@@ -16,6 +17,7 @@ module block (east0,
  output east0;
  output east1;
  output east2;
+ output east3;
  input north0;
  output north1;
  output north2;
@@ -100,4 +102,7 @@ module block (east0,
     .Y(north3));
  eghv_inv_1 ud7 (.A(d4),
     .Y(south3));
+ eghv_dlhq_1 ul0 (.D(a2),
+    .GATE(b1),
+    .Q(east3));
 endmodule
