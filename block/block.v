@@ -1,8 +1,9 @@
 // Inverter chains with fan-out of 1 to 4, each fed from a 1.2 V input through a level
-// shifter, placed and routed as written: every instance stays, and no port is buffered.
+// shifter, and a hardened latch between two of them, placed and routed as written: every
+// instance stays, and no port is buffered.
 module block (
     input  west0, west1, north0, south0,
-    output east0, east1, east2, north1, north2, north3, south1, south2, south3, west2
+    output east0, east1, east2, east3, north1, north2, north3, south1, south2, south3, west2
 );
     wire a0, a1, a2, a3;
     wire b0, b1, b2;
@@ -44,4 +45,7 @@ module block (
     eghv_inv_1 ud5 (.A(d2), .Y(west2));
     eghv_inv_1 ud6 (.A(d3), .Y(north3));
     eghv_inv_1 ud7 (.A(d4), .Y(south3));
+
+    // data from chain a, open while west1 is low
+    eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(east3));
 endmodule

@@ -3,12 +3,12 @@
 
 module block_tb;
     reg west0, west1, north0, south0;
-    wire east0, east1, east2, north1, north2, north3, south1, south2, south3, west2;
+    wire east0, east1, east2, east3, north1, north2, north3, south1, south2, south3, west2;
     integer step;
 
     block dut (
         .west0(west0), .west1(west1), .north0(north0), .south0(south0),
-        .east0(east0), .east1(east1), .east2(east2), .north1(north1), .north2(north2), .north3(north3),
+        .east0(east0), .east1(east1), .east2(east2), .east3(east3), .north1(north1), .north2(north2), .north3(north3),
         .south1(south1), .south2(south2), .south3(south3), .west2(west2)
     );
 
@@ -16,6 +16,7 @@ module block_tb;
     always @(east0) $display("change %0t east0 %b", $realtime, east0);
     always @(east1) $display("change %0t east1 %b", $realtime, east1);
     always @(east2) $display("change %0t east2 %b", $realtime, east2);
+    always @(east3) $display("change %0t east3 %b", $realtime, east3);
     always @(north1) $display("change %0t north1 %b", $realtime, north1);
     always @(north2) $display("change %0t north2 %b", $realtime, north2);
     always @(north3) $display("change %0t north3 %b", $realtime, north3);
@@ -24,8 +25,12 @@ module block_tb;
     always @(south3) $display("change %0t south3 %b", $realtime, south3);
     always @(west2) $display("change %0t west2 %b", $realtime, west2);
 
+    // the bench's own copy of the latch
+    reg east3_held;
+
     // One row per output: the input it follows, and whether it is inverted. The level shifter
-    // keeps the polarity, so an odd number of inverters on the way inverts.
+    // keeps the polarity, so an odd number of inverters on the way inverts. A latch output has
+    // its data and enable inputs, each with its polarity.
     task outputs(input header);
         begin
             follow(header, "east0", "west0", west0, 0);
@@ -38,6 +43,7 @@ module block_tb;
             follow(header, "north3", "south0", south0, 0);
             follow(header, "south3", "south0", south0, 0);
             follow(header, "west2", "south0", south0, 1);
+            latch(header, "east3", "west0", west0, 0, "west1", west1, 1, east3_held);
         end
     endtask
 
@@ -46,6 +52,18 @@ module block_tb;
             $display("follows %0s %0s %0s", name, source, inverted ? "inverted" : "same");
         else
             $display("expect %0d %0s %b", step, name, value ^ inverted);
+    endtask
+
+    task latch(input header, input [8*8-1:0] name, input [8*8-1:0] data_name, input data, input data_inverted,
+               input [8*8-1:0] enable_name, input enable, input enable_inverted, inout held);
+        if (header)
+            $display("latches %0s %0s %0s %0s %0s", name, data_name, data_inverted ? "inverted" : "same",
+                     enable_name, enable_inverted ? "inverted" : "same");
+        else begin
+            if (enable ^ enable_inverted)
+                held = data ^ data_inverted;
+            $display("expect %0d %0s %b", step, name, held);
+        end
     endtask
 
     // Edges are printed here rather than by monitors on the inputs, because a monitor may not be
@@ -70,7 +88,7 @@ module block_tb;
         step = 0;
         outputs(1);
 
-        // start, then each input alone, then all four together
+        // start, then each input alone
         apply(4'b0000);
         apply(4'b1000);
         apply(4'b0000);
@@ -80,7 +98,20 @@ module block_tb;
         apply(4'b0000);
         apply(4'b0001);
         apply(4'b0000);
-        apply(4'b1111);
+
+        // The latch is open while west1 is low: close it, change its data, open it with the new
+        // value, and the same with the data falling.
+        apply(4'b0100);
+        apply(4'b1100);
+        apply(4'b1000);
+        apply(4'b1100);
+        apply(4'b0100);
+        apply(4'b0000);
+
+        // All four together, with the latch opening as its data rises, then three falling back.
+        // A step that closes the latch as its data changes would be a race, so west1 rises alone.
+        apply(4'b0100);
+        apply(4'b1011);
         apply(4'b0000);
 
         $display("done %0t", $realtime);
