@@ -2,9 +2,9 @@ Routed block
 ============
 
 The block in ``block/`` is where the row cells meet OpenROAD. For now it holds four level shifters
-(eghv_lsup_adapt_1) that take the block's 1.2 V inputs, and 22 eghv_inv_1 in four chains behind them, with fan-outs
-of 1, 2, 3 and 4 and outputs on all four sides. It will grow with each cell until it is the shuttle's configuration
-shift register. signoff's routed check reads its final database and GDS and passes only if the block uses every row
+(eghv_lsup_adapt_1) that take the block's 1.2 V inputs, 22 eghv_inv_1 in four chains behind them, with fan-outs
+of 1, 2, 3 and 4 and outputs on all four sides, and one hardened latch (eghv_dlhq_1) between two of the chains. It
+will grow with each cell until it is the shuttle's configuration shift register. signoff's routed check reads its final database and GDS and passes only if the block uses every row
 cell as it is drawn now and is clean in the kit's DRC and LVS.
 
 ``make block`` builds it with OpenROAD-flow-scripts from ``$FLOW_HOME`` and writes ``build/block/6_final.odb``,
@@ -28,7 +28,8 @@ Ports
      - west2 (branch of d)
    * - east
      -
-     - east0 (end of a, fan-out 1), east1 (branch of b, fan-out 2), east2 (branch of c, fan-out 3)
+     - east0 (end of a, fan-out 1), east1 (branch of b, fan-out 2), east2 (branch of c, fan-out 3), east3 (Q of
+       the latch)
    * - north
      - north0 (chain c, lsc in ROW_4)
      - north1 (end of b), north2 (branch of c), north3 (branch of d, fan-out 4)
@@ -38,6 +39,17 @@ Ports
    * - supplies
      - VDDL (Metal2, bottom edge)
      - VDD and VSS (Metal5 straps at the east and west edges)
+
+The latch
+---------
+
+The latch ul0 takes its D from net a2 of chain a, which is west0 through lsa and two inverters, and its GATE from
+net b1 of chain b, which is west1 through lsb and one inverter. It is open while west1 is low, and then east3 shows
+west0. Its Q goes straight to east3. Both nets already drove one inverter each, so every existing output and its
+path are as they were.
+
+The block has no clock tree and only the virtual clock vclk of ``block/block.sdc``, so no clock reaches GATE.
+For the flow, b1 is an ordinary signal net from ub0, kept with every other net by ``keep.tcl``.
 
 1.2 V inputs and VDDL
 ---------------------
@@ -87,12 +99,53 @@ Gate-level simulation
 ---------------------
 
 ``make gatesim`` runs the routed netlist in Icarus Verilog with the committed models in ``verilog/``, whose specify
-blocks hold the tt Liberty delays, and ``-gspecify``. The testbench ``block/block_tb.v`` holds a table of the input
-that each output follows and whether it is inverted. It raises and lowers each 1.2 V input alone, then all four
-together, in 11 steps of 20 ns. ``errorguard/gatesim.py`` reads every line of the run and passes only if every
-output settles to its expected value after every step, changes at most once in a step with one input edge, and
-never before its input's edge. It also sums the specify delays along each chain of the netlist and requires every
-arrival to agree with the sum within 1 ps, so a swapped rise and fall or a doubled delay shows.
+blocks hold the tt Liberty delays, and ``-gspecify``. ``errorguard/gatesim.py`` reads every line of the run and
+judges it against a table that the testbench ``block/block_tb.v`` prints before its first step. The table has a
+row for each output, of one of two kinds:
+
+============================================================  ======================================================
+row                                                           the output
+============================================================  ======================================================
+``follows OUTPUT SOURCE same|inverted``                       shows the input SOURCE, or its inverse
+``latches OUTPUT DATA same|inverted ENABLE same|inverted``    shows DATA, or its inverse, while ENABLE after its
+                                                              own polarity is high, and holds while it is low
+============================================================  ======================================================
+
+The block's latch row is ``latches east3 west0 same west1 inverted``. The bench keeps its own copy of the latch and
+prints the value that it expects of every output at the end of every step. gatesim keeps the latch's state from
+the input edges as well and stops if the two differ. It also stops on a step that closes a latch while its data
+changes, because the value kept then depends on which edge reaches the latch first, and on a value expected before
+the latch has ever been open.
+
+The bench raises and lowers each 1.2 V input alone, then closes the latch, changes its data, opens it with the new
+value, and does the same with the data falling. It ends with all four inputs changing together, which opens the
+latch as its data rises, and three falling back. That is 18 steps of 20 ns. A run passes only if every output
+settles to its expected value after every step, changes at most once in a step with one input edge, and never
+before the edge of one of its sources. An output that changes with none of its sources moving fails, and so does a
+latch output that changes while its latch stays closed.
+
+gatesim also sums the specify delays along each path of the netlist, rounding each cell's delay to its model's
+precision as Icarus does, and requires every arrival to agree with the sum within 1 ps, so a swapped rise and fall
+or a doubled delay shows. Through the latch, two kinds of arrival are summed:
+
+- a data edge while the latch stays open, along the chain to D, the latch's D to Q delay and the cells after Q,
+- an enable edge that opens the latch on a new value, along the chain to GATE, the latch's GATE to Q delay for the
+  output edge that the data gives, and the cells after Q.
+
+A step that moves both sources of a latch is judged but not summed, because Icarus takes the path of the pin that
+changed last. The netlist must also agree with the table: D and GATE must come from the inputs of the row, and the
+number of inverters must give the row's polarities.
+
+A latch model must hold one ``always`` block that copies the data pin to a reg while the enable pin is high, that
+reg on the output (``assign`` or ``buf``, or the output itself as the reg), ``(D => Q) = (rise, fall);``, either
+``(GATE => Q) = (rise, fall);`` or ``(posedge GATE => (Q +: D)) = (rise, fall);``, and optionally
+``$setuphold(negedge GATE, D, setup, hold[, notifier]);``. Anything else is refused, and the error quotes what
+could not be read. Icarus does not run timing checks and warns about each one, so that warning is accepted from a
+model that has a ``$setuphold`` and from no other file. The setup and hold values are read but not checked,
+because a step that moves a latch's data as it closes is refused anyway.
+
+The tests in ``tests/test_gatesim.py`` use a stand-in latch model, ``tests/cases/gatesim/eghv_dlhq_1.v``, with
+made-up delays, so that their figures do not move with each characterisation.
 
 Platform
 --------
