@@ -137,12 +137,14 @@ changed last. The netlist must also agree with the table: D and GATE must come f
 number of inverters must give the row's polarities.
 
 A latch model must hold one ``always`` block that copies the data pin to a reg while the enable pin is high, that
-reg on the output (``assign`` or ``buf``, or the output itself as the reg), ``(D => Q) = (rise, fall);``, either
-``(GATE => Q) = (rise, fall);`` or ``(posedge GATE => (Q +: D)) = (rise, fall);``, and optionally
-``$setuphold(negedge GATE, D, setup, hold[, notifier]);``. Anything else is refused, and the error quotes what
-could not be read. Icarus does not run timing checks and warns about each one, so that warning is accepted from a
-model that has a ``$setuphold`` and from no other file. The setup and hold values are read but not checked,
-because a step that moves a latch's data as it closes is refused anyway.
+reg on the output (``assign`` or ``buf``, or the output itself as the reg), ``(D => Q) = (rise, fall);`` and either
+``(GATE => Q) = (rise, fall);`` or ``(posedge GATE => (Q +: D)) = (rise, fall);``. It may add setup and hold checks
+on the falling GATE, either ``$setuphold(negedge GATE, D, setup, hold[, notifier]);`` or one such check for each
+data edge (``posedge D`` and ``negedge D``), and an ``always @(notifier) IQ = 1'bx;`` block. Anything else is
+refused, and the error quotes what could not be read. Icarus does not run timing checks and warns about each one,
+so that warning is accepted from a model that has a ``$setuphold`` and from no other file. The notifier therefore
+never changes in our runs, and the setup and hold values are read but not checked. A step that moves a latch's
+data as it closes is refused anyway.
 
 The tests in ``tests/test_gatesim.py`` use a stand-in latch model, ``tests/cases/gatesim/eghv_dlhq_1.v``, with
 made-up delays, so that their figures do not move with each characterisation.

@@ -38,8 +38,9 @@ BUFFER = re.compile(r"^\s*(?:assign\s+(\w+)\s*=\s*(\w+)|buf\s+(?:\w+\s*)?\(\s*(\
                     re.MULTILINE)
 LEVEL_PATH = re.compile(rf"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*{DELAY}")
 EDGE_PATH = re.compile(rf"\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*(\w+)\s*\)\s*\)\s*=\s*{DELAY}")
-SETUPHOLD = re.compile(rf"\$setuphold\s*\(\s*negedge\s+(\w+)\s*,\s*(\w+)\s*,\s*{LIMIT}\s*,\s*{LIMIT}\s*"
-                       r"(?:,\s*(\w+)\s*)?\)")
+SETUPHOLD = re.compile(rf"\$setuphold\s*\(\s*negedge\s+(\w+)\s*,\s*(?:(posedge|negedge)\s+)?(\w+)\s*,\s*{LIMIT}\s*,"
+                       rf"\s*{LIMIT}\s*(?:,\s*(\w+)\s*)?\)")
+VIOLATION = re.compile(r"\balways\s*@\s*\(\s*(\w+)\s*\)\s*(begin\s+)?(\w+)\s*<?=\s*1'b[xX]\s*;\s*(?(2)end\b|)")
 # Icarus compiles $setuphold to nothing and says so once for each check.
 NO_TIMING_CHECKS = re.compile(r"(.+):\d+: warning: Timing checks are not supported\.\s*")
 
@@ -71,8 +72,7 @@ class Cell:
     enable: str | None = None
     enable_rise: Fraction = Fraction(0)
     enable_fall: Fraction = Fraction(0)
-    setup: Fraction | None = None
-    hold: Fraction | None = None
+    checks: tuple = ()
 
     @property
     def pins(self):
@@ -224,6 +224,8 @@ def _latch(where, name, code, inputs, output, unit, precision):
     if body is None:
         raise GateSimError(f"{where}: cannot find the module's ports and body")
     rest = PORT.sub(" ", SPECIFY.sub(" ", body.group(1)))
+    violations = VIOLATION.findall(rest)
+    rest = VIOLATION.sub(" ", rest)
 
     always = ALWAYS.findall(rest)
     if len(always) != 1:
@@ -249,11 +251,12 @@ def _latch(where, name, code, inputs, output, unit, precision):
     if rest.strip():
         raise GateSimError(f"{where}: cannot read {' '.join(rest.split())[:60]!r} in a latch model")
 
-    # specify paths and the setup and hold check
+    # specify paths and the setup and hold checks, one for any data edge or one for each
     specify = SPECIFY.findall(code)
     if len(specify) != 1:
         raise GateSimError(f"{where}: expected one specify block, found {len(specify)}")
-    data_path = enable_path = check = None
+    data_path = enable_path = None
+    checks = {}
     for statement in (part.strip() for part in specify[0].split(";")):
         if not statement:
             continue
@@ -265,8 +268,9 @@ def _latch(where, name, code, inputs, output, unit, precision):
             enable_path = level.group(3, 4)
         elif edge and edge.group(1, 2, 3) == (enable, output, data) and enable_path is None:
             enable_path = edge.group(4, 5)
-        elif setuphold and setuphold.group(1, 2) == (enable, data) and check is None:
-            check = setuphold.groups()
+        elif (setuphold and setuphold.group(1, 3) == (enable, data) and None not in checks
+              and (setuphold.group(2) not in checks if setuphold.group(2) else not checks)):
+            checks[setuphold.group(2)] = setuphold.group(4, 5, 6)
         else:
             raise GateSimError(f"{where}: cannot read specify statement {statement!r}, or it is a second one")
     if data_path is None:
@@ -276,7 +280,10 @@ def _latch(where, name, code, inputs, output, unit, precision):
                            f"'(posedge {enable} => ({output} +: {data})) = (rise, fall);'")
 
     # notifier
-    notifier = check[4] if check else None
+    notifiers = {check[2] for check in checks.values()} - {None}
+    if len(notifiers) > 1:
+        raise GateSimError(f"{where}: the checks name notifiers {', '.join(sorted(notifiers))}, expected one")
+    notifier = notifiers.pop() if notifiers else None
     names = set() if "*" in sensitivity else {part for part in re.split(r"\s+or\s+|\s*,\s*",
                                                                        sensitivity.strip("() \t\n")) if part}
     if names and names - {notifier} != {data, enable}:
@@ -284,13 +291,16 @@ def _latch(where, name, code, inputs, output, unit, precision):
                            f"not {', '.join(sorted(names))}")
     if notifier is not None and notifier not in regs:
         raise GateSimError(f"{where}: notifier {notifier} is not a reg of the model")
+    if any(violation[0] != notifier or violation[2] != state for violation in violations) or len(violations) > 1:
+        raise GateSimError(f"{where}: expected at most one 'always @({notifier or 'notifier'}) {state} = 1'bx;'")
     unused = set(regs) - {state, notifier}
     if unused:
         raise GateSimError(f"{where}: reg {', '.join(sorted(unused))} has no part in the latch")
 
-    setup, hold = (Fraction(check[2]), Fraction(check[3])) if check else (None, None)
+    found = tuple((edge or "", Fraction(setup), Fraction(hold)) for edge, (setup, hold, _) in sorted(
+        checks.items(), key=lambda item: item[0] or ""))
     return Cell(name, data, output, False, Fraction(data_path[0]), Fraction(data_path[1]), unit, precision,
-                enable, Fraction(enable_path[0]), Fraction(enable_path[1]), setup, hold)
+                enable, Fraction(enable_path[0]), Fraction(enable_path[1]), found)
 
 
 def read_models(folder):
@@ -696,7 +706,7 @@ def simulate(netlist, bench, models, out):
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
 
     # Icarus ignores timing checks and says so, which is expected of a model that has one.
-    checked = {str(path.resolve()) for path in files if read_model(path).setup is not None}
+    checked = {str(path.resolve()) for path in files if read_model(path).checks}
     said = [line for line in compiled.stderr.splitlines() + compiled.stdout.splitlines()
             if not ((match := NO_TIMING_CHECKS.fullmatch(line)) and match.group(1) in checked)]
     if compiled.returncode != 0 or said:

@@ -43,7 +43,8 @@ def _models(tmp_path, name, change, pin=r"\w+"):
     """The models, with the delays of one path rewritten by change(rise, fall)."""
     folder = _stand_in(tmp_path / "models")
     model = folder / name
-    delays = re.compile(rf"(\(\s*{pin}\s*=>\s*\w+\s*\)\s*=\s*\()\s*([\d.]+)\s*,\s*([\d.]+)\s*\)")
+    delays = re.compile(rf"(\(\s*(?:posedge\s+)?{pin}\s*=>\s*(?:\w+|\(\s*\w+\s*\+:\s*\w+\s*\))\s*\)\s*=\s*\()\s*"
+                        r"([\d.]+)\s*,\s*([\d.]+)\s*\)")
     text, count = delays.subn(lambda match: match.group(1) + "{:g}, {:g})".format(
         *change(float(match.group(2)), float(match.group(3)))), model.read_text())
     assert count == 1, f"{model}: {count} path delays"
@@ -335,40 +336,53 @@ def _latch_model(tmp_path, changes):
     return path
 
 
-@pytest.mark.parametrize("changes, enable, setup", [
-    ({}, ("0.2504", "0.2306"), ("0.1", "0.05")),
-    ({"(GATE => Q)": "(posedge GATE => (Q +: D))"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
-    ({"    $setuphold(negedge GATE, D, 0.1, 0.05, notifier);\n": "", "  reg notifier;\n": "",
-      " or notifier": ""}, ("0.2504", "0.2306"), None),
-    ({"$setuphold(negedge GATE, D, 0.1, 0.05, notifier)": "$setuphold(negedge GATE, D, -0.02, 0.05)",
-      "  reg notifier;\n": "", " or notifier": ""}, ("0.2504", "0.2306"), ("-0.02", "0.05")),
-    ({"output Q;": "output reg Q;", "  reg IQ;\n": "", "  assign Q = IQ;\n": "", "IQ = D": "Q <= D",
-      "@(D or GATE or notifier)": "@*"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
-    ({"if (GATE) IQ = D;": "begin\n      if (GATE) IQ <= D;\n    end", "assign Q = IQ;": "buf (Q, IQ);",
-      "(D or GATE or notifier)": "(GATE, D, notifier)"}, ("0.2504", "0.2306"), ("0.1", "0.05")),
+CHECKS = ("    $setuphold(negedge GATE, posedge D, 0.1, -0.05, notifier);\n"
+          "    $setuphold(negedge GATE, negedge D, 0.12, -0.06, notifier);\n")
+VIOLATION = "  // a setup or hold violation leaves the state unknown\n  always @(notifier)\n    IQ = 1'bx;\n"
+STAND_IN_CHECKS = (("negedge", "0.12", "-0.06"), ("posedge", "0.1", "-0.05"))
+
+
+@pytest.mark.parametrize("changes, enable, checks", [
+    ({}, ("0.2504", "0.2306"), STAND_IN_CHECKS),
+    ({"(posedge GATE => (Q +: D))": "(GATE => Q)"}, ("0.2504", "0.2306"), STAND_IN_CHECKS),
+    ({CHECKS: "    $setuphold(negedge GATE, D, 0.1, 0.05);\n", "  reg notifier;\n": "", VIOLATION: ""},
+     ("0.2504", "0.2306"), (("", "0.1", "0.05"),)),
+    ({CHECKS: "", "  reg notifier;\n": "", VIOLATION: ""}, ("0.2504", "0.2306"), ()),
+    ({"output Q;": "output reg Q;", "  reg IQ;\n": "", "  assign Q = IQ;\n": "", "      IQ = D;": "      Q <= D;",
+      "    IQ = 1'bx;": "    Q = 1'bx;", "always @(D or GATE)": "always @*"}, ("0.2504", "0.2306"), STAND_IN_CHECKS),
+    ({"    if (GATE)\n      IQ = D;": "  begin\n    if (GATE) IQ <= D;\n  end", "assign Q = IQ;": "buf (Q, IQ);",
+      "(D or GATE)": "(GATE, D, notifier)"}, ("0.2504", "0.2306"), STAND_IN_CHECKS),
 ])
-def test_latch_model_forms(tmp_path, changes, enable, setup):
+def test_latch_model_forms(tmp_path, changes, enable, checks):
     cell = read_model(_latch_model(tmp_path, changes))
     assert (cell.name, cell.input, cell.enable, cell.output, cell.inverting) == ("eghv_dlhq_1", "D", "GATE", "Q", False)
     assert (cell.rise, cell.fall) == (Fraction("0.1875"), Fraction("0.2101"))
     assert (cell.enable_rise, cell.enable_fall) == tuple(map(Fraction, enable))
-    assert (cell.setup, cell.hold) == ((None, None) if setup is None else tuple(map(Fraction, setup)))
+    assert cell.checks == tuple((edge, Fraction(setup), Fraction(hold)) for edge, setup, hold in checks)
     assert cell.pins == ("D", "GATE", "Q")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("if (GATE) IQ = D;", "if (!GATE) IQ = D;", r"expected one 'always @\(D or GATE\) if \(GATE\) IQ = D;'"),
-    ("if (GATE) IQ = D;", "if (GATE) IQ = GATE;", r"must test one input and copy the other"),
-    ("if (GATE) IQ = D;", "if (GATE) IQ = D; else IQ = 1'bx;", r"cannot read \"else IQ = 1'bx;\" in a latch model"),
+    ("if (GATE)\n", "if (!GATE)\n", r"expected one 'always @\(D or GATE\) if \(GATE\) IQ = D;'"),
+    ("      IQ = D;", "      IQ = GATE;", r"must test one input and copy the other"),
+    ("      IQ = D;", "      IQ = D;\n    else IQ = 1'bx;", r"cannot read \"else IQ = 1'bx;\" in a latch model"),
     ("assign Q = IQ;", "assign Q = ~IQ;", r"expected 'reg IQ;' and 'assign Q = IQ;'"),
-    ("always @(D or GATE or notifier)", "always @(D or notifier)", r"must wait on D and GATE, not D, notifier"),
+    ("always @(D or GATE)", "always @(D)", r"must wait on D and GATE, not D$"),
     ("  reg notifier;\n", "", r"notifier notifier is not a reg"),
+    ("    IQ = 1'bx;", "    IQ = 1'b0;", r"cannot read \"always @\(notifier\) IQ = 1'b0;\""),
+    ("always @(notifier)", "always @(D)", r"expected at most one 'always @\(notifier\) IQ = 1'bx;'"),
     ("(D => Q) = (0.1875, 0.2101);", "(D => Q) = (0.1875 0.2101);",
      r"cannot read specify statement '\(D => Q\) = \(0.1875 0.2101\)'"),
     ("(D => Q)", "(D => IQ)", r"cannot read specify statement '\(D => IQ\)"),
-    ("$setuphold(negedge GATE", "$setuphold(posedge GATE", r"cannot read specify statement '\$setuphold\(posedge"),
-    ("(GATE => Q) = (0.2504, 0.2306);", "(GATE => Q) = (0.2504, 0.2306);\n    (GATE => Q) = (0.25, 0.23);",
-     r"cannot read specify statement '\(GATE => Q\) = \(0.25, 0.23\)', or it is a second one"),
+    ("(D => Q) = (0.1875, 0.2101);", "(D => Q) = (0.1875, 0.2101);\n    (D => Q) = (0.18, 0.21);",
+     r"cannot read specify statement '\(D => Q\) = \(0.18, 0.21\)', or it is a second one"),
+    ("$setuphold(negedge GATE, posedge D", "$setuphold(posedge GATE, posedge D",
+     r"cannot read specify statement '\$setuphold\(posedge"),
+    ("negedge D, 0.12", "posedge D, 0.12", r"cannot read specify statement '\$setuphold\(negedge GATE, posedge D, "
+                                           r"0.12"),
+    ("negedge D, 0.12", "D, 0.12", r"cannot read specify statement '\$setuphold\(negedge GATE, D, 0.12"),
+    ("posedge D, 0.1,", "D, 0.1,", r"cannot read specify statement '\$setuphold\(negedge GATE, negedge D"),
+    ("0.12, -0.06, notifier", "0.12, -0.06, other", r"the checks name notifiers notifier, other, expected one"),
     ("`timescale 1ns/1ps\n", "", r"expected one `timescale"),
 ])
 def test_garbled_latch_model_fails(tmp_path, old, new, message):
@@ -379,9 +393,11 @@ def test_garbled_latch_model_fails(tmp_path, old, new, message):
 @pytest.mark.parametrize("old, new, message", [
     ("(D => Q) = (0.1875, 0.2101);", "(D => Q) = (0.1875);", r"cannot read specify statement '\(D => Q\) = "
                                                              r"\(0.1875\)'"),
-    ("(GATE => Q) = (0.2504, 0.2306);", "(GATE => Q) = (, 0.2306);", r"cannot read specify statement"),
+    ("(posedge GATE => (Q +: D)) = (0.2504, 0.2306);", "(posedge GATE => (Q +: D)) = (, 0.2306);",
+     r"cannot read specify statement '\(posedge GATE"),
     ("    (D => Q) = (0.1875, 0.2101);\n", "", r"no data path '\(D => Q\) = \(rise, fall\);'"),
-    ("    (GATE => Q) = (0.2504, 0.2306);\n", "", r"no enable path '\(GATE => Q\) = \(rise, fall\);'"),
+    ("    (posedge GATE => (Q +: D)) = (0.2504, 0.2306);\n", "",
+     r"no enable path '\(GATE => Q\) = \(rise, fall\);' or '\(posedge GATE => \(Q \+: D\)\) = \(rise, fall\);'"),
 ])
 def test_latch_model_missing_delay_fails(tmp_path, old, new, message):
     with pytest.raises(GateSimError, match=message):
