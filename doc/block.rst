@@ -49,7 +49,10 @@ west0. Its Q goes straight to east3. Both nets already drove one inverter each, 
 path are as they were.
 
 The block has no clock tree and only the virtual clock vclk of ``block/block.sdc``, so no clock reaches GATE.
-For the flow, b1 is an ordinary signal net from ub0, kept with every other net by ``keep.tcl``.
+For the flow, b1 is an ordinary signal net from ub0, kept with every other net by ``keep.tcl``. OpenSTA's
+``check_setup`` reports ul0/GATE as an unclocked latch pin and ul0/D and east3 as unconstrained endpoints, so the
+latch's setup and hold checks and the paths through it are not timed in the block. Only the gate-level simulation
+below follows signals through it.
 
 1.2 V inputs and VDDL
 ---------------------
