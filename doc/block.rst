@@ -149,8 +149,8 @@ so that warning is accepted from a model that has a ``$setuphold`` and from no o
 never changes in our runs, and the setup and hold values are read but not checked. A step that moves a latch's
 data as it closes is refused anyway.
 
-The tests in ``tests/test_gatesim.py`` use a stand-in latch model, ``tests/cases/gatesim/eghv_dlhq_1.v``, with
-made-up delays, so that their figures do not move with each characterisation.
+The tests in ``tests/test_gatesim.py`` write the latch's committed model with made-up delays and setup and hold
+values in place of its own, so that their figures do not move with each characterisation.
 
 Platform
 --------

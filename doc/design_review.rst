@@ -8,7 +8,7 @@ to G9 from a seeded run of 165 mutated generator inputs through ``make cells``, 
 460 mutated inputs against the reworked reader, whose built layouts went through the kit's DRC. A third reading, of
 the plan for the latch, its critical charge and the clock gate, gave H1 to H5, and a review of the landed work with
 seeded probes of 300 inputs and 3,000 channels gave G11 to G16 and W1. A second seeded draw of channels gave W2, and
-drawing the adaptive shifter gave I1. Each row says what fails, how bad it is, what we changed, and which test or
+drawing the adaptive shifter gave I1, and building the hardened latch gave L1 to L6. Each row says what fails, how bad it is, what we changed, and which test or
 run covers it now. A part that is not built yet is named as such, and its row in ``signoff/pending`` keeps it open.
 
 .. list-table::
@@ -43,10 +43,12 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Searches that never simulate the ends of their range print a bench setting as a figure.
      - serious
      - ``errorguard/characterise/search.py`` simulates both ends first, reports a bound where the cell works or
-       fails at both, and says when it ran out of steps. Its first use is the inverter's lowest VDD. The critical
-       charge searches are not built yet.
+       fails at both, and says when it ran out of steps. Its first use is the inverter's lowest VDD. The latch's
+       setup and hold searches and the critical charge runner ``errorguard/qcrit.py`` do the same, and the runner
+       reports "no upset up to 500 fC" as a bound. The critical charge bench of signoff is not built yet.
      - ``tests/test_search.py`` (stubs that never fail, always fail and fail at a known point),
-       ``tests/test_supply.py`` (against a plain sweep), ``plan:bench:critical_charge``
+       ``tests/test_supply.py`` (against a plain sweep), ``tests/test_latch.py``, ``tests/test_qcrit.py``,
+       ``plan:bench:critical_charge``
    * - R5
      - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
      - serious
@@ -78,8 +80,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Characterisation at the kit's grids takes CI past 60 minutes.
      - serious
      - 5 by 5 grids, a 10 ps step, windows scaled with slew and load, one thread a run on a pool sized from the
-       CPUs. The inverter at two corners takes 54 runs, 2.4 s on 8 cores and 9.7 s on 2. The latch's constraint
-       tables are not built yet.
+       CPUs. The inverter at two corners takes 54 runs, 2.4 s on 8 cores and 9.7 s on 2. The latch's
+       arcs, 3 by 3 setup and hold tables (eight bisection steps after both ends) and leakage take 940 runs, 110 s
+       on 8 cores and 6 min 25 s on 2 (doc/characterisation.rst). The clock gate is not built yet.
      - signoff logic, liberty and arcs, ``tests/test_characterise.py``, README timings
    * - R10
      - A Metal2 jumper on the track next to VDDL comes 0.175 um from a VDDL wire (Mn.b).
@@ -114,16 +117,20 @@ run covers it now. A part that is not built yet is named as such, and its row in
        below the VDD NWell.
      - serious
      - The template was raised to 24 tracks before any other cell exists. The island sketch in
-       ``doc/template.rst`` ends 0.01 um inside its limit.
-     - ``doc/template.rst`` (written from the rule table by ``doc/template_tables.py``)
+       ``doc/template.rst`` ends 0.01 um inside its limit. The latch, with three groups a half and 24 devices, fits
+       the 24 tracks and the nine channel trunks, so the template stayed as it was (``make cells`` on the latch's
+       first commit, 73127c5).
+     - ``doc/template.rst`` (written from the rule table by ``doc/template_tables.py``), signoff drc and lvs on
+       eghv_dlhq_1
    * - S1
      - A strike on the clock gate's output stage or on a latch's internal clock node opens the latch, and D
        overwrites the bit. The critical charge study only injects on storage nodes, so it misses this.
      - serious
      - The study also injects on every internal clock node and on the GCLK output stage, with D opposite to the
-       stored bit. A GCLK pulse that can write a loaded eghv_dlhq_1 counts as an upset. Not built yet, and held
-       only by reading the plan.
-     - ``plan:bench:critical_charge_clock``
+       stored bit. A GCLK pulse that can write a loaded eghv_dlhq_1 counts as an upset. The latch's four clock
+       nodes were struck at both values and both corners on its extracted netlist, and none writes it up to
+       500 fC (doc/hardening.rst, run on 6623a99). The signoff bench and the clock gate are not built yet.
+     - ``doc/hardening_study.py``, ``tests/test_qcrit.py``, ``plan:bench:critical_charge_clock``
    * - S2
      - GATE falls while CLK is high and S changes right after. The clock gate's latch still holds 1, so GCLK follows
        the mux down and gives a runt, although the plan's rule is kept.
@@ -292,16 +299,20 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Two clock halves that each write one node of each value let one strike on a clock inverter write two storage
        nodes of opposite value, which then hold each other's restoring devices off.
      - serious
-     - The latch is not built yet. No single clock node may open a write path to two storage nodes.
-     - ``plan:cell:eghv_dlhq_1``, ``hvrows:spec:dlhq_clock_qcrit``
+     - eghv_dlhq_1 writes X1 and X3, which hold the same value, each through a transmission gate on its own pair
+       of clock inverters (GN1/GP1 and GN2/GP2), so no clock node opens a write path to two storage nodes. No clock
+       strike writes it up to 500 fC at tt or ss (doc/hardening.rst). The signoff bench is not built yet.
+     - ``doc/hardening_study.py``, ``hvrows:spec:dlhq_clock_qcrit``
    * - H2
      - Striking pairs of nodes away from their own levels lists neighbours of opposite value that no particle hits
        together, and the pair distance check then fails a clean latch.
      - serious
      - Pairs are struck with one sign on two nodes of one value and listed only when their joint critical charge
-       lies under both single figures, which waits for the bench. ``make hardening`` measures them between drains
-       of one type only.
-     - ``plan:spec:dlhq_pair_qcrit``, ``tests/test_hardening.py``, fault ``pair_distance``
+       lies under both single figures. The latch's study listed (X1, X3) and (X2, X4), least 120 fC at ss, and no
+       single strike flips it up to 500 fC. ``make hardening`` measures them between drains of one type only
+       (10.26 and 14.10 um). The signoff bench is not built yet.
+     - ``doc/hardening_study.py``, ``plan:spec:dlhq_pair_qcrit``, ``tests/test_hardening.py``, fault
+       ``pair_distance``
    * - H3
      - The kit's clock gate judged with our 3.3 V latch never shows an upset, because its 1.2 V GCLK pulse never
        reaches that latch's threshold.
@@ -401,3 +412,46 @@ run covers it now. A part that is not built yet is named as such, and its row in
        which the router treats like another net's via), and that routing is taken if it closes the gaps.
      - ``make cells`` (eghv_lsup_adapt_1 routes on the second try), ``thin_nmos_last`` (kit DRC),
        ``tests/test_route.py`` (``test_no_via_beside_a_pad``), ``tests/test_island.py``, signoff drc
+   * - L1
+     - The PMOS ring columns between groups were p+ Activ under pSD with no ntap, so the latch's three PMOS groups
+       shared one ntap loop round the half. DRC and LVS passed, and only the hardening check saw it.
+     - serious
+     - The generator cuts the PMOS half's pSD back from each ring column, so every column is ntap and each PMOS
+       group sits in its own loop (f6e8f34).
+     - ``make hardening``, ``tests/test_hardening.py``, signoff drc and lvs on every cell
+   * - L2
+     - Listing the latch's pairs in the rule table made every input case of ``tests/cases/inputs`` refused, because
+       the pair check looked for eghv_dlhq_1 in the case's own folder only.
+     - minor
+     - A pair may name a cell of the case folder or of ``cells/``, as the tap does (371ae08).
+     - ``tests/test_inputs.py``, ``pair_no_cell``
+   * - L3
+     - The held-state leakage of the latch came from a DC sweep that stops within ngspice's default abstol of 1 pA,
+       as large as the leakage itself at tt: 0.9 pA holding 1 with D low, where an operating point gives 1.5 pA,
+       and signoff's arcs check failed that state.
+     - minor
+     - The leakage deck sets abstol to 1 fA.
+     - signoff arcs on eghv_dlhq_1 at tt and ss, ``tests/test_latch.py``
+   * - L4
+     - Icarus compiles the latch model's ``$setuphold`` to nothing and prints "Timing checks are not supported",
+       and gate-level simulation failed on any compiler message.
+     - minor
+     - ``make gatesim`` compiles only the models of the netlist's cells and lets that one message through for a
+       model that has a ``$setuphold``, and refuses a bench step that changes a latch's data as it closes. The
+       setup and hold values are read there but not checked.
+     - ``tests/test_gatesim.py``, ``make gatesim``
+   * - L5
+     - In the routed block the latch's GATE is driven by chain b, not by a clock, so OpenSTA reports ul0/GATE as an
+       unclocked latch pin and does not time D, GATE or Q there.
+     - minor
+     - None yet. The latch's arcs and constraints are checked by signoff's logic, liberty and arcs on the cell, and
+       the block's gate-level simulation refuses a step that changes D as GATE falls. The shift register, with a
+       clocked latch, is not built yet.
+     - ``doc/block.rst``, ``make gatesim``, ``plan:block:shift_register``
+   * - L6
+     - A narrower latch with the outer groups shared round the middle one (37 sites instead of 41) breaks the
+       ring's 2 um contact pitch: a search of 576 group orders and flips found none that passes.
+     - minor
+     - None. The latch is 41 sites (19.68 um) with three groups a half; its area is 6.4 times the kit's
+       sg13g2_dlhq_1.
+     - ``make cells`` on 73127c5, ``doc/hardening.rst``

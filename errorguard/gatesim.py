@@ -686,12 +686,6 @@ def simulate(netlist, bench, models, out):
     files = sorted(models.glob("*.v"))
     if not files:
         raise GateSimError(f"{models}: no Verilog models")
-    # Only the models that the netlist uses are compiled.
-    try:
-        used = {cell for cell, _ in instances(netlist).values()}
-    except BlockCheckError as error:
-        raise GateSimError(str(error)) from error
-    files = [path for path in files if set(MODULE.findall(COMMENTS.sub("", path.read_text()))) & used]
     try:
         top = MODULE.findall(COMMENTS.sub("", bench.read_text()))
     except (OSError, UnicodeDecodeError) as error:

@@ -14,16 +14,32 @@ BLOCK = ROOT / "block" / "block.v"
 BENCH = ROOT / "block" / "block_tb.v"
 MODELS = ROOT / "verilog"
 LATCH = "eghv_dlhq_1.v"
-STAND_IN = CASES / LATCH
+# Made-up delays and limits for the latch, written over those of its committed model, so that the figures of these
+# tests do not move with each characterisation.
+STAND_IN = (
+    (r"\(D => Q\) = \([\d.]+, [\d.]+\);", "(D => Q) = (0.1875, 0.2101);"),
+    (r"\(posedge GATE => \(Q \+: D\)\) = \([\d.]+, [\d.]+\);", "(posedge GATE => (Q +: D)) = (0.2504, 0.2306);"),
+    (r"\$setuphold\(negedge GATE, posedge D, [-\d.]+, [-\d.]+, notifier\);",
+     "$setuphold(negedge GATE, posedge D, 0.1, -0.05, notifier);"),
+    (r"\$setuphold\(negedge GATE, negedge D, [-\d.]+, [-\d.]+, notifier\);",
+     "$setuphold(negedge GATE, negedge D, 0.12, -0.06, notifier);"),
+)
+
+
+def _stand_in_text():
+    text = (MODELS / LATCH).read_text()
+    for pattern, new in STAND_IN:
+        text, count = re.subn(pattern, lambda match, new=new: new, text)
+        assert count == 1, f"{pattern!r} is not in {LATCH} exactly once"
+    return text
 
 
 def _stand_in(folder):
-    """The committed models with the latch's stand-in in place of its own model, whose delays change at each
-    characterisation."""
+    """The committed models, the latch's with the made-up delays and limits."""
     folder.mkdir(parents=True, exist_ok=True)
     for model in MODELS.glob("*.v"):
         shutil.copy(model, folder)
-    shutil.copy(STAND_IN, folder)
+    (folder / LATCH).write_text(_stand_in_text())
     return folder
 
 
@@ -327,9 +343,9 @@ def test_latch_row_opens_and_holds():
 # latch models
 
 def _latch_model(tmp_path, changes):
-    text = STAND_IN.read_text()
+    text = _stand_in_text()
     for old, new in changes.items():
-        assert text.count(old) == 1, f"{old!r} is not in {STAND_IN.name} exactly once"
+        assert text.count(old) == 1, f"{old!r} is not in the stand-in {LATCH} exactly once"
         text = text.replace(old, new)
     path = tmp_path / LATCH
     path.write_text(text)

@@ -13,6 +13,7 @@ The cells built so far:
 | eghv_inv_1 | Y = !A | 2.40 x 10.08 | NMOS 1.0/0.45 um, PMOS 2.0/0.40 um |
 | eghv_tap | well and substrate ties | 0.48 x 10.08 | also the row end cap and, for now, the filler |
 | eghv_lsup_adapt_1 | X = A, A on VDDL (1.2 V) | 16.80 x 10.08 | self-adapting level shifter, [doc/shifters.rst](doc/shifters.rst) |
+| eghv_dlhq_1 | Q = D while GATE is high | 19.68 x 10.08 | four-node interlocked latch, pins of sg13g2_dlhq_1, [doc/hardening.rst](doc/hardening.rst) |
 
 Each cell has a GDS and LEF view, Liberty at the tt (3.3 V, 25 C) and ss (3.0 V, 125 C) corners in
 `lib/eghv_tt.lib` and `lib/eghv_ss.lib`, and a Verilog model in `verilog/`. The Liberty tables come from ngspice on
@@ -41,7 +42,7 @@ Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout,
 Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`.
 `make block` places and routes the block alone, with the committed Liberty, `make gatesim` simulates its routed
 netlist, `make picture` draws it into `build/block/block.png`, and `make density` runs the kit's density and antenna
-decks on it. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
+decks on it. `make picture` also draws eghv_dlhq_1 into `build/doc/eghv_dlhq_1.png`. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
 [doc/hardening.rst](doc/hardening.rst) describes. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
 is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
