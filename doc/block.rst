@@ -209,22 +209,24 @@ in the bands of all five rows.
 Figures
 -------
 
-From ``make block``, ``make gatesim`` and ``make density`` on commit 80a721e (OR_SEED = 1). The DEF
-was the same on eight cores and on two.
+From ``make block``, ``make gatesim``, ``make density`` and signoff's routed check in ``make test`` on commit
+65bdd79 (OR_SEED = 1), on eight cores. The block without the latch (commit 80a721e) gave the same DEF on eight
+cores and on two.
 
 ==================================  ================================================================================
 die                                 81.60 x 70.56 um (5,757.7 um2)
 core                                62.40 x 50.40 um, 5 rows of 130 sites
 level shifters                      4, 677.4 um2 (21.5 % of the core), at the start of ROW_0, ROW_1, ROW_3, ROW_4
 inverters                           22, 532.2 um2 (16.9 % of the core)
-taps                                15 from the tap step, 385 as fill
+latch                               1, 198.4 um2 (6.3 % of the core), in ROW_2
+taps                                15 from the tap step, 344 as fill
 VDDL                                4 row wires of 19.20 x 0.29 um, a stripe of 0.96 x 51.81 um, pin on Metal2
-routed wire length                  489 um, 122 vias (detailed route), 0 violations
+routed wire length                  523 um, 130 vias (detailed route), 0 violations
 antenna violations                  0 after global and detailed routing
-longest path (tt, estimated RC)     1.23 ns, south0 to north3
-gate-level simulation               pass, 11 steps, slowest 1.498 ns (west0 falling to east0)
-signoff routed                      pass: kit DRC clean, LVS 100 devices match
-tap spacing                         widest 22.08 um between taps, limit 40 um
+longest path (tt, estimated RC)     1.24 ns, south0 to north3 (the latch is not timed, see above)
+gate-level simulation               pass, 18 steps, slowest 2.279 ns (west0 to east3 through the latch)
+signoff routed                      pass: kit DRC clean, LVS 124 devices match
+tap spacing                         widest 24.48 um between taps, limit 40 um
 VDDL band                           no routed Metal2 apart from the VDDL wires
 shifter inputs, VDDL wires          pass, 4 ports and 4 shifters
 ==================================  ================================================================================
@@ -232,7 +234,7 @@ shifter inputs, VDDL wires          pass, 4 ports and 4 shifters
 The gate-level simulation's delays are the models' mid-table values, so they differ from the flow's timing report,
 which takes the Liberty tables at the real loads and slews. Its 1.083 ns from west0 rising to east0 is the sum of
 the five cells' rise and fall delays (529 + 124 + 153 + 124 + 153 ps), and the run agrees with such a sum on each
-of its 40 arrivals.
+of its 55 arrivals.
 
 .. figure:: block.png
    :width: 600
@@ -260,35 +262,35 @@ prBoundary shapes as the chip area. In this block that is the core (3,144.96 um2
      - limit
      - result
    * - AFil.g
-     - 66.47 %
+     - 62.56 %
      - min 35 %
      - pass
    * - AFil.g1
-     - 66.47 %
+     - 62.56 %
      - max 55 %
      - fail
    * - GFil.g
-     - 2.55 %
+     - 2.96 %
      - min 15 %
      - fail
    * - M1.j
-     - 29.36 %
+     - 29.05 %
      - min 35 %
      - fail
    * - M1.k
-     - 29.36 %
+     - 29.05 %
      - max 60 %
      - pass
    * - M2.j
-     - 3.67 %
+     - 4.19 %
      - min 35 %
      - fail
    * - M3.j
-     - 1.99 %
+     - 2.08 %
      - min 35 %
      - fail
    * - M4.j
-     - 16.48 %
+     - 16.63 %
      - min 35 %
      - fail
    * - M5.j
