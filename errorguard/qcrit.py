@@ -251,15 +251,24 @@ def states(cell, setups, run, pool):
     return found
 
 
-def strikes(cell, state):
-    """Single strikes on every storage and clock node, and pairs of storage nodes that hold the same level."""
+def strikes(cell, state, pairs=None):
+    """Single strikes on every storage and clock node, and pairs of storage nodes that hold the same level. Given
+    pairs, only those are struck, and each must hold one level with either bit stored."""
     found = []
     for stored in (0, 1):
         levels = state[stored]
         found += [Strike("storage", (node,), stored) for node in cell.storage]
         found += [Strike("clock", (node,), stored) for node in cell.clock]
-        found += [Strike("pair", pair, stored) for pair in itertools.combinations(cell.storage, 2)
-                  if levels[pair[0]] == levels[pair[1]]]
+        if pairs is None:
+            found += [Strike("pair", pair, stored) for pair in itertools.combinations(cell.storage, 2)
+                      if levels[pair[0]] == levels[pair[1]]]
+            continue
+        for first, second in pairs:
+            if levels[first] != levels[second]:
+                raise QcritError(f"{cell.name}: the pair {first} and {second} holds {levels[first]} and "
+                                 f"{levels[second]} with {stored} stored, so a strike of one sign cannot drive both "
+                                 "away from their levels")
+            found.append(Strike("pair", (first, second), stored))
     return found
 
 
@@ -292,18 +301,24 @@ def sharing(pair, first, second):
     return pair.fc < first.fc and pair.fc < second.fc
 
 
-def study(cell, setups, run=ngspice.run, workers=None):
-    """Rows of every strike at every corner. setups maps each corner's name to its Setup."""
+def study(cell, setups, run=ngspice.run, workers=None, pairs=None):
+    """Rows of every strike at every corner. setups maps each corner's name to its Setup. pairs, when given, are
+    the pairs of storage nodes to strike in place of every pair at one level."""
     for setup in setups.values():
         for path, what in ((setup.header, "header"), (setup.netlist, "netlist")):
             if not Path(path).is_file():
                 raise QcritError(f"{shown(path)}: no {what} file")
         check_cell(cell, setup.netlist)
+    for pair in pairs or ():
+        strange = [node for node in pair if node not in cell.storage]
+        if strange:
+            raise QcritError(f"{cell.name}: {strange[0]} of the pair {' and '.join(pair)} is not one of the storage "
+                             f"nodes {' '.join(cell.storage)}")
 
     with ThreadPoolExecutor(max_workers=workers or ngspice.workers()) as pool:
         state = states(cell, setups, run, pool)
         planned = [(corner, strike) for corner in setups
-                   for strike in strikes(cell, {stored: state[corner, stored] for stored in (0, 1)})]
+                   for strike in strikes(cell, {stored: state[corner, stored] for stored in (0, 1)}, pairs)]
         jobs = [pool.submit(critical, cell, setups[corner], strike, state[corner, strike.stored], run)
                 for corner, strike in planned]
         figures = [job.result() for job in jobs]
