@@ -45,10 +45,11 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - ``errorguard/characterise/search.py`` simulates both ends first, reports a bound where the cell works or
        fails at both, and says when it ran out of steps. Its first use is the inverter's lowest VDD. The latch's
        setup and hold searches and the critical charge runner ``errorguard/qcrit.py`` do the same, and the runner
-       reports "no upset up to 500 fC" as a bound. The critical charge bench of signoff is not built yet.
+       reports "no upset up to 500 fC" as a bound. The latch's signoff bench ``qcrit_dlhq`` prints the bound's
+       charge with a note.
      - ``tests/test_search.py`` (stubs that never fail, always fail and fail at a known point),
        ``tests/test_supply.py`` (against a plain sweep), ``tests/test_latch.py``, ``tests/test_qcrit.py``,
-       ``plan:bench:critical_charge``
+       ``tests/test_qcrit_bench.py``, ``plan:bench:critical_charge``
    * - R5
      - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
      - serious
@@ -129,8 +130,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - The study also injects on every internal clock node and on the GCLK output stage, with D opposite to the
        stored bit. A GCLK pulse that can write a loaded eghv_dlhq_1 counts as an upset. The latch's four clock
        nodes were struck at both values and both corners on its extracted netlist, and none writes it up to
-       500 fC (doc/hardening.rst, run on 6623a99). The signoff bench and the clock gate are not built yet.
-     - ``doc/hardening_study.py``, ``tests/test_qcrit.py``, ``plan:bench:critical_charge_clock``
+       500 fC (doc/hardening.rst, run on 6623a99), nor in the signoff bench ``qcrit_dlhq`` on 8222c00. The
+       clock gate and its bench are not built yet.
+     - ``doc/hardening_study.py``, ``tests/test_qcrit.py``, signoff spec (``dlhq_clock_qcrit``),
+       ``plan:bench:critical_charge_clock``
    * - S2
      - GATE falls while CLK is high and S changes right after. The clock gate's latch still holds 1, so GCLK follows
        the mux down and gives a runt, although the plan's rule is kept.
@@ -301,8 +304,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - serious
      - eghv_dlhq_1 writes X1 and X3, which hold the same value, each through a transmission gate on its own pair
        of clock inverters (GN1/GP1 and GN2/GP2), so no clock node opens a write path to two storage nodes. No clock
-       strike writes it up to 500 fC at tt or ss (doc/hardening.rst). The signoff bench is not built yet.
-     - ``doc/hardening_study.py``, ``hvrows:spec:dlhq_clock_qcrit``
+       strike writes it up to 500 fC at tt or ss (doc/hardening.rst), in the study and in the signoff bench
+       ``qcrit_dlhq``.
+     - ``doc/hardening_study.py``, signoff spec (``dlhq_clock_qcrit``)
    * - H2
      - Striking pairs of nodes away from their own levels lists neighbours of opposite value that no particle hits
        together, and the pair distance check then fails a clean latch.
@@ -310,8 +314,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Pairs are struck with one sign on two nodes of one value and listed only when their joint critical charge
        lies under both single figures. The latch's study listed (X1, X3) and (X2, X4), least 120 fC at ss, and no
        single strike flips it up to 500 fC. ``make hardening`` measures them between drains of one type only
-       (10.26 and 14.10 um). The signoff bench is not built yet.
-     - ``doc/hardening_study.py``, ``plan:spec:dlhq_pair_qcrit``, ``tests/test_hardening.py``, fault
+       (10.26 and 14.10 um). The signoff bench ``qcrit_dlhq`` strikes the listed pairs, least 119.6 fC at ss on
+       8222c00.
+     - ``doc/hardening_study.py``, signoff spec (``dlhq_pair_qcrit``), ``tests/test_qcrit_bench.py``,
+       ``tests/test_hardening.py``, fault
        ``pair_distance``
    * - H3
      - The kit's clock gate judged with our 3.3 V latch never shows an upset, because its 1.2 V GCLK pulse never

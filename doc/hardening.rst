@@ -91,8 +91,27 @@ X2 and X4  1       1      165 fC    yes        120 fC    yes
 =========  ======  =====  ========  =========  ========  =========
 
 So the rule table lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The least pair figure is 120 fC, for
-X2 and X4 holding 1 at ss. The library's critical charge bench, which signoff will judge, is not built yet, and its
-rows stay in ``signoff/pending``.
+X2 and X4 holding 1 at ss.
+
+Signoff judges the latch through the bench ``qcrit_dlhq`` (``errorguard/benches/qcrit_dlhq.py``). It runs the same
+code once per corner on signoff's model header and extracted netlist, strikes every storage and clock node with
+both stored bits, and strikes the pairs that ``[hardening.pairs]`` lists, again with both stored bits. It prints
+the least figure of each kind and writes every strike to ``qcrit.csv`` in its run folder
+(``build/signoff/hvrows/spec/qcrit_dlhq/CORNER/``). Where the least figure is a bound, the bench prints the
+bound's charge and a note line. Signoff takes that charge as the figure and does not show the note, which stays in
+the run folder's ``command.log``. On commit 8222c00 the bench gave:
+
+==================  ==================  ==================  ===================
+figure              tt                  ss                  limit
+==================  ==================  ==================  ===================
+``storage_min_fc``  500 fC (a bound)    500 fC (a bound)    at least 200 fC
+``clock_min_fc``    500 fC (a bound)    500 fC (a bound)    at least 200 fC
+``pair_min_fc``     165.4 fC (X2, X4)   119.6 fC (X2, X4)   at least 50 fC
+==================  ==================  ==================  ===================
+
+Signoff passes all three rows, the pair row being a stretch row. Every pair figure in the bench's tables rounds to
+the study's figure above for the same pair, stored bit and corner, although the bench runs on signoff's own header
+and netlist.
 
 Layout
 ------

@@ -69,7 +69,7 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
 | errorguard/qcrit.py | critical charge of a latch's storage nodes, clock nodes and same-level pairs (`build/venv/bin/python -m errorguard.qcrit eghv_dlhq_1`), with a CSV table in `build/qcrit/CELL/` |
-| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`), and the comparison with the kit's level shifter |
+| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`, and `qcrit_dlhq` for the latch's critical charge), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | block/ | the block's netlist, testbench, SDC, pin sides, shifter placement and flow configuration; `block/platform/` holds our platform's sources, VDDL wires included |
@@ -180,6 +180,15 @@ each characterised the library again. The before run shared the machine with oth
 second run of a81f1cb on cores 2 and 3 took 9 min 55 s, beside a run of commit f1ef34c on cores 0 and 1 that took
 11 min 0 s, because its pytest ran the kit's DRC on 13 input cases one run at a time (438 s). From 990928f on they
 are one layout in one run.
+
+The latch's critical charge bench `qcrit_dlhq` makes 82 ngspice runs at each corner, 164 in all. Two runs have no
+strike, each of the 16 single strikes takes 2 runs because none flips the latch at 500 fC, and each of the 4 pair
+strikes takes 12. On commit 8222c00, with those runs removed from `build/runs`,
+`taskset -c 0,1 signoff run signoff/hvrows.toml --only spec` took 2 min 11 s. Signoff starts both corners at once
+and each corner's bench sizes its pool from the cores it is given, so four ngspice runs went at once on the two
+cores. The same command on four cores (`taskset -c 0-3`) took 65 s, and 43 s in a run of the same decks just before
+that commit. Other jobs shared the machine during these runs (load average 4 to 7.5). We did not run it on all eight
+cores, where the two corners would start sixteen runs at once. With every run in `build/runs` it takes 6 s.
 
 `make block` on a clean clone of 80a721e, after `make`, took 1 min 12 s on this machine's eight cores and 1 min
 20 s on two (`taskset -c 0,1`, so that the flow's NUM_CORES was 2). Both runs wrote the same DEF.
