@@ -20,6 +20,9 @@ BLOCK := $(addprefix build/block/6_final.,odb gds def v)
 PICTURE := build/block/block.png build/doc/eghv_dlhq_1.png
 DENSITY := build/density/block_density.txt
 HARDENING := build/hardening/report.txt
+KIT_CELLS := sg13g2_dlhq_1
+KIT := $(KIT_CELLS:%=build/kit/%.spice)
+KIT_QCRIT := build/qcrit/sg13g2_dlhq_1/qcrit.csv
 
 # what each step reads
 SCHEMATICS := $(CELLS:%=cells/%.spice)
@@ -30,8 +33,8 @@ GENERATOR := rules/template.toml errorguard/characterise/logic.py errorguard/vie
 CHARACTERISER := $(wildcard errorguard/characterise/*.py) errorguard/views/liberty.py errorguard/views/verilog.py \
 	signoff/hvrows.limits.toml
 
-.PHONY: all cells extract lib doc platform block gatesim picture density hardening test unit signoff commit-views \
-	clean
+.PHONY: all cells extract lib doc platform block gatesim picture density hardening kit kit-qcrit test unit signoff \
+	commit-views clean
 .DELETE_ON_ERROR:
 
 all: cells lib doc
@@ -44,6 +47,8 @@ block: $(BLOCK)
 picture: $(PICTURE)
 density: $(DENSITY)
 hardening: $(HARDENING)
+kit: $(KIT)
+kit-qcrit: $(KIT_QCRIT)
 
 $(READY): requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -119,7 +124,17 @@ $(DENSITY): build/block/6_final.gds errorguard/density.py | $(READY)
 $(HARDENING): $(GDS) $(SCHEMATICS) rules/template.toml errorguard/hardening.py | $(READY)
 	$(PYTHON) -m errorguard.hardening --report $@ $(CELLS)
 
-unit: | $(READY)
+# the kit's latch as Magic extracts it through signoff, for the comparison with ours; its logs go to build/kit so
+# that signoff's own report folder is left alone
+$(KIT) &: signoff/hvrows.toml
+	signoff extract signoff/hvrows.toml $(KIT_CELLS) --to build/kit --out build/kit/signoff
+
+# critical charge of the kit's latch at the kit's own corners, kit_tt and kit_ss
+$(KIT_QCRIT): build/kit/sg13g2_dlhq_1.spice errorguard/qcrit.py | $(READY)
+	$(PYTHON) -m errorguard.qcrit sg13g2_dlhq_1 --netlist build/kit/sg13g2_dlhq_1.spice
+
+# node finding and the runner's second simulations read the extracted latches
+unit: $(EXTRACTED) $(KIT) | $(READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK)
@@ -135,4 +150,4 @@ test: | $(READY)
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/char build/doc build/signoff build/extracted \
-		build/platform build/block build/gatesim build/density build/hardening build/runs
+		build/platform build/block build/gatesim build/density build/hardening build/runs build/kit build/qcrit

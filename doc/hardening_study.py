@@ -36,10 +36,11 @@ def main():
 
     started, before = time.monotonic(), dict(ngspice.counts)
     try:
-        rows = qcrit.study(CELL, qcrit.corner_setups(CELL, corners, args.netlist, args.runs))
+        latch = qcrit.find_nodes(CELL, args.netlist)
+        rows = qcrit.study(latch, qcrit.corner_setups(latch, corners, args.netlist, args.runs))
     except (qcrit.QcritError, ngspice.SimulationError) as error:
         raise SystemExit(f"hardening_study: {error}")
-    qcrit.write_table(CELL, rows, args.runs / "qcrit.csv")
+    qcrit.write_table(latch, rows, args.runs / "qcrit.csv")
     found = {(row.corner, row.strike.kind, row.strike.nodes, row.strike.stored): row for row in rows}
 
     def cell(corner, kind, nodes, stored):
@@ -49,7 +50,7 @@ def main():
     print("single strikes, latch closed and D opposite to the stored bit")
     print()
     singles = [[node, kind, str(stored)] + [cell(corner, kind, (node,), stored) for corner in corners]
-               for kind, nodes in (("storage", CELL.storage), ("clock", CELL.clock)) for node in nodes
+               for kind, nodes in (("storage", latch.storage), ("clock", latch.clock)) for node in nodes
                for stored in (0, 1)]
     print(table(["node", "kind", "stored"] + corners, singles))
 

@@ -1,10 +1,12 @@
 """Critical charge of a latch's storage and clock nodes: python -m errorguard.qcrit CELL [--corners tt ss].
-Where the cell still holds at 500 fC, or already flips at 0.1 fC, the result is a bound and not a figure."""
+The nodes are read from the cell's netlist. Where the cell still holds at 500 fC, or already flips at 0.1 fC, the
+result is a bound and not a figure."""
 
 import argparse
 import csv
 import itertools
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -41,6 +43,13 @@ RAIL = 0.1
 
 KINDS = ("storage", "clock", "pair")
 
+# The kit's own corners for its 1.2 V cells, where VDD is the core supply. vddl is the same supply by the name that
+# our corners give it, so a cell fed from vddl sees the kit's voltage at both kinds of corner.
+KIT_CORNERS = {corner.name: corner for corner in (
+    ngspice.Corner("kit_tt", "tt", 1.2, 25, {"vddl": 1.2}),
+    ngspice.Corner("kit_ss", "ss", 1.08, 125, {"vddl": 1.08}),
+)}
+
 
 class QcritError(RuntimeError):
     pass
@@ -48,23 +57,27 @@ class QcritError(RuntimeError):
 
 @dataclass(frozen=True)
 class Cell:
+    """A latch. Storage and clock nodes left empty are found in the netlist by find_nodes, which also fills
+    roles, (node, what it is) for every node."""
     name: str
     ports: tuple
     data: str
     enable: str
-    storage: tuple
-    clock: tuple
+    storage: tuple = ()
+    clock: tuple = ()
     rail: str = "vdd"
     enable_high: bool = True
     power: str = "VDD"
     ground: str = "VSS"
+    corners: tuple = ("tt", "ss")
+    netlist: str = "build/extracted/{name}.spice"
+    roles: tuple = ()
 
 
 CELLS = {
-    "eghv_dlhq_1": Cell("eghv_dlhq_1", ("D", "GATE", "Q", "VDD", "VSS"), "D", "GATE", ("X1", "X2", "X3", "X4"),
-                        ("GN1", "GP1", "GN2", "GP2")),
-    "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", ("Q", "D", "GATE", "VDD", "VSS"), "D", "GATE", ("qint", "qint_b"),
-                          ("GATE_B", "GATE_BB"), rail="vddl"),
+    "eghv_dlhq_1": Cell("eghv_dlhq_1", ("D", "GATE", "Q", "VDD", "VSS"), "D", "GATE"),
+    "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", ("Q", "D", "GATE", "VDD", "VSS"), "D", "GATE", rail="vddl",
+                          corners=tuple(KIT_CORNERS), netlist="build/kit/{name}.spice"),
 }
 
 
@@ -124,9 +137,17 @@ class Row:
     levels: tuple
     figure: Figure
     sharing: bool | None = None
+    roles: tuple = ()
 
 
 # netlist
+
+def check_pins(cell, netlist):
+    ports = {port.lower() for port in cell.ports}
+    for pin in (cell.data, cell.enable, cell.power, cell.ground):
+        if pin.lower() not in ports:
+            raise QcritError(f"{shown(netlist)}: {cell.name} has no port {pin}")
+
 
 def check_cell(cell, netlist):
     """Refuse a cell whose ports differ from the netlist's or whose named nodes it does not hold."""
@@ -139,15 +160,182 @@ def check_cell(cell, netlist):
         plain = [word.lower() for word in words[1:] if "=" not in word]
         kind = words[0][0].lower()
         nets.update(plain[:-1] if kind == "x" else plain[:4] if kind == "m" else plain[:2])
+    check_pins(cell, netlist)
     ports = {port.lower() for port in cell.ports}
-    for pin in (cell.data, cell.enable, cell.power, cell.ground):
-        if pin.lower() not in ports:
-            raise QcritError(f"{shown(netlist)}: {cell.name} has no port {pin}")
     for node in cell.storage + cell.clock:
         if node.lower() not in nets or node.lower() in ports:
             raise QcritError(f"{shown(netlist)}: {cell.name} has no internal node {node}")
     if not cell.storage:
         raise QcritError(f"{cell.name}: no storage node named")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+
+def devices(cell, netlist):
+    """The cell's MOS devices with their nets in lower case, and each net as the netlist first spells it."""
+    try:
+        _, body = lsup.subcircuit(netlist, lsup.Cell(cell.name, cell.ports, ()))
+    except lsup.BenchError as error:
+        raise QcritError(str(error)) from None
+    found, spelled = [], {port.lower(): port for port in cell.ports}
+    for words in body:
+        plain = [word for word in words if "=" not in word]
+        if plain[0][0].lower() == "c":
+            continue
+        model = plain[-1].lower()
+        kind = "n" if "nmos" in model else "p" if "pmos" in model else None
+        if plain[0][0].lower() not in "mx" or kind is None or len(plain) != 6:
+            raise QcritError(f"{shown(netlist)}: {plain[0]} is neither a MOS device with four terminals nor a "
+                             f"capacitor, which is all that the node finder reads")
+        for net in plain[1:4]:
+            spelled.setdefault(net.lower(), net)
+        drain, gate, source = (net.lower() for net in plain[1:4])
+        found.append(Device(plain[0], kind, drain, gate, source))
+    return found, spelled
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name.lower())]
+
+
+def inverters(found, power, ground):
+    """Output nets of static inverters by input net: one NMOS to ground and one PMOS to power with one gate."""
+    pulls = {}
+    for device in found:
+        ends = {device.drain, device.source}
+        rail = ground if device.kind == "n" else power
+        if rail in ends and len(ends) == 2:
+            pulls.setdefault((device.gate, (ends - {rail}).pop()), set()).add(device.kind)
+    outputs = {}
+    for (gate, output), kinds in pulls.items():
+        if kinds == {"n", "p"}:
+            outputs.setdefault(gate, []).append(output)
+    return outputs
+
+
+def clock_levels(cell, found, outside):
+    """Level of the enable pin and of every net reached from it through inverters, with the latch closed. The
+    nets come in depth-first order, the branches of each net by name."""
+    enable = cell.enable.lower()
+    outputs = inverters(found, cell.power.lower(), cell.ground.lower())
+    levels = {enable: 0 if cell.enable_high else 1}
+
+    def visit(net):
+        for output in sorted(outputs.get(net, ()), key=natural):
+            if output not in outside and output not in levels:
+                levels[output] = 1 - levels[net]
+                visit(output)
+
+    visit(enable)
+    return levels
+
+
+def feedback_loops(found, levels, outside):
+    """Sets of nets that drive one another in a ring with the latch closed. A device whose gate is at a known level
+    that turns it off is left out, and a net drives every net that a device it gates reaches through channels."""
+    def conducts(device):
+        on = 1 if device.kind == "n" else 0
+        return levels.get(device.gate, on) == on
+
+    live = [device for device in found if conducts(device)]
+
+    # nets joined through channels, supplies and ports excluded
+    group = {}
+
+    def head(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    for device in live:
+        ends = [head(end) for end in (device.drain, device.source) if end not in outside]
+        if len(ends) == 2:
+            group[ends[0]] = ends[1]
+    members = {}
+    for net in list(group):
+        members.setdefault(head(net), set()).add(net)
+
+    # gate to channel graph
+    driven = {}
+    for device in live:
+        if device.gate in outside:
+            continue
+        for end in (device.drain, device.source):
+            if end not in outside:
+                driven.setdefault(device.gate, set()).update(members[head(end)])
+
+    def reached(start):
+        seen, stack = set(), [start]
+        while stack:
+            for net in driven.get(stack.pop(), ()):
+                if net not in seen:
+                    seen.add(net)
+                    stack.append(net)
+        return seen
+
+    reach = {net: reached(net) for net in driven}
+    loops = []
+    for net in sorted(reach, key=natural):
+        if net in reach[net] and not any(net in loop for loop in loops):
+            loops.append({other for other in reach[net] if net in reach.get(other, ())})
+    return [loop for loop in loops if len(loop) > 1]
+
+
+def roles(cell, found, spelled, storage, clock):
+    """What each node is: a storage node written through a clocked device or driving an output, or a clock node
+    and the net it inverts."""
+    inverted = inverters(found, cell.power.lower(), cell.ground.lower())
+    clocked = {net.lower() for net in clock + (cell.enable,)}
+    inputs = {pin.lower() for pin in (cell.data, cell.enable, cell.power, cell.ground)}
+    pins = {port.lower() for port in cell.ports} - inputs
+    described = []
+    for node in storage:
+        net = node.lower()
+        words = ["storage"]
+        if any(device.gate in clocked and net in (device.drain, device.source) for device in found):
+            words.append("written")
+        driven = sorted({spelled[end] for device in found if device.gate == net
+                         for end in (device.drain, device.source) if end in pins}, key=natural)
+        words += [f"drives {pin}" for pin in driven]
+        described.append((node, ", ".join(words)))
+    for node in clock:
+        sources = sorted((spelled[net] for net, ends in inverted.items() if node.lower() in ends), key=natural)
+        described.append((node, ", ".join(["clock"] + [f"inverts {net}" for net in sources])))
+    return tuple(described)
+
+
+def find_nodes(cell, netlist):
+    """The cell with its storage nodes, the nets of the one feedback loop that holds with the latch closed, and its
+    clock nodes, the nets reached from the enable pin through inverters, each as the netlist spells it. Nodes
+    that the cell already names are kept and checked instead."""
+    found, spelled = devices(cell, netlist)
+    check_pins(cell, netlist)
+    outside = {port.lower() for port in cell.ports}
+    storage, clock = cell.storage, cell.clock
+    if not storage or not clock:
+        levels = clock_levels(cell, found, outside)
+        if len(levels) == 1:
+            raise QcritError(f"{shown(netlist)}: {cell.name} has no internal clock node, since {cell.enable} "
+                             f"drives no inverter")
+        clock = clock or tuple(spelled[net] for net in levels if net != cell.enable.lower())
+    if not storage:
+        loops = feedback_loops(found, levels, outside)
+        if len(loops) != 1:
+            listed = "; ".join(" ".join(sorted((spelled[net] for net in loop), key=natural)) for loop in loops)
+            raise QcritError(f"{shown(netlist)}: {cell.name} has " + (
+                f"{len(loops)} feedback loops with the latch closed ({listed}), where the runner needs one"
+                if loops else "no feedback loop with the latch closed"))
+        storage = tuple(sorted((spelled[net] for net in loops[0]), key=natural))
+    resolved = replace(cell, storage=storage, clock=clock)
+    check_cell(resolved, netlist)
+    return replace(resolved, roles=roles(resolved, found, spelled, storage, clock))
 
 
 # decks
@@ -294,11 +482,18 @@ def sharing(pair, first, second):
 
 def study(cell, setups, run=ngspice.run, workers=None):
     """Rows of every strike at every corner. setups maps each corner's name to its Setup."""
+    if not setups:
+        raise QcritError(f"{cell.name}: no corner")
     for setup in setups.values():
         for path, what in ((setup.header, "header"), (setup.netlist, "netlist")):
             if not Path(path).is_file():
                 raise QcritError(f"{shown(path)}: no {what} file")
-        check_cell(cell, setup.netlist)
+    resolved = {find_nodes(cell, setup.netlist) for setup in setups.values()}
+    if len(resolved) != 1:
+        raise QcritError(f"{cell.name}: the corners' netlists give different nodes: "
+                         + "; ".join(sorted(" ".join(found.storage + found.clock) for found in resolved)))
+    cell = resolved.pop()
+    described = dict(cell.roles)
 
     with ThreadPoolExecutor(max_workers=workers or ngspice.workers()) as pool:
         state = states(cell, setups, run, pool)
@@ -309,7 +504,8 @@ def study(cell, setups, run=ngspice.run, workers=None):
         figures = [job.result() for job in jobs]
 
     rows = [Row(corner, setups[corner].supply, strike,
-                tuple(state[corner, strike.stored][node] for node in strike.nodes), figure)
+                tuple(state[corner, strike.stored][node] for node in strike.nodes), figure,
+                roles=tuple(described[node] for node in strike.nodes))
             for (corner, strike), figure in zip(planned, figures)]
     single = {(row.corner, row.strike.stored, row.strike.nodes[0]): row.figure for row in rows
               if row.strike.kind == "storage"}
@@ -328,7 +524,7 @@ def least(rows, kind, corner):
 
 
 FIELDS = ("cell", "corner", "supply_v", "stored", "strike", "nodes", "levels", "result", "qcrit_fc", "upset_fc",
-          "runs", "charge_sharing")
+          "runs", "charge_sharing", "roles")
 
 
 def write_table(cell, rows, path):
@@ -343,7 +539,7 @@ def write_table(cell, rows, path):
                              " ".join(row.strike.nodes), " ".join(map(str, row.levels)),
                              figure.bound or "figure", f"{figure.fc:.6g}",
                              "" if figure.upset_fc is None else f"{figure.upset_fc:.6g}", figure.runs,
-                             "" if row.sharing is None else "yes" if row.sharing else "no"])
+                             "" if row.sharing is None else "yes" if row.sharing else "no", "; ".join(row.roles)])
 
 
 def summary(cell, rows, corners):
@@ -367,7 +563,7 @@ def summary(cell, rows, corners):
 def corner_setups(cell, names, netlist, folder):
     setups = {}
     for name in names:
-        corner = ngspice.corner(name)
+        corner = KIT_CORNERS.get(name) or ngspice.corner(name)
         supply = corner.vdd if cell.rail == "vdd" else corner.params.get(cell.rail)
         if supply is None:
             raise QcritError(f"corner {name} has no {cell.rail}")
@@ -384,12 +580,11 @@ def describe(args):
     given = {"ports": args.ports, "data": args.data, "enable": args.enable, "storage": args.storage,
              "clock": args.clock, "rail": args.rail}
     if known is None:
-        missing = [name for name in ("ports", "data", "enable", "storage") if not given[name]]
+        missing = [name for name in ("ports", "data", "enable") if not given[name]]
         if missing:
             raise QcritError(f"{args.cell} is not one of {', '.join(CELLS)}, so give "
                              + ", ".join(f"--{name}" for name in missing))
-        known = Cell(args.cell, tuple(args.ports), args.data, args.enable, tuple(args.storage),
-                     tuple(args.clock or ()))
+        known = Cell(args.cell, tuple(args.ports), args.data, args.enable)
     changes = {name: tuple(value) if isinstance(value, list) else value for name, value in given.items() if value}
     if args.enable_low:
         changes["enable_high"] = False
@@ -399,16 +594,19 @@ def describe(args):
 def main(argv=None, run=ngspice.run):
     parser = argparse.ArgumentParser(prog="python -m errorguard.qcrit", description=__doc__)
     parser.add_argument("cell", help=f"one of {', '.join(CELLS)}, or another latch described by the options")
-    parser.add_argument("--netlist", type=Path, help="the cell's netlist (default build/extracted/CELL.spice)")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--netlist", type=Path,
+                        help="the cell's netlist (default build/extracted/CELL.spice, build/kit/ for the kit's)")
+    parser.add_argument("--corners", nargs="+",
+                        help=f"corners of the specification or the kit's own ({', '.join(KIT_CORNERS)}); default "
+                             "tt ss, and the kit's for its cells")
     parser.add_argument("--out", type=Path, help="table and run folders (default build/qcrit/CELL)")
     parser.add_argument("--workers", type=int, help="ngspice runs at once (default: one for each CPU)")
     parser.add_argument("--ports", nargs="+", help="the subcircuit's ports in order")
     parser.add_argument("--data", help="data input")
     parser.add_argument("--enable", help="enable input, transparent while high")
     parser.add_argument("--enable-low", action="store_true", help="the latch is transparent while enable is low")
-    parser.add_argument("--storage", nargs="+", help="storage nodes")
-    parser.add_argument("--clock", nargs="+", help="internal clock nodes")
+    parser.add_argument("--storage", nargs="+", help="storage nodes, instead of the feedback loop's nets")
+    parser.add_argument("--clock", nargs="+", help="internal clock nodes, instead of the enable pin's inverters")
     parser.add_argument("--rail", help="the corner's value that feeds the cell: vdd or a corner parameter (vddl)")
     args = parser.parse_args(argv)
     if args.workers is not None and args.workers < 1:
@@ -417,16 +615,17 @@ def main(argv=None, run=ngspice.run):
     started, before = time.monotonic(), dict(ngspice.counts)
     try:
         cell = describe(args)
-        netlist = args.netlist or ROOT / "build" / "extracted" / f"{cell.name}.spice"
+        netlist = args.netlist or ROOT / cell.netlist.format(name=cell.name)
         out = args.out or OUT / cell.name
-        setups = corner_setups(cell, args.corners, netlist, out)
+        corners = args.corners or list(cell.corners)
+        setups = corner_setups(cell, corners, netlist, out)
         rows = study(cell, setups, run, args.workers)
         write_table(cell, rows, out / "qcrit.csv")
     except (QcritError, ngspice.SimulationError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
 
-    for line in summary(cell, rows, args.corners):
+    for line in summary(cell, rows, corners):
         print(line)
     simulated, reused = (ngspice.counts[kind] - before[kind] for kind in ("simulated", "reused"))
     print(f"qcrit: {len(rows)} strikes, {sum(row.figure.runs for row in rows) + 2 * len(setups)} runs "

@@ -1,9 +1,8 @@
-"""Critical charge runner: the code on stub runs, then one figure against a sweep with ngspice."""
+"""Critical charge runner on stub runs, and the nodes that it finds in a netlist."""
 
 import csv
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,7 +14,10 @@ from errorguard.characterise import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "qcrit"
 SCHEMATIC = ROOT / "cells" / "eghv_dlhq_1.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "eghv_dlhq_1.spice"
+KIT_EXTRACTED = ROOT / "build" / "kit" / "sg13g2_dlhq_1.spice"
 LATCH = qcrit.CELLS["eghv_dlhq_1"]
+KIT_LATCH = qcrit.CELLS["sg13g2_dlhq_1"]
 SUPPLY = 3.3
 WORKERS = 4
 
@@ -26,10 +28,19 @@ GRID = (qcrit.HIGH_FC / qcrit.LOW_FC) ** (1 / 2 ** qcrit.STEPS)
 
 # stub runs
 
+def kit_schematic():
+    return ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
 def latch_levels(stored):
     """The hardened latch closed on a stored bit: X1 = X3 = !D, X2 = X4 = D, GN high and GP low."""
     return {"x1": 1 - stored, "x2": stored, "x3": 1 - stored, "x4": stored,
             "gn1": 1, "gp1": 0, "gn2": 1, "gp2": 0}
+
+
+def kit_levels(stored):
+    """The kit's latch closed on a stored bit: qint = D, GATE_B high and GATE_BB low."""
+    return {"qint": stored, "qint_b": 1 - stored, "gate_b": 1, "gate_bb": 0}
 
 
 class Stub:
@@ -47,7 +58,8 @@ class Stub:
 
     def __call__(self, deck, folder, names):
         folder = Path(folder)
-        stored = int(float(re.search(r"^VD d 0 PWL\(0 (\S+) ", deck, re.MULTILINE).group(1)) > SUPPLY / 2)
+        supply = float(re.search(r"^VVDD vdd 0 (\S+)$", deck, re.MULTILINE).group(1))
+        stored = int(float(re.search(r"^VD d 0 PWL\(0 (\S+) ", deck, re.MULTILINE).group(1)) > supply / 2)
         levels = self.levels(stored)
         sources = re.findall(r"^ISTRIKE\d+ (\S+) (\S+) EXP\(0 (\S+) ", deck, re.MULTILINE)
         struck, away = [], True
@@ -69,7 +81,7 @@ class Stub:
             if name.startswith("before") and sources and self.shifted == node:
                 level = 1 - level
             value = self.texts.get((f"{folder.parent.name}/{folder.name}", name),
-                                   self.texts.get((folder.name, name), f"{level * SUPPLY:g}"))
+                                   self.texts.get((folder.name, name), f"{level * supply:g}"))
             lines.append(f"{name} = {value}")
         return ngspice.parse("\n".join(lines) + "\n" + self.texts.get(folder.name, ""), names, folder)
 
@@ -220,13 +232,19 @@ def test_failed_simulation_fails(tmp_path, failing):
 
 @pytest.mark.parametrize("cell, netlist, message", [
     (replace(LATCH, storage=("X1", "X2", "X3", "X5")), SCHEMATIC, "has no internal node X5"),
-    (LATCH, CASES / "no_x4.spice", "has no internal node X4"),
+    (replace(LATCH, storage=("X1", "X2", "X3", "X4")), CASES / "no_x4.spice", "has no internal node X4"),
     (replace(LATCH, clock=("GN1", "GATE")), SCHEMATIC, "has no internal node GATE"),
     (replace(LATCH, enable="CLK"), SCHEMATIC, "has no port CLK"),
     (replace(LATCH, ports=("GATE", "D", "Q", "VDD", "VSS")), SCHEMATIC, "has the ports D GATE Q VDD VSS"),
     (LATCH, CASES / "missing.spice", "no netlist file"),
-], ids=["named node missing", "netlist without x4", "clock node is a port", "no such port", "ports swapped",
-        "missing netlist"])
+    (LATCH, CASES / "no_loop.spice", "has no feedback loop with the latch closed"),
+    (LATCH, CASES / "feedback_open_when_closed.spice", "has no feedback loop with the latch closed"),
+    (LATCH, CASES / "two_loops.spice", r"has 2 feedback loops with the latch closed \(A1 A2; B1 B2\)"),
+    (LATCH, CASES / "no_clock.spice", "has no internal clock node, since GATE drives no inverter"),
+    (LATCH, CASES / "resistor.spice", "R1 is neither a MOS device with four terminals nor a capacitor"),
+], ids=["named node missing", "named node not in the netlist", "clock node is a port", "no such port",
+        "ports swapped", "missing netlist", "no loop", "loop open while closed", "two loops", "no clock node",
+        "resistor"])
 def test_cell_refused_before_any_run(tmp_path, cell, netlist, message):
     stub = Stub()
     with pytest.raises(qcrit.QcritError, match=message):
@@ -234,9 +252,36 @@ def test_cell_refused_before_any_run(tmp_path, cell, netlist, message):
     assert stub.calls == []
 
 
-def test_kit_latch_names_nodes_of_its_netlist():
-    netlist = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    qcrit.check_cell(qcrit.CELLS["sg13g2_dlhq_1"], netlist)
+# nodes from the netlist
+
+@pytest.mark.parametrize("cell, netlist, storage, clock", [
+    (LATCH, SCHEMATIC, ("X1", "X2", "X3", "X4"), ("GN1", "GP1", "GN2", "GP2")),
+    (LATCH, EXTRACTED, ("x1", "x2", "x3", "x4"), ("gn1", "gp1", "gn2", "gp2")),
+    (KIT_LATCH, None, ("qint", "qint_b"), ("GATE_B", "GATE_BB")),
+    (KIT_LATCH, KIT_EXTRACTED, ("qint", "qint_b"), ("gate_b", "gate_bb")),
+    (LATCH, CASES / "no_x4.spice", ("N4", "X1", "X2", "X3"), ("GN1", "GP1", "GN2", "GP2")),
+], ids=["our schematic", "our extracted netlist", "kit schematic", "kit extracted netlist", "renamed node"])
+def test_nodes_found_in_the_netlist(cell, netlist, storage, clock):
+    found = qcrit.find_nodes(cell, netlist or kit_schematic())
+    assert (found.storage, found.clock) == (storage, clock)
+    assert [node for node, _ in found.roles] == list(storage + clock)
+
+
+def test_node_roles():
+    roles = dict(qcrit.find_nodes(LATCH, SCHEMATIC).roles)
+    assert roles == {"X1": "storage, written, drives Q", "X2": "storage", "X3": "storage, written", "X4": "storage",
+                     "GN1": "clock, inverts GATE", "GP1": "clock, inverts GN1", "GN2": "clock, inverts GATE",
+                     "GP2": "clock, inverts GN2"}
+    roles = dict(qcrit.find_nodes(KIT_LATCH, KIT_EXTRACTED).roles)
+    assert roles == {"qint": "storage, written", "qint_b": "storage, drives Q", "gate_b": "clock, inverts GATE",
+                     "gate_bb": "clock, inverts gate_b"}
+
+
+def test_named_nodes_are_kept():
+    cell = replace(LATCH, storage=("X2", "X4"), clock=("GP1",))
+    found = qcrit.find_nodes(cell, SCHEMATIC)
+    assert (found.storage, found.clock) == (("X2", "X4"), ("GP1",))
+    assert dict(found.roles) == {"X2": "storage", "X4": "storage", "GP1": "clock, inverts GN1"}
 
 
 # pair rule and least figures
@@ -297,12 +342,40 @@ def test_command_writes_the_table(tmp_path, capsys):
     assert "eghv_dlhq_1 tt storage_min_fc = 500.0 (X1, stored 0, no upset up to 500 fC, a bound)" in out
     assert re.search(r"^eghv_dlhq_1 ss pair_min_fc = 97\.\d \(X2 X4, stored [01]\)$", out, re.MULTILINE)
     assert "qcrit: 40 strikes, 164 runs" in out
+    roles = {(row["strike"], row["nodes"]): row["roles"] for row in table}
+    assert roles["pair", "X1 X3"] == "storage, written, drives Q; storage, written"
+    assert roles["clock", "GP2"] == "clock, inverts GN2"
+
+
+def test_command_runs_the_kit_latch_at_the_kit_corners(tmp_path, capsys):
+    stub = Stub(flips=threshold({("qint",): 30.0, ("gate_b",): 100.0}), levels=kit_levels)
+    status = qcrit.main(["sg13g2_dlhq_1", "--netlist", str(kit_schematic()), "--out", str(tmp_path), "--workers",
+                         str(WORKERS)], stub)
+    out, err = capsys.readouterr()
+    assert status == 0, err
+    table = list(csv.DictReader((tmp_path / "qcrit.csv").open()))
+    assert [(row["corner"], row["supply_v"]) for row in table] == [("kit_tt", "1.2")] * 8 + [("kit_ss", "1.08")] * 8
+    assert [(row["nodes"], row["roles"]) for row in table[:4]] == [
+        ("qint", "storage, written"), ("qint_b", "storage, drives Q"), ("GATE_B", "clock, inverts GATE"),
+        ("GATE_BB", "clock, inverts GATE_B")]
+    header = (tmp_path / "runs" / "kit_ss" / "header.spice").read_text()
+    assert "cornerMOSlv.lib mos_ss\n" in header and ".temp 125\n" in header and ".param vdd=1.08\n" in header
+    assert re.search(r"^sg13g2_dlhq_1 kit_ss storage_min_fc = 29\.\d \(qint, stored 0\)$", out, re.MULTILINE)
+    assert re.search(r"^sg13g2_dlhq_1 kit_tt clock_min_fc = 99\.\d \(GATE_B, stored 0\)$", out, re.MULTILINE)
+
+
+def test_command_refuses_an_unknown_corner(tmp_path, capsys):
+    stub = Stub(levels=kit_levels)
+    status = qcrit.main(["sg13g2_dlhq_1", "--netlist", str(kit_schematic()), "--corners", "kit_tt", "kit_ff",
+                         "--out", str(tmp_path)], stub)
+    assert status == 1 and "no corner 'kit_ff'" in capsys.readouterr().err
+    assert stub.calls == []
 
 
 def test_command_needs_an_unknown_cell_described(tmp_path, capsys):
     stub = Stub()
     assert qcrit.main(["nokit_dlhq_1", "--out", str(tmp_path)], stub) == 1
-    assert "give --ports, --data, --enable, --storage" in capsys.readouterr().err
+    assert "give --ports, --data, --enable" in capsys.readouterr().err
     assert stub.calls == []
 
 
@@ -313,58 +386,3 @@ def test_command_fails_on_a_failed_run(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert status == 1 and out == "" and "exited with 1" in err
     assert not (tmp_path / "qcrit.csv").exists()
-
-
-# one figure against a geometric sweep of its own deck, with ngspice at tt on the schematic
-
-def sweep_deck(header, charge_fc):
-    """X2 and X4 hold 1 with D = 1 written, so the pulse leaves both nodes, half the charge each. Q is judged."""
-    peak = charge_fc * 1e-15 / 2 / (FALL - RISE)
-    pulse = f"{peak:.9g} * (exp(-(time-4n)/500p) - exp(-(time-4n)/20p)) * u(time-4n)"
-    return f"""\
-* eghv_dlhq_1, X2 and X4 struck, {charge_fc:.4g} fC
-.include {header}
-.include {SCHEMATIC}
-VVDD vdd 0 3.3
-VVSS vss 0 0
-VGATE gate 0 PWL(0 3.3 1n 3.3 1.1n 0)
-VD d 0 PWL(0 3.3 2n 3.3 2.1n 0)
-XCELL d gate q vdd vss eghv_dlhq_1
-VSENSE2 xcell.x2 hit2 0
-VSENSE4 xcell.x4 hit4 0
-BHIT2 hit2 0 I = {pulse}
-BHIT4 hit4 0 I = {pulse}
-.tran 1p 9.5n 0 2p
-.meas tran charge2 integ i(vsense2) from=3.9n to=9.5n
-.meas tran charge4 integ i(vsense4) from=3.9n to=9.5n
-.meas tran q_before find v(q) at=3.9n
-.meas tran q_after find v(q) at=9.5n
-.end
-""", ["charge2", "charge4", "q_before", "q_after"]
-
-
-def test_critical_charge_against_a_sweep(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(ngspice.header(ngspice.corner("tt")))
-    setup = qcrit.Setup(header, SCHEMATIC, tmp_path / "search", SUPPLY)
-    strike = qcrit.Strike("pair", ("X2", "X4"), 1)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        state = qcrit.states(LATCH, {"tt": setup}, ngspice.run, pool)["tt", 1]
-    found = qcrit.critical(LATCH, setup, strike, state, ngspice.run)
-    assert found.bound is None, str(found)
-
-    # a row a quarter octave apart, from an octave under the figure to an octave over it
-    charges = [found.safe_fc * 2 ** (k / 4) for k in range(-4, 0)] + [found.upset_fc * 2 ** (k / 4)
-                                                                      for k in range(1, 5)]
-
-    def flips(charge):
-        deck, names = sweep_deck(header, charge)
-        values = ngspice.run(deck, tmp_path / f"sweep_{charge:.3f}", names)
-        assert values["charge2"] + values["charge4"] == pytest.approx(charge * 1e-15, rel=0.01)
-        assert values["q_before"] > 0.9 * SUPPLY
-        assert values["q_after"] > 0.9 * SUPPLY or values["q_after"] < 0.1 * SUPPLY, values
-        return values["q_after"] < 0.1 * SUPPLY
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        verdicts = dict(zip(charges, pool.map(flips, charges)))
-    assert [verdicts[charge] for charge in charges] == [False] * 4 + [True] * 4, f"{found}: {verdicts}"

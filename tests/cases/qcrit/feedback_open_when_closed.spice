@@ -1,0 +1,19 @@
+* eghv_dlhq_1 with its feedback switch on the input switch's phase, so the loop is open whenever the latch is closed
+.subckt eghv_dlhq_1 D GATE Q VDD VSS
+XMN2 GN1 GATE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP2 GN1 GATE VDD VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+XMN3 GP1 GN1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP3 GP1 GN1 VDD VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+* input switch
+XMN4 X1 GP1 D VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMP4 X1 GN1 D VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+* X1 to X2 and back through a switch
+XMN5 X2 X1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP5 X2 X1 VDD VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+XMN6 X3 X2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP6 X3 X2 VDD VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+XMN7 X1 GP1 X3 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMP7 X1 GN1 X3 VDD sg13_hv_pmos w=1.0u l=0.40u ng=1
+XMN8 Q X2 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMP8 Q X2 VDD VDD sg13_hv_pmos w=2.0u l=0.40u ng=1
+.ends eghv_dlhq_1
