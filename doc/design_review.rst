@@ -48,7 +48,7 @@ run covers it now. A part that is not built yet is named as such, and its row in
        reports "no upset up to 500 fC" as a bound. The critical charge bench of signoff is not built yet.
      - ``tests/test_search.py`` (stubs that never fail, always fail and fail at a known point),
        ``tests/test_supply.py`` (against a plain sweep), ``tests/test_latch.py``, ``tests/test_qcrit.py``,
-       ``plan:bench:critical_charge``
+       ``tests/test_qcrit_kit.py`` (against a plain sweep), ``plan:bench:critical_charge``
    * - R5
      - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
      - serious
@@ -105,7 +105,8 @@ run covers it now. A part that is not built yet is named as such, and its row in
    * - R13
      - The kit comparison fed from 3.3 V raises the kit cells' critical charge about 2.8 times.
      - minor
-     - Kit cells run through our own runner at 1.2 V and 1.08 V. Not built yet.
+     - Kit cells run through our own runner at 1.2 V and 1.08 V. Built for the kit's latch (``make kit-qcrit``,
+       ``tests/test_qcrit_kit.py``), not yet for the clock gate.
      - ``plan:bench:kit_comparison``
    * - R14
      - The clock mux is not glitch-free, and S switching while GATE is high passes a runt.

@@ -54,6 +54,15 @@ flip from all four storage nodes 5 ns after it, and bisects the charge over ten 
 of storage nodes that hold the same level is struck at once, with the same sign and the charge split equally, and it
 is listed as charge-sharing when its total lies below both of its nodes' single figures (a bound counts as 500 fC).
 
+The runner reads the nodes from the cell's netlist, so that it works on an extracted netlist with whatever names the
+extraction gave. The clock nodes are the nets reached from the enable pin through inverters (GN1, GP1, GN2 and GP2
+here). We then set GATE to its closed level, drop every device that a clock node at that level turns off, and look
+for nets that drive one another, where a net drives every net that the channels of the devices it gates reach.
+Supplies and ports are left out. The nets of that ring are the storage nodes (X1 to X4 here). A net reached only
+through a channel, such as the middle of a clocked inverter's stack, drives no gate and stays out. A netlist with no
+clock node, with no loop or with two loops is refused before any run, and the table gives each node's role next to
+its name (for example ``storage, written, drives Q``).
+
 The tables below come from ``build/venv/bin/python doc/hardening_study.py`` on the extracted netlist of commit
 6623a99 (40 strikes, 164 ngspice runs, 39 s on eight workers). No single strike flips the latch up to 500 fC, at
 either corner, on any storage node or on any of the four clock nodes:
@@ -93,6 +102,41 @@ X2 and X4  1       1      165 fC    yes        120 fC    yes
 So the rule table lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The least pair figure is 120 fC, for
 X2 and X4 holding 1 at ss. The library's critical charge bench, which signoff will judge, is not built yet, and its
 rows stay in ``signoff/pending``.
+
+The kit's latch
+~~~~~~~~~~~~~~~
+
+For comparison, we strike the kit's sg13g2_dlhq_1 with the same runner at the kit's own corners, 1.2 V at 25 C with
+the tt models (``kit_tt``) and 1.08 V at 125 C with the ss models (``kit_ss``). ``make kit`` extracts the kit's
+layout with ``signoff extract`` into ``build/kit/sg13g2_dlhq_1.spice``, which keeps the schematic's net names in
+lower case, and ``make kit-qcrit`` runs::
+
+    build/venv/bin/python -m errorguard.qcrit sg13g2_dlhq_1 --netlist build/kit/sg13g2_dlhq_1.spice
+
+and writes ``build/qcrit/sg13g2_dlhq_1/qcrit.csv``. The runner finds two storage nodes, qint and qint_b, and two
+clock nodes, gate_b and gate_bb. qint is written from D through a clocked inverter and held by a second one, and
+qint_b drives Q. The two storage nodes always hold opposite values, so no pair is struck. The run on commit ec3140b
+made 16 strikes with 176 ngspice runs, all simulated, in 45 s on four workers:
+
+=======  =====================  ======  =====  ========  ========
+node     role                   stored  level  kit_tt    kit_ss
+=======  =====================  ======  =====  ========  ========
+qint     storage, written       0       0      51.6      30.8
+qint     storage, written       1       1      28.6      18.7
+qint_b   storage, drives Q      0       1      134.3     91.6
+qint_b   storage, drives Q      1       0      171.0     105.6
+gate_b   clock, inverts GATE    0       1      111.9     72.6
+gate_b   clock, inverts GATE    1       1      105.6     67.4
+gate_bb  clock, inverts gate_b  0       0      no upset  no upset
+gate_bb  clock, inverts gate_b  1       0      166.8     97.9
+=======  =====================  ======  =====  ========  ========
+
+The figures are in fC, and "no upset" means none up to 500 fC. The least is 18.7 fC, for qint holding 1 at
+``kit_ss``, where the feedback inverter's two 0.42 um PMOS in series have to restore it. A strike on gate_b also
+pulls gate_bb high through its inverter (to 1.12 V in the 500 fC run at ``kit_ss``), which opens the input path,
+so the clock nodes flip the kit's latch too, from 67 fC at ``kit_ss``. Our latch holds against every single strike
+up to 500 fC at 3.3 V and 3.0 V. The two latches are compared as each is used and not at one supply, so the
+difference is not the hardening's alone.
 
 Layout
 ------

@@ -43,7 +43,8 @@ Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs
 `make block` places and routes the block alone, with the committed Liberty, `make gatesim` simulates its routed
 netlist, `make picture` draws it into `build/block/block.png`, and `make density` runs the kit's density and antenna
 decks on it. `make picture` also draws eghv_dlhq_1 into `build/doc/eghv_dlhq_1.png`. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
-[doc/hardening.rst](doc/hardening.rst) describes. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+[doc/hardening.rst](doc/hardening.rst) describes. `make kit` extracts the kit's sg13g2_dlhq_1 into `build/kit`, and
+`make kit-qcrit` finds its critical charge at the kit's own corners for the comparison in the same document. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
 is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
 simulated again. `make test` ends with the number of ngspice runs it made and reused, signoff's fault copies
@@ -68,7 +69,7 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | errorguard/platform.py, blockcheck.py, gatesim.py, density.py | the platform writer, the block test, the gate-level simulation and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
-| errorguard/qcrit.py | critical charge of a latch's storage nodes, clock nodes and same-level pairs (`build/venv/bin/python -m errorguard.qcrit eghv_dlhq_1`), with a CSV table in `build/qcrit/CELL/` |
+| errorguard/qcrit.py | critical charge of a latch's storage nodes, clock nodes and same-level pairs, all read from its netlist (`build/venv/bin/python -m errorguard.qcrit eghv_dlhq_1`), with a CSV table in `build/qcrit/CELL/`; the kit's sg13g2_dlhq_1 at the kit's corners kit_tt and kit_ss |
 | errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
@@ -188,3 +189,6 @@ Most of the pytest time is the kit's DRC and one ngspice comparison. In a rerun 
 build of f1ef34c (two cores, 131 s), the VDDL wire took 43 s, the filled gaps 34 s, the input cases 28 s and the
 density count 9 s. The comparison of the lowest-VDD search with its plain sweep took 0.3 s there, because its runs
 were in `build/runs` already. In CI they are not, and it took about 50 s in earlier runs.
+
+The critical charge runner's ngspice tests (`tests/test_qcrit_kit.py`, 71 runs on the extracted kit latch and ours)
+took 44 s on two cores with an empty `build/runs`, on commit ec3140b.
