@@ -29,7 +29,7 @@ SCHEMATICS := $(CELLS:%=cells/%.spice)
 RECIPES := $(CELLS:%=cells/%.py)
 GENERATOR := rules/template.toml errorguard/characterise/logic.py errorguard/views/__init__.py errorguard/views/gds.py \
 	errorguard/views/lef.py $(filter-out errorguard/platform.py errorguard/blockcheck.py errorguard/density.py \
-	errorguard/gatesim.py errorguard/hardening.py,$(wildcard errorguard/*.py))
+	errorguard/gatesim.py errorguard/hardening.py errorguard/qcrit.py,$(wildcard errorguard/*.py))
 CHARACTERISER := $(wildcard errorguard/characterise/*.py) errorguard/views/liberty.py errorguard/views/verilog.py \
 	signoff/hvrows.limits.toml
 
