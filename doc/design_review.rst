@@ -49,7 +49,8 @@ run covers it now. A part that is not built yet is named as such, and its row in
        charge with a note.
      - ``tests/test_search.py`` (stubs that never fail, always fail and fail at a known point),
        ``tests/test_supply.py`` (against a plain sweep), ``tests/test_latch.py``, ``tests/test_qcrit.py``,
-       ``tests/test_qcrit_bench.py``, ``plan:bench:critical_charge``
+       ``tests/test_qcrit_bench.py``, ``tests/test_qcrit_kit.py`` (against a plain sweep),
+       ``plan:bench:critical_charge``
    * - R5
      - SLEEP taken from the 1.2 V domain releases the clamp as VDDL collapses.
      - serious
@@ -106,7 +107,8 @@ run covers it now. A part that is not built yet is named as such, and its row in
    * - R13
      - The kit comparison fed from 3.3 V raises the kit cells' critical charge about 2.8 times.
      - minor
-     - Kit cells run through our own runner at 1.2 V and 1.08 V. Not built yet.
+     - Kit cells run through our own runner at 1.2 V and 1.08 V. Built for the kit's latch (``make kit-qcrit``,
+       ``tests/test_qcrit_kit.py``), not yet for the clock gate.
      - ``plan:bench:kit_comparison``
    * - R14
      - The clock mux is not glitch-free, and S switching while GATE is high passes a runt.
@@ -132,7 +134,7 @@ run covers it now. A part that is not built yet is named as such, and its row in
        nodes were struck at both values and both corners on its extracted netlist, and none writes it up to
        500 fC (doc/hardening.rst, run on 6623a99), nor in the signoff bench ``qcrit_dlhq`` on 8222c00. The
        clock gate and its bench are not built yet.
-     - ``doc/hardening_study.py``, ``tests/test_qcrit.py``, signoff spec (``dlhq_clock_qcrit``),
+     - ``make study``, ``tests/test_qcrit.py``, signoff spec (``dlhq_clock_qcrit``),
        ``plan:bench:critical_charge_clock``
    * - S2
      - GATE falls while CLK is high and S changes right after. The clock gate's latch still holds 1, so GCLK follows
@@ -306,7 +308,7 @@ run covers it now. A part that is not built yet is named as such, and its row in
        of clock inverters (GN1/GP1 and GN2/GP2), so no clock node opens a write path to two storage nodes. No clock
        strike writes it up to 500 fC at tt or ss (doc/hardening.rst), in the study and in the signoff bench
        ``qcrit_dlhq``.
-     - ``doc/hardening_study.py``, signoff spec (``dlhq_clock_qcrit``)
+     - ``make study``, signoff spec (``dlhq_clock_qcrit``)
    * - H2
      - Striking pairs of nodes away from their own levels lists neighbours of opposite value that no particle hits
        together, and the pair distance check then fails a clean latch.
@@ -316,7 +318,7 @@ run covers it now. A part that is not built yet is named as such, and its row in
        single strike flips it up to 500 fC. ``make hardening`` measures them between drains of one type only
        (10.26 and 14.10 um). The signoff bench ``qcrit_dlhq`` strikes the listed pairs, least 119.6 fC at ss on
        8222c00.
-     - ``doc/hardening_study.py``, signoff spec (``dlhq_pair_qcrit``), ``tests/test_qcrit_bench.py``,
+     - ``make study``, signoff spec (``dlhq_pair_qcrit``), ``tests/test_qcrit_bench.py``,
        ``tests/test_hardening.py``, fault
        ``pair_distance``
    * - H3

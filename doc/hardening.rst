@@ -54,64 +54,74 @@ flip from all four storage nodes 5 ns after it, and bisects the charge over ten 
 of storage nodes that hold the same level is struck at once, with the same sign and the charge split equally, and it
 is listed as charge-sharing when its total lies below both of its nodes' single figures (a bound counts as 500 fC).
 
-The tables below come from ``build/venv/bin/python doc/hardening_study.py`` on the extracted netlist of commit
-6623a99 (40 strikes, 164 ngspice runs, 39 s on eight workers). No single strike flips the latch up to 500 fC, at
-either corner, on any storage node or on any of the four clock nodes:
+The runner reads the nodes from the cell's netlist, so that it works on an extracted netlist with whatever names the
+extraction gave. The clock nodes are the nets reached from the enable pin through inverters (GN1, GP1, GN2 and GP2
+here). We then set GATE to its closed level, drop every device that a clock node at that level turns off, and look
+for nets that drive one another, where a net drives every net that the channels of the devices it gates reach.
+Supplies and ports are left out. The nets of that ring are the storage nodes (X1 to X4 here). A net reached only
+through a channel, such as the middle of a clocked inverter's stack, drives no gate and stays out. A netlist with no
+clock node, with no loop or with two loops is refused before any run, and the table gives each node's role next to
+its name (for example ``storage, written, drives Q``).
 
-====  =======  ======  =====================  =====================
-node  kind     stored  tt                     ss
-====  =======  ======  =====================  =====================
-X1    storage  0       no upset up to 500 fC  no upset up to 500 fC
-X1    storage  1       no upset up to 500 fC  no upset up to 500 fC
-X2    storage  0       no upset up to 500 fC  no upset up to 500 fC
-X2    storage  1       no upset up to 500 fC  no upset up to 500 fC
-X3    storage  0       no upset up to 500 fC  no upset up to 500 fC
-X3    storage  1       no upset up to 500 fC  no upset up to 500 fC
-X4    storage  0       no upset up to 500 fC  no upset up to 500 fC
-X4    storage  1       no upset up to 500 fC  no upset up to 500 fC
-GN1   clock    0       no upset up to 500 fC  no upset up to 500 fC
-GN1   clock    1       no upset up to 500 fC  no upset up to 500 fC
-GP1   clock    0       no upset up to 500 fC  no upset up to 500 fC
-GP1   clock    1       no upset up to 500 fC  no upset up to 500 fC
-GN2   clock    0       no upset up to 500 fC  no upset up to 500 fC
-GN2   clock    1       no upset up to 500 fC  no upset up to 500 fC
-GP2   clock    0       no upset up to 500 fC  no upset up to 500 fC
-GP2   clock    1       no upset up to 500 fC  no upset up to 500 fC
-====  =======  ======  =====================  =====================
-
-Struck together, both same-value pairs flip it:
-
-=========  ======  =====  ========  =========  ========  =========
-pair       stored  level  tt joint  tt listed  ss joint  ss listed
-=========  ======  =====  ========  =========  ========  =========
-X1 and X3  0       1      184 fC    yes        137 fC    yes
-X1 and X3  1       0      272 fC    yes        204 fC    yes
-X2 and X4  0       0      257 fC    yes        191 fC    yes
-X2 and X4  1       1      165 fC    yes        120 fC    yes
-=========  ======  =====  ========  =========  ========  =========
-
-So the rule table lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The least pair figure is 120 fC, for
-X2 and X4 holding 1 at ss.
-
-Signoff judges the latch through the bench ``qcrit_dlhq`` (``errorguard/benches/qcrit_dlhq.py``). It runs the same
+Signoff judges the latch through the bench ``qcrit_dlhq`` (``errorguard/benches/qcrit_dlhq.py``). It runs this
 code once per corner on signoff's model header and extracted netlist, strikes every storage and clock node with
 both stored bits, and strikes the pairs that ``[hardening.pairs]`` lists, again with both stored bits. It prints
-the least figure of each kind and writes every strike to ``qcrit.csv`` in its run folder
-(``build/signoff/hvrows/spec/qcrit_dlhq/CORNER/``). Where the least figure is a bound, the bench prints the
-bound's charge and a note line. Signoff takes that charge as the figure and does not show the note, which stays in
-the run folder's ``command.log``. On commit 8222c00 the bench gave:
+the least figure of each kind (``storage_min_fc``, ``clock_min_fc`` and ``pair_min_fc``) and writes every strike to
+``qcrit.csv`` in its run folder (``build/signoff/hvrows/spec/qcrit_dlhq/CORNER/``). Where the least figure is a
+bound, the bench prints the bound's charge, 500 fC, and a note line that says so. Signoff takes that charge as the
+figure and does not show the note, which stays in the run folder's ``command.log``, so the tables below mark every
+bound.
 
-==================  ==================  ==================  ===================
-figure              tt                  ss                  limit
-==================  ==================  ==================  ===================
-``storage_min_fc``  500 fC (a bound)    500 fC (a bound)    at least 200 fC
-``clock_min_fc``    500 fC (a bound)    500 fC (a bound)    at least 200 fC
-``pair_min_fc``     165.4 fC (X2, X4)   119.6 fC (X2, X4)   at least 50 fC
-==================  ==================  ==================  ===================
+``make study`` writes the tables below from signoff's report and the two strike tables, and simulates nothing
+(``doc/study.py``). It refuses a report that is older than the files that signoff judged, or whose figures differ
+from the least of the bench's own table.
 
-Signoff passes all three rows, the pair row being a stretch row. Every pair figure in the bench's tables rounds to
-the study's figure above for the same pair, stored bit and corner, although the bench runs on signoff's own header
-and netlist.
+.. include:: hardening_tables.rst
+
+No single strike flips our latch up to 500 fC, at either corner, on any storage node or on any of the four clock
+nodes. Both same-value pairs flip it when struck together, each below its nodes' single figures, so the rule table
+lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The first study of these pairs, on commit 6623a99, struck
+every pair of storage nodes at one level and found the same two.
+
+The kit's latch
+~~~~~~~~~~~~~~~
+
+For comparison, we strike the kit's sg13g2_dlhq_1 with the same runner at the kit's own corners, 1.2 V at 25 C with
+the tt models (``kit_tt``) and 1.08 V at 125 C with the ss models (``kit_ss``). ``make kit`` extracts the kit's
+layout with ``signoff extract`` into ``build/kit/sg13g2_dlhq_1.spice``, which keeps the schematic's net names in
+lower case, and ``make kit-qcrit`` runs::
+
+    build/venv/bin/python -m errorguard.qcrit sg13g2_dlhq_1 --netlist build/kit/sg13g2_dlhq_1.spice
+
+and writes ``build/qcrit/sg13g2_dlhq_1/qcrit.csv``. The runner finds two storage nodes, qint and qint_b, and two
+clock nodes, gate_b and gate_bb. qint is written from D through a clocked inverter and held by a second one, and
+qint_b drives Q. The two storage nodes always hold opposite values, so no pair is struck. On commit ec3140b the run
+made 16 strikes with 176 ngspice runs, all simulated, in 45 s on four workers.
+
+The least is 18.7 fC, for qint holding 1 at
+``kit_ss``, where the feedback inverter's two 0.42 um PMOS in series have to restore it. A strike on gate_b also
+pulls gate_bb high through its inverter (to 1.12 V in the 500 fC run at ``kit_ss``), which opens the input path,
+so the clock nodes flip the kit's latch too, from 67 fC at ``kit_ss``. Our latch holds against every single strike
+up to 500 fC at 3.3 V and 3.0 V. The two latches are compared as each is used and not at one supply, so the
+difference is not the hardening's alone.
+
+What the figures mean
+~~~~~~~~~~~~~~~~~~~~~
+
+A critical charge is the least charge that one node must collect, with this pulse shape, for the cell to lose its
+bit. In the kit's latch a strike that leaves about 19 fC on qint at its slow corner is enough. In ours no single node
+flips up to 500 fC, the end of the search, and the weak case is one track across the drains of both nodes of a
+listed pair, which needs 120 fC in all at ss. The layout keeps those drains more than 10 um apart, so such a track
+has to run nearly parallel to the surface through the cell.
+
+For scale only: in silicon a particle with a linear energy transfer (LET) of 1 MeV cm2/mg leaves about 10.3 fC on
+each um of its track. If a node collects charge from about 1 um of track, a common assumption for bulk CMOS, 19 fC
+matches an LET near 2 MeV cm2/mg and 500 fC one near 50. The real collection depth depends on the well, the node's
+area and the angle of the strike, so this is context and not a claim about the cells' upset rate, which needs device
+simulation or beam tests.
+
+The figures hold for this pulse shape on the extracted netlist at each corner. Strikes while the latch is open, when
+it follows D anyway, and multi-node strikes other than the listed pairs are not simulated.
 
 Layout
 ------

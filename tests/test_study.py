@@ -66,7 +66,7 @@ def test_unlisted_pair_is_not_the_least(inputs):
     ("bench/ss/qcrit.csv", "figure,120,", "figure,12x,", "cannot read the charge"),
     ("bench/ss/qcrit.csv", "figure,120,", "flipped,120,", "result 'flipped'"),
     ("bench/ss/qcrit.csv", "runs,", "turns,", "no column runs"),
-    ("bench/ss/qcrit.csv", "130,12,yes\n", "130,12,\n", "a pair without yes or no"),
+    ("bench/ss/qcrit.csv", "130,12,yes,storage; storage", "130,12,,storage; storage", "a pair without yes or no"),
     ("bench/tt/qcrit.csv", "eghv_dlhq_1,tt,3.3,0,storage,X1", "eghv_dlhq_1,ss,3.3,0,storage,X1", "corner 'ss'"),
     ("values.csv", "dlhq_pair_qcrit,ss,120", "dlhq_pair_qcrit,ss,119.9", "signoff judged 119.9 fC"),
     ("values.csv", "dlhq_clock_qcrit,tt,500,fC,layout\n", "", "no dlhq_clock_qcrit at tt"),
