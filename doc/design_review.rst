@@ -8,7 +8,7 @@ to G9 from a seeded run of 165 mutated generator inputs through ``make cells``, 
 460 mutated inputs against the reworked reader, whose built layouts went through the kit's DRC. A third reading, of
 the plan for the latch, its critical charge and the clock gate, gave H1 to H5, and a review of the landed work with
 seeded probes of 300 inputs and 3,000 channels gave G11 to G16 and W1. A second seeded draw of channels gave W2, and
-drawing the adaptive shifter gave I1, and building the hardened latch gave L1 to L6. Each row says what fails, how bad it is, what we changed, and which test or
+drawing the adaptive shifter gave I1, building the hardened latch gave L1 to L6, and its critical charge bench and the kit comparison gave Q1 to Q3. Each row says what fails, how bad it is, what we changed, and which test or
 run covers it now. A part that is not built yet is named as such, and its row in ``signoff/pending`` keeps it open.
 
 .. list-table::
@@ -102,8 +102,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
    * - R12
      - The benches run twice in CI, in the spec check and again for the study.
      - minor
-     - Benches run only as ``[[bench]]`` entries, and ``make study`` reads signoff's report. Not built yet.
-     - ``plan:study:tables``
+     - Benches run only as ``[[bench]]`` entries, and ``make study`` reads signoff's report. It writes the critical
+       charge tables from the report and the bench's own table, and refuses a report older than the files it
+       judged. The shifters' table is not built yet.
+     - ``tests/test_study.py``, ``make test``, ``plan:study:tables``
    * - R13
      - The kit comparison fed from 3.3 V raises the kit cells' critical charge about 2.8 times.
      - minor
@@ -463,3 +465,24 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - None. The latch is 41 sites (19.68 um) with three groups a half; its area is 6.4 times the kit's
        sg13g2_dlhq_1.
      - ``make cells`` on 73127c5, ``doc/hardening.rst``
+   * - Q1
+     - Where no strike flips the latch up to 500 fC, the bench prints 500 as its figure with a note line, and signoff
+       shows neither the note nor any other sign that the figure is a bound.
+     - minor
+     - The note stays in the bench's ``command.log``, and the tables that ``make study`` writes into
+       doc/hardening.rst say "no upset up to 500 fC" for every bound, read from the bench's own table.
+     - ``tests/test_qcrit_bench.py`` (bounds at both ends), ``tests/test_study.py``
+   * - Q2
+     - Magic's extraction spells the latch's nets in lower case (x1, gn1), while the rule table's pairs are X1 and
+       X3, so the runner that reads its nodes from the netlist refused the listed pairs on signoff's extracted
+       netlist.
+     - minor
+     - Pairs are matched to the found storage nodes without regard to case, and the table gives the netlist's
+       spelling.
+     - ``test_listed_pairs_on_the_extracted_netlist``, signoff spec (``dlhq_pair_qcrit``)
+   * - Q3
+     - Signoff starts the bench at tt and ss at once, and each sizes its pool from the CPUs, so twice as many
+       ngspice runs go at once as there are cores.
+     - minor
+     - None. Each run is one thread with a fixed number of steps, so only the wall time moves (README run times).
+     - README run times

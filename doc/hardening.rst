@@ -78,6 +78,8 @@ from the least of the bench's own table.
 
 .. include:: hardening_tables.rst
 
+The extraction spells the nets in lower case, so the tables name X1 as x1 and GN1 as gn1.
+
 No single strike flips our latch up to 500 fC, at either corner, on any storage node or on any of the four clock
 nodes. Both same-value pairs flip it when struck together, each below its nodes' single figures, so the rule table
 lists (X1, X3) and (X2, X4) under ``[hardening.pairs]``. The first study of these pairs, on commit 6623a99, struck

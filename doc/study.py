@@ -6,6 +6,7 @@ import hashlib
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,7 @@ from errorguard.qcrit import FIELDS  # noqa: E402
 from template_tables import table  # noqa: E402
 
 SIGNOFF = ROOT / "build" / "signoff" / "hvrows"
+LIMITS = ROOT / "signoff" / "hvrows.limits.toml"
 BENCH = "qcrit_dlhq"
 ROWS = {"storage": "dlhq_storage_qcrit", "clock": "dlhq_clock_qcrit", "pair": "dlhq_pair_qcrit"}
 KIT_TABLE = ROOT / "build" / "qcrit" / "sg13g2_dlhq_1" / "qcrit.csv"
@@ -67,6 +69,17 @@ def read_values(path):
     except (OSError, KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{shown(path)}: cannot read the spec values ({error})") from None
     return values
+
+
+def read_stretch(path):
+    """The rows that the limits mark as stretch rows, which signoff notes and does not judge."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        return {row["name"] for row in rows if row.get("stretch")}
+    except FileNotFoundError:
+        raise StudyError(f"{shown(path)}: no limits file") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise StudyError(f"{shown(path)}: cannot read the spec rows ({error})") from None
 
 
 def read_strikes(path, corners=None):
@@ -160,12 +173,12 @@ def least(rows, kind, corner):
     return min(found, key=lambda row: row["qcrit_fc"], default=None)
 
 
-def agree(rows, values, spec, corner):
+def agree(rows, values, spec, stretch, corner):
     """The least of the bench's own table at one corner is the figure that signoff judged."""
     for kind, name in ROWS.items():
         row = least(rows, kind, corner)
         judged = values.get((name, corner))
-        if name not in spec:
+        if name not in spec and name not in stretch:
             raise StudyError(f"signoff's report has no row {name}")
         if judged is None:
             raise StudyError(f"signoff's values have no {name} at {corner}")
@@ -175,10 +188,10 @@ def agree(rows, values, spec, corner):
                              f"{'nothing' if mine is None else f'{mine:g} fC'}")
 
 
-def summary(ours, kit, spec, kit_corners):
+def summary(ours, kit, spec, stretch, kit_corners):
     lines = []
     for kind, name in ROWS.items():
-        status = spec[name].get("status", "")
+        status = "stretch, not judged" if name in stretch else spec[name].get("status", "")
         found = [least(ours, kind, corner) for corner in CORNERS] + [least(kit, kind, corner) for corner in kit_corners]
         line = [kind] + [charge(row) if row or kind != "pair" else "none listed" for row in found] + [status]
         lines.append(line)
@@ -200,10 +213,11 @@ def commit():
 def write(args):
     spec = read_report(args.report)
     values = read_values(args.values)
+    stretch = read_stretch(args.limits)
     ours = []
     for corner in CORNERS:
         rows = read_strikes(args.bench / corner / "qcrit.csv", (corner,))
-        agree(rows, values, spec, corner)
+        agree(rows, values, spec, stretch, corner)
         ours += rows
     kit = read_strikes(args.kit)
     kit_corners = list(dict.fromkeys(row["corner"] for row in kit))
@@ -216,7 +230,7 @@ def write(args):
             f"and from ``python -m errorguard.qcrit sg13g2_dlhq_1`` on the kit's extracted latch at "
             + " and ".join(f"{corner} ({supplies[corner]} V)" for corner in kit_corners) + ".", "",
             "Least critical charge of each kind of strike:", "",
-            summary(ours, kit, spec, kit_corners),
+            summary(ours, kit, spec, stretch, kit_corners),
             "eghv_dlhq_1, single strikes with the latch closed and D opposite to the stored bit:", "",
             node_table(ours, CORNERS),
             "eghv_dlhq_1, pairs of storage nodes at one level, struck at once with the charge split equally "
@@ -235,6 +249,7 @@ def main(argv=None):
     parser.add_argument("--values", type=Path, default=SIGNOFF / "spec" / "values.csv")
     parser.add_argument("--bench", type=Path, default=SIGNOFF / "spec" / BENCH,
                         help="the bench's run folder, with CORNER/qcrit.csv")
+    parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--kit", type=Path, default=KIT_TABLE)
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)

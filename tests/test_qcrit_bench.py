@@ -165,7 +165,7 @@ def test_non_converging_run_fails(tmp_path, capsys):
     ({"SIGNOFF_DIR": " "}, "SIGNOFF_DIR is not set"),
     ({"SIGNOFF_VDD": "3.3V"}, "SIGNOFF_VDD is not a positive number: '3.3V'"),
     ({"SIGNOFF_VDD": "nan"}, "SIGNOFF_VDD is not a positive number"),
-    ({"SIGNOFF_NETLIST": str(CASES / "no_x4.spice")}, "has no internal node X4"),
+    ({"SIGNOFF_NETLIST": str(CASES / "no_x4.spice")}, "X4 of the pair X2 and X4 is not one of the storage nodes"),
     ({"SIGNOFF_NETLIST": str(CASES / "missing.spice")}, "no netlist file"),
 ], ids=["no netlist", "blank folder", "garbled supply", "supply not a number", "netlist without X4",
         "missing netlist"])
@@ -184,6 +184,15 @@ def test_command_exits_non_zero():
 
 
 # pairs from the rule table
+
+def test_listed_pairs_on_the_extracted_netlist(tmp_path, capsys):
+    """The extraction spells the nets in lower case, and the rule table's pairs still name them."""
+    extracted = ROOT / "build" / "extracted" / "eghv_dlhq_1.spice"
+    status, lines, err = bench(tmp_path, capsys, Stub(flips=threshold(LISTED)), SIGNOFF_NETLIST=str(extracted))
+    assert status == 0, err
+    assert sorted({row["nodes"] for row in table(tmp_path) if row["strike"] == "pair"}) == ["x1 x3", "x2 x4"]
+
+
 
 def test_committed_pairs():
     assert qcrit_dlhq.listed_pairs(qcrit_dlhq.CELL) == (("X1", "X3"), ("X2", "X4"))

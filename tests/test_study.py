@@ -20,9 +20,9 @@ def inputs(tmp_path):
     return tmp_path / "in"
 
 
-def _run(folder, out):
+def _run(folder, out, *more):
     return study.main(["--report", str(folder / "report.json"), "--values", str(folder / "values.csv"),
-                       "--bench", str(folder / "bench"), "--kit", str(folder / "kit.csv"), "--out", str(out)])
+                       "--bench", str(folder / "bench"), "--kit", str(folder / "kit.csv"), "--out", str(out), *more])
 
 
 def _edit(path, old, new):
@@ -43,6 +43,7 @@ def test_tables(inputs, tmp_path, capsys):
     assert "28.6 fC" in storage and "18.6 fC" in storage
     assert "X2 and X4" in text and "GATE_B" in text
     assert "no upset up to 500 fC" in text
+    assert summary.split()[-3:] == ["stretch,", "not", "judged"]
 
 
 @pytest.mark.parametrize("first, second", [("28.6", "29.5"), ("29.5", "28.6")])
@@ -71,7 +72,7 @@ def test_unlisted_pair_is_not_the_least(inputs):
     ("values.csv", "dlhq_pair_qcrit,ss,120", "dlhq_pair_qcrit,ss,119.9", "signoff judged 119.9 fC"),
     ("values.csv", "dlhq_clock_qcrit,tt,500,fC,layout\n", "", "no dlhq_clock_qcrit at tt"),
     ("values.csv", "dlhq_clock_qcrit,tt,500", "dlhq_clock_qcrit,tt,five", "cannot read the spec values"),
-    ("report.json", '"name": "dlhq_pair_qcrit"', '"name": "pair_qcrit"', "no row dlhq_pair_qcrit"),
+    ("report.json", '"name": "dlhq_clock_qcrit"', '"name": "clock_qcrit"', "no row dlhq_clock_qcrit"),
     ("report.json", '"checks"', '"check"', "cannot read the report"),
 ])
 def test_garbled_input_fails(inputs, tmp_path, capsys, path, old, new, message):
@@ -86,6 +87,23 @@ def test_missing_input_fails(inputs, tmp_path, capsys, path):
     (inputs / path).unlink()
     assert _run(inputs, tmp_path / "tables.rst") == 1
     assert "study: " in capsys.readouterr().err
+
+
+def test_pair_row_taken_as_stretch_only_from_the_limits(inputs, tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    text = (ROOT / "signoff" / "hvrows.limits.toml").read_text()
+    marked = 'name = "dlhq_pair_qcrit"'
+    assert text.count(marked) == 1
+    start = text.index(marked)
+    end = text.index("stretch = true", start)
+    limits.write_text(text[:end] + "stretch = false" + text[end + len("stretch = true"):])
+    assert _run(inputs, tmp_path / "tables.rst", "--limits", str(limits)) == 1
+    assert "no row dlhq_pair_qcrit" in capsys.readouterr().err
+
+
+def test_missing_limits_fail(inputs, tmp_path, capsys):
+    assert _run(inputs, tmp_path / "tables.rst", "--limits", str(inputs / "nonexistent.toml")) == 1
+    assert "no limits file" in capsys.readouterr().err
 
 
 def test_empty_strike_table_fails(inputs, tmp_path, capsys):

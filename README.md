@@ -35,7 +35,7 @@ The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is des
 ```
 make        # builds every cell and view from source into build/ (GDS, LEF, extraction, Liberty, Verilog)
 make test   # unit tests, the routed block, signoff run signoff/hvrows.toml whole, gate-level simulation, density,
-            # hardening check
+            # hardening check, critical charge tables
 ```
 
 Both need the tools of the `chip` machine image: Python 3.11 with venv, KLayout, Magic, Netgen, ngspice, Icarus
@@ -44,7 +44,9 @@ Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs
 netlist, `make picture` draws it into `build/block/block.png`, and `make density` runs the kit's density and antenna
 decks on it. `make picture` also draws eghv_dlhq_1 into `build/doc/eghv_dlhq_1.png`. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
 [doc/hardening.rst](doc/hardening.rst) describes. `make kit` extracts the kit's sg13g2_dlhq_1 into `build/kit`, and
-`make kit-qcrit` finds its critical charge at the kit's own corners for the comparison in the same document. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+`make kit-qcrit` finds its critical charge at the kit's own corners for the comparison in the same document.
+`make study`, the last step of `make test`, writes that document's critical charge tables
+(`doc/hardening_tables.rst`) from signoff's report and the strike tables of its bench and of the kit's latch. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
 is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
 simulated again. `make test` ends with the number of ngspice runs it made and reused, signoff's fault copies
