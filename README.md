@@ -178,6 +178,13 @@ on all eight cores.
 | signoff's three planted faults | 176 s | 61 s |
 | ngspice runs during `make test` | not counted | 86, of which 30 simulated and 56 reused |
 
+With the latch and its critical charge bench, `.ci/run` on a clean clone of 1ef35ae, with an empty HOME and the
+bare PATH of a fresh machine (`/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`), took 18 min 39 s
+on cores 0 and 1 (`taskset -c 0,1`), while other jobs ran on the machine. pytest took 273 s for 996 tests, and
+`make test` made 1,456 ngspice runs, of which 478 were simulated: the latch's 940 characterisation runs, the 164 of
+the bench `qcrit_dlhq` and the 176 of the kit's latch are the largest shares. The same script on 4a61b18, before the
+bench, took 8 min 9 s on all eight cores.
+
 Before, `make`, the `lib` prerequisite of `make test`, the `swapped_edges` copy and both copies of `vddl_band_open`
 each characterised the library again. The before run shared the machine with other jobs on the other six cores. A
 second run of a81f1cb on cores 2 and 3 took 9 min 55 s, beside a run of commit f1ef34c on cores 0 and 1 that took
