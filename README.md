@@ -181,8 +181,9 @@ on all eight cores.
 With the latch and its critical charge bench, `.ci/run` on a clean clone of 1ef35ae, with an empty HOME and the
 bare PATH of a fresh machine (`/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`), took 18 min 39 s
 on cores 0 and 1 (`taskset -c 0,1`), while other jobs ran on the machine. pytest took 273 s for 996 tests, and
-`make test` counted 1,456 ngspice runs and simulated 478 of them, among them the bench `qcrit_dlhq` (164) and the
-kit's latch (176); the rest were read back from the runs that `make` had just made. The same script on 4a61b18,
+`make test` counted 1,456 ngspice runs and simulated 478 of them, among them all 164 of the bench `qcrit_dlhq`
+(87 s at tt and 85 s at ss, side by side) and 162 of the kit's latch's 176; the rest were read back from the runs
+that `make` had just made. The same script on 4a61b18,
 before the bench, took 8 min 9 s on all eight cores.
 
 Before, `make`, the `lib` prerequisite of `make test`, the `swapped_edges` copy and both copies of `vddl_band_open`
