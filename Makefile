@@ -4,7 +4,12 @@ PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
-CELLS := eghv_inv_1 eghv_tap eghv_lsup_adapt_1 eghv_dlhq_1
+CONFIG := signoff/hvrows.toml
+# the one cell list is signoff's, which the generator reads too
+CELLS := $(shell $(PYTHON3) -m errorguard.library $(CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error no cell list in $(CONFIG), see the line above)
+endif
 CORNERS := tt ss
 
 # what each step writes
@@ -59,8 +64,8 @@ $(GDS) $(LEF) &: $(SCHEMATICS) $(RECIPES) $(GENERATOR) | $(READY)
 	$(PYTHON) -m errorguard.build $(CELLS)
 
 # Magic's extraction through signoff, so that we characterise the very netlist that signoff simulates
-$(EXTRACTED) &: $(GDS) signoff/hvrows.toml
-	signoff extract signoff/hvrows.toml $(CELLS)
+$(EXTRACTED) &: $(GDS) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 # Every ngspice run is kept in build/runs by a hash of its deck, netlist and models, so a rebuild
 # simulates only the runs that a change touched.
@@ -126,8 +131,8 @@ $(HARDENING): $(GDS) $(SCHEMATICS) rules/template.toml errorguard/hardening.py |
 
 # the kit's latch as Magic extracts it through signoff, for the comparison with ours; its logs go to build/kit so
 # that signoff's own report folder is left alone
-$(KIT) &: signoff/hvrows.toml
-	signoff extract signoff/hvrows.toml $(KIT_CELLS) --to build/kit --out build/kit/signoff
+$(KIT) &: $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS) --to build/kit --out build/kit/signoff
 
 # critical charge of the kit's latch at the kit's own corners, kit_tt and kit_ss
 $(KIT_QCRIT): build/kit/sg13g2_dlhq_1.spice errorguard/qcrit.py | $(READY)
@@ -143,7 +148,7 @@ unit: $(EXTRACTED) $(KIT) | $(READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG) $(BLOCK)
-	signoff run signoff/hvrows.toml
+	signoff run $(CONFIG)
 
 # The ledger counts our ngspice runs, those of signoff's fault copies too, which is why it is named by
 # its full path.

@@ -195,8 +195,8 @@ exactly at the rule passes. Drains of opposite type are not measured, because th
 Running it
 ~~~~~~~~~~
 
-``make hardening`` checks every cell of the Makefile's CELLS and writes ``build/hardening/report.txt``. ``make test``
-runs it too. A single cell is checked with::
+``make hardening`` checks every cell of the library's list (``[library] cells`` in ``signoff/hvrows.toml``) and
+writes ``build/hardening/report.txt``. ``make test`` runs it too. A single cell is checked with::
 
     build/venv/bin/python -m errorguard.hardening eghv_dlhq_1
 

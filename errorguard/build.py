@@ -4,13 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from errorguard import cell, template as rules
+from errorguard import cell, library, template as rules
 from errorguard.errors import InputError, shown
 from errorguard.route import Unrouted
 from errorguard.views import gds, lef, write
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1")
 
 
 def views(out, name):
@@ -30,13 +29,18 @@ def _remove(paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*", help="default: every cell of [library] cells in signoff/hvrows.toml")
     parser.add_argument("--out", default=ROOT / "build", type=Path)
     parser.add_argument("--rules", default=rules.DEFAULT, type=Path)
     parser.add_argument("--folder", default=cell.CELLS, type=Path, help="folder of the schematics and recipes")
     args = parser.parse_args(argv)
     libraries = sorted((args.out / "lib").glob("eghv_*.lib"))
 
+    try:
+        args.cells = args.cells or list(library.cells())
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     try:
         template = rules.load(args.rules)
         cell.check_references(template, args.folder)

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from errorguard import cell as cells, layers, template as rules
-from errorguard.build import CELLS
+from errorguard import cell as cells, layers, library, template as rules
 from errorguard.errors import InputError, shown
 from errorguard.schematic import read as read_schematic
 
@@ -298,7 +297,7 @@ def check(name, gds, template, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*", help="default: every cell of [library] cells in signoff/hvrows.toml")
     parser.add_argument("--gds", default=ROOT / "build" / "gds", type=Path, help="folder of the cells' GDS")
     parser.add_argument("--rules", default=rules.DEFAULT, type=Path)
     parser.add_argument("--folder", default=cells.CELLS, type=Path, help="folder of the schematics")
@@ -308,6 +307,7 @@ def main(argv=None):
         args.report.unlink(missing_ok=True)
 
     try:
+        args.cells = args.cells or list(library.cells())
         template = rules.load(args.rules)
         cells.check_references(template, args.folder)
     except InputError as error:

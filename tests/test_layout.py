@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from errorguard import build
+from errorguard import build, library
 from errorguard.template import load
 
 ACTIV, GATPOLY, CONT, METAL2, PSD, NWELL = (1, 0), (5, 0), (6, 0), (10, 0), (14, 0), (31, 0)
@@ -22,7 +22,7 @@ def folder(tmp_path_factory):
 @pytest.fixture(scope="module")
 def layouts(folder):
     read = {}
-    for name in build.CELLS:
+    for name in library.cells():
         layout = kdb.Layout()
         layout.read(str(folder / "gds" / f"{name}.gds"))
         assert [cell.name for cell in layout.top_cells()] == [name]
@@ -116,7 +116,7 @@ def test_gates_inside_contacted_tie_loops(layouts):
             assert gap <= CONTACT_PITCH + 1e-9, f"{kind} tie loop has {gap:.3f} um without a contact"
 
 
-@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("name", library.cells())
 def test_poly_never_crosses_a_ring(layouts, name):
     layout = layouts[name]
     ptap, ntap = ties(layout)
@@ -124,7 +124,7 @@ def test_poly_never_crosses_a_ring(layouts, name):
     assert (shapes(layout, GATPOLY) & (ptap + ntap)).is_empty()
 
 
-@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("name", library.cells())
 def test_vddl_band_free_of_metal2(layouts, name):
     """Only a shifter's own VDDL pin lies in the band."""
     layout = layouts[name]
@@ -151,7 +151,7 @@ def lef_rects(text, section, layer):
     return found
 
 
-@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("name", library.cells())
 @pytest.mark.parametrize("where", ["built", "committed"])
 def test_vddl_band_is_blocked_in_lef(folder, name, where):
     path = folder / "lef" / f"{name}.lef" if where == "built" else ROOT / "lef" / f"{name}.lef"

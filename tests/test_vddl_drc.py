@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from errorguard import build
+from errorguard import build, library
 from errorguard.template import load
 from kitdrc import need_deck, start, violations
 
@@ -62,7 +62,7 @@ def finish(runs, top):
     return code, violations(run_dir, top), Path(output.name).read_text()[-2000:]
 
 
-@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("name", library.cells())
 def test_vddl_wire_is_clean(runs, name):
     code, found, tail = finish(runs, f"{name}_vddl")
     assert not found, dict(found)

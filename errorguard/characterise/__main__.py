@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from errorguard.build import CELLS
+from errorguard import library
 from errorguard.characterise import latch, ngspice, tables
 from errorguard.characterise.logic import FunctionError
 from errorguard.place import read_recipe
@@ -46,7 +46,7 @@ def characterise(cells, corners, folder=ROOT / "build" / "char"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*", help="default: every cell of [library] cells in signoff/hvrows.toml")
     parser.add_argument("--out", default=ROOT / "build", type=Path)
     parser.add_argument("--limits", default=ngspice.LIMITS, type=Path)
     parser.add_argument("--typical", default="tt", help="corner whose delays go into the Verilog models")
@@ -56,7 +56,7 @@ def main(argv=None):
     try:
         corners = ngspice.corners(args.limits)
         logic_cells, physical = [], []
-        for name in args.cells:
+        for name in args.cells or library.cells():
             if read_recipe(tables.ROOT / "cells" / f"{name}.py").ties:
                 physical.append((name, tables.lef_area(args.out / "lef" / f"{name}.lef")))
             else:
@@ -73,7 +73,8 @@ def main(argv=None):
             write(verilog.model(timing, args.typical), args.out / "verilog" / f"{timing.cell.name}.v")
         for name, _ in physical:
             write(verilog.empty(name), args.out / "verilog" / f"{name}.v")
-    except (ngspice.SimulationError, tables.CharacterisationError, FunctionError, liberty.LibertyError) as error:
+    except (ngspice.SimulationError, tables.CharacterisationError, FunctionError, liberty.LibertyError,
+            library.LibraryError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     simulated, reused = (ngspice.counts[kind] - before[kind] for kind in ("simulated", "reused"))

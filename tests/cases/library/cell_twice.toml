@@ -1,0 +1,3 @@
+# says: library.cells: eghv_tap is listed twice
+[library]
+cells = ["eghv_tap", "eghv_inv_1", "eghv_tap"]

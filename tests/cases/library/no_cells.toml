@@ -1,0 +1,3 @@
+# says: library.cells: no cell list
+[library]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,3 @@
+# says: nothing, it is read
+[library]
+cells = ["eghv_tap", "eghv_inv_1"]

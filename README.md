@@ -83,6 +83,11 @@ After a change that moves a view, `make commit-views` copies the rebuilt LEF, Li
 
 ## Generator input
 
+The library's cells are listed once, in `[library] cells` of `signoff/hvrows.toml`. Signoff judges that list, and
+the Makefile, the generator, the characteriser and the hardening check read it through `python3 -m
+errorguard.library`, which stops the build with one line when the list is missing or garbled. A new cell is
+therefore its schematic, its recipe and one name in that list.
+
 `make cells` runs `python -m errorguard.build`, which reads the rule table `rules/template.toml` and, for each cell,
 its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `--folder` name others). It accepts:
 
