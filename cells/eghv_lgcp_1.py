@@ -9,3 +9,5 @@ pmos = [["XMP10:flip", "XMP8", "XMP9", "XMP15:flip"],
         ["XMP11:flip", "XMP12", "XMP4"],
         ["XMP3:flip", "XMP2:flip", "XMP1", "XMP5", "XMP6"],
         ["XMP7:flip", "XMP14:flip", "XMP13"]]
+clock_gate = {"clock": "CLK", "enable": "GATE"}
+function = {"GCLK": "CLK & IQ"}

@@ -5,13 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from errorguard import cell, island, template as rules  # noqa: E402
+from errorguard import cell, island, library, template as rules  # noqa: E402
 from errorguard.schematic import read as read_schematic  # noqa: E402
 
 # The kit's sg13g2_LevelUp has no cell boundary in its I/O library's GDS: its area is the bounding box of every
 # layer, 4.75 x 20.04 um.
-KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_tap": (None, None),
-             "eghv_lsup_adapt_1": ("sg13g2_LevelUp", 95.19), "eghv_dlhq_1": ("sg13g2_dlhq_1", 30.84)}
+KIT_CELLS = {"eghv_inv_1": ("sg13g2_inv_1", 5.44), "eghv_lsup_adapt_1": ("sg13g2_LevelUp", 95.19),
+             "eghv_dlhq_1": ("sg13g2_dlhq_1", 30.84), "eghv_lgcp_1": ("sg13g2_lgcp_1", 27.22)}
 SHIFTER, ISLAND_PMOS = "eghv_lsup_adapt_1", "XMP1"
 LATCH = "eghv_dlhq_1"
 
@@ -155,7 +155,8 @@ def main():
             for kind, groups in halves.items()]
     nodes = [" and ".join(found) if found else "no storage node" for _, found in halves["nmos"]]
     areas = []
-    for name, (kit_cell, kit_area) in KIT_CELLS.items():
+    for name in library.cells():
+        kit_cell, kit_area = KIT_CELLS.get(name, (None, None))
         drawing = cell.build(name, template)
         area = drawing.width * drawing.height
         areas.append((name, f"{um(drawing.width)} x {um(drawing.height)}", um(area),

@@ -40,6 +40,9 @@ LEVEL_PATH = re.compile(rf"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*{DELAY}")
 EDGE_PATH = re.compile(rf"\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*(\w+)\s*\)\s*\)\s*=\s*{DELAY}")
 SETUPHOLD = re.compile(rf"\$setuphold\s*\(\s*negedge\s+(\w+)\s*,\s*(?:(posedge|negedge)\s+)?(\w+)\s*,\s*{LIMIT}\s*,"
                        rf"\s*{LIMIT}\s*(?:,\s*(\w+)\s*)?\)")
+# A clock gate's model is recognised by its output, the clock and the latched enable, and is not simulated.
+GATED = re.compile(r"^\s*assign\s+(\w+)\s*=\s*(\w+)\s*&\s*(\w+)\s*;", re.MULTILINE)
+TIMING_CHECK = re.compile(r"\$setuphold\s*\([^;]*\)\s*;")
 VIOLATION = re.compile(r"\balways\s*@\s*\(\s*(\w+)\s*\)\s*(begin\s+)?(\w+)\s*<?=\s*1'b[xX]\s*;\s*(?(2)end\b|)")
 # Icarus compiles $setuphold to nothing and says so once for each check.
 NO_TIMING_CHECKS = re.compile(r"(.+):\d+: warning: Timing checks are not supported\.\s*")
@@ -73,6 +76,7 @@ class Cell:
     enable_rise: Fraction = Fraction(0)
     enable_fall: Fraction = Fraction(0)
     checks: tuple = ()
+    clock_gate: bool = False
 
     @property
     def pins(self):
@@ -200,6 +204,14 @@ def read_model(path):
         unit, precision = _timescale(TIMESCALE.search(code))
     except ValueError as error:
         raise GateSimError(f"{path}: {name}: unknown time unit {error}") from error
+    regs = {reg.strip() for names in REG.findall(code) for reg in names.split(",")}
+    gated = [match for match in GATED.findall(code)
+             if match[0] in outputs and sorted(operand in inputs for operand in match[1:]) == [False, True]
+             and set(match[1:]) & regs]
+    if len(inputs) == 2 and len(outputs) == 1 and gated:
+        specify = SPECIFY.findall(code)
+        return Cell(name, output=outputs[0], unit=unit, precision=precision, clock_gate=True,
+                    checks=tuple(TIMING_CHECK.findall(specify[0])) if len(specify) == 1 else ())
     if len(inputs) == 2 and len(outputs) == 1:
         return _latch(f"{path}: {name}", name, code, inputs, outputs[0], unit, precision)
 
@@ -336,6 +348,9 @@ def drivers(netlist, cells):
         cell = cells.get(cell_name)
         if cell is None:
             raise GateSimError(f"{netlist}: instance {name}: no model of {cell_name}")
+        if cell.clock_gate:
+            raise GateSimError(f"{netlist}: instance {name}: {cell_name} is a clock gate, which the gate-level "
+                               f"simulation does not model")
         if cell.input is None:
             if pins:
                 raise GateSimError(f"{netlist}: instance {name}: {cell_name} has no signal pins")

@@ -8,11 +8,12 @@ from errorguard.characterise.logic import FunctionError, parse
 from errorguard.devices import Finger
 from errorguard.errors import InputError
 
-RECIPE_KEYS = {"nmos", "pmos", "island", "ties", "sites", "function", "supply", "latch"}
+RECIPE_KEYS = {"nmos", "pmos", "island", "ties", "sites", "function", "supply", "latch", "clock_gate"}
 OPTIONS = ("", "flip")
 # a latch's state and its inverse, named as in the kit's Liberty
 STATE, INVERSE = "IQ", "IQN"
 LATCH_KEYS = ("enable", "data_in")
+CLOCK_GATE_KEYS = ("clock", "enable")
 
 
 class RecipeError(InputError):
@@ -33,6 +34,7 @@ class Recipe:
     island: tuple = ()
     supply: dict = field(default_factory=dict)
     latch: dict = field(default_factory=dict)
+    clock_gate: dict = field(default_factory=dict)
 
 
 STATEMENTS = {ast.Import: "an import", ast.ImportFrom: "an import", ast.While: "a loop", ast.For: "a loop",
@@ -123,12 +125,22 @@ def read_recipe(path):
     if not isinstance(supply, dict) or not all(isinstance(key, str) and isinstance(value, str)
                                                for key, value in supply.items()):
         raise RecipeError(path, "must map pin names to the supply port that they swing to", entry="supply")
-    latch = values.get("latch", {})
-    if not isinstance(latch, dict) or latch and sorted(latch) != sorted(LATCH_KEYS) \
-            or "latch" in values and not latch or not all(isinstance(value, str) and value.strip() for value in latch.values()):
-        raise RecipeError(path, "must map enable and data_in, and nothing else, to input port names, as in "
-                                "{'enable': 'GATE', 'data_in': 'D'}", entry="latch")
-    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path, groups, tuple(island), supply, latch)
+    latch = _pins(path, values, "latch", LATCH_KEYS, "{'enable': 'GATE', 'data_in': 'D'}")
+    clock_gate = _pins(path, values, "clock_gate", CLOCK_GATE_KEYS, "{'clock': 'CLK', 'enable': 'GATE'}")
+    if latch and clock_gate:
+        raise RecipeError(path, "a cell is a latch or a clock gate, not both", entry="clock_gate")
+    return Recipe(rows["nmos"], rows["pmos"], ties, sites, function, path, groups, tuple(island), supply, latch,
+                  clock_gate)
+
+
+def _pins(path, values, entry, keys, example):
+    """A latch's or clock gate's pins: each key mapped to a port name, or {} where the entry is not given."""
+    pins = values.get(entry, {})
+    if not isinstance(pins, dict) or entry in values and sorted(pins) != sorted(keys) \
+            or not all(isinstance(value, str) and value.strip() for value in pins.values()):
+        raise RecipeError(path, f"must map {' and '.join(keys)}, and nothing else, to input port names, as in "
+                                f"{example}", entry=entry)
+    return pins
 
 
 def _check_item(path, item, entry):
@@ -140,18 +152,23 @@ def _check_item(path, item, entry):
 def check_function(recipe, schematic):
     """Each function names an output port, in terms of the cell's input ports. A pin's own supply is an inout
     port of the cell. A latch's enable and data_in are two of its input ports, and each output is its state IQ or
-    the inverse IQN."""
+    the inverse IQN. A clock gate's clock and enable are its two input ports, and each output is the clock and the
+    state, which the enable wrote while the clock was low."""
     inputs = {port for port, direction in schematic.directions.items() if direction == "INPUT"}
-    for key in LATCH_KEYS if recipe.latch else ():
-        pin = recipe.latch[key]
-        if pin not in inputs:
-            raise RecipeError(recipe.path, f"{pin} is not an input port of {schematic.name}", entry=f"latch[{key!r}]")
-    if recipe.latch and recipe.latch["enable"] == recipe.latch["data_in"]:
-        raise RecipeError(recipe.path, f"enable and data_in are both {recipe.latch['enable']}", entry="latch")
-    if recipe.latch and (recipe.supply or inputs != set(recipe.latch.values())):
-        extra = sorted(inputs - set(recipe.latch.values())) + sorted(recipe.supply)
-        raise RecipeError(recipe.path, f"a latch has no pins but its enable and data_in on VDD, and "
-                                       f"{schematic.name} also has {', '.join(extra)}", entry="latch")
+    for entry, pins, what in (("latch", recipe.latch, "a latch"), ("clock_gate", recipe.clock_gate, "a clock gate")):
+        if not pins:
+            continue
+        first, second = pins.keys()
+        for key, pin in pins.items():
+            if pin not in inputs:
+                raise RecipeError(recipe.path, f"{pin} is not an input port of {schematic.name}",
+                                  entry=f"{entry}[{key!r}]")
+        if pins[first] == pins[second]:
+            raise RecipeError(recipe.path, f"{first} and {second} are both {pins[first]}", entry=entry)
+        if recipe.supply or inputs != set(pins.values()):
+            extra = sorted(inputs - set(pins.values())) + sorted(recipe.supply)
+            raise RecipeError(recipe.path, f"{what} has no pins but its {first} and {second} on VDD, and "
+                                           f"{schematic.name} also has {', '.join(extra)}", entry=entry)
     for pin, supply in recipe.supply.items():
         entry = f"supply[{pin!r}]"
         if schematic.directions.get(pin) not in ("INPUT", "OUTPUT"):
@@ -172,12 +189,26 @@ def check_function(recipe, schematic):
                 raise RecipeError(recipe.path, f"a latch's output is its state {STATE} or the inverse {INVERSE}, "
                                                f"not {text!r}", entry=entry)
             continue
+        if recipe.clock_gate:
+            clock = recipe.clock_gate["clock"]
+            if not gated(parse(text), clock):
+                raise RecipeError(recipe.path, f"a clock gate's output is its clock and the state, {clock} & {STATE}, "
+                                               f"not {text!r}", entry=entry)
+            continue
         if names & {STATE, INVERSE} and not names <= inputs:
             raise RecipeError(recipe.path, f"{', '.join(sorted(names & {STATE, INVERSE}))} is a latch's state, and "
-                                           f"the recipe sets no latch", entry=entry)
+                                           f"the recipe sets no latch or clock gate", entry=entry)
         if not names <= inputs:
             raise RecipeError(recipe.path, f"{', '.join(sorted(names - inputs))} is not an input port of "
                                            f"{schematic.name}", entry=entry)
+
+
+def gated(function, clock):
+    """Whether function is clock & IQ, however it is written."""
+    if not function.variables() <= {clock, STATE}:
+        return False
+    return all(function.value({clock: first, STATE: second}) == (first and second)
+               for first in (0, 1) for second in (0, 1))
 
 
 def thin(device):

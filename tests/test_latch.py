@@ -317,10 +317,14 @@ def _dcalc(tmp_path, corner="tt"):
 
 
 def test_yosys_reads_the_latch():
-    script = f"read_liberty {_committed('tt')}; write_json /dev/stdout"
+    """Yosys builds no logic from the clock gate's statetable and would stop at it, so it is told to leave out cells
+    with an output of no function."""
+    script = f"read_liberty -ignore_miss_func {_committed('tt')}; write_json /dev/stdout"
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    module = json.loads(done.stdout)["modules"][CELL]
+    modules = json.loads(done.stdout)["modules"]
+    assert "eghv_lgcp_1" not in modules and "eghv_inv_1" in modules
+    module = modules[CELL]
     bits = {name: port["bits"] for name, port in module["ports"].items()}
     latches = [cell["connections"] for cell in module["cells"].values() if cell["type"] == "$_DLATCH_P_"]
     assert {"D": bits["D"], "E": bits["GATE"], "Q": bits["Q"]} in latches

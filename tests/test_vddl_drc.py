@@ -11,13 +11,8 @@ METAL2 = (10, 0)
 WIRE = 0.20
 
 # top cell: built cell, centres of the added Metal2 wires above the VDDL track (um)
-RUNS = {
-    "eghv_inv_1_vddl": ("eghv_inv_1", (0.0,)),
-    "eghv_tap_vddl": ("eghv_tap", (0.0,)),
-    "eghv_lsup_adapt_1_vddl": ("eghv_lsup_adapt_1", (0.0,)),
-    "eghv_dlhq_1_vddl": ("eghv_dlhq_1", (0.0,)),
-    "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10)),
-}
+RUNS = {**{f"{name}_vddl": (name, (0.0,)) for name in library.cells()},
+        "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10))}
 
 
 def with_wires(source, top, offsets, path):

@@ -6,12 +6,17 @@ import time
 from pathlib import Path
 
 from errorguard import library
-from errorguard.characterise import latch, ngspice, tables
+from errorguard.characterise import clock_gate, latch, ngspice, tables
 from errorguard.characterise.logic import FunctionError
 from errorguard.place import read_recipe
 from errorguard.views import liberty, verilog, write
 
 ROOT = ngspice.ROOT
+
+
+def _sequential(cell):
+    """The module that characterises a latch or a clock gate, or None for a combinational cell."""
+    return latch if cell.latch else clock_gate if cell.clock_gate else None
 
 
 def characterise(cells, corners, folder=ROOT / "build" / "char"):
@@ -22,10 +27,11 @@ def characterise(cells, corners, folder=ROOT / "build" / "char"):
     for corner in corners:
         for cell in cells:
             where = Path(folder) / corner.name / cell.name
-            cell_jobs, plan = (latch.jobs if cell.latch else tables._jobs)(cell, corner, where)
+            module = _sequential(cell)
+            cell_jobs, plan = (module.jobs if module else tables._jobs)(cell, corner, where)
             jobs += cell_jobs
             plans += [(corner, cell, item, job[1]) for item, job in zip(plan, cell_jobs)]
-            searches += latch.searches(cell, corner, where) if cell.latch else []
+            searches += module.searches(cell, corner, where) if module else []
     results = ngspice.pool([search.run for search in searches] + [lambda job=job: ngspice.run(*job) for job in jobs])
     found, results = results[:len(searches)], results[len(searches):]
 
@@ -39,8 +45,9 @@ def characterise(cells, corners, folder=ROOT / "build" / "char"):
     for corner in corners:
         for cell in cells:
             cell_runs = runs.get((corner.name, cell.name), [])
-            timings.append(latch.assemble(cell, corner, cell_runs, constraints[(corner.name, cell.name)])
-                           if cell.latch else tables._assemble(cell, corner, cell_runs))
+            module = _sequential(cell)
+            timings.append(module.assemble(cell, corner, cell_runs, constraints[(corner.name, cell.name)])
+                           if module else tables._assemble(cell, corner, cell_runs))
     return timings, len(jobs) + sum(count for _, count in found)
 
 

@@ -43,6 +43,7 @@ class Cell:
     supply: dict = field(default_factory=dict)     # pin: the supply port that it swings to, other than VDD
     rails: tuple = ()                              # supply ports other than VDD and VSS
     latch: dict = field(default_factory=dict)      # enable and data_in of a latch
+    clock_gate: dict = field(default_factory=dict)  # clock and enable of a clock gate
 
 
 @dataclass
@@ -96,7 +97,7 @@ def describe(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted",
     if not netlist.exists():
         raise CharacterisationError(f"{netlist}: no extracted netlist (run signoff extract first)")
     return Cell(name, schematic.ports, inputs, outputs, functions, lef_area(Path(lef) / f"{name}.lef"), netlist,
-                dict(recipe.supply), rails, dict(recipe.latch))
+                dict(recipe.supply), rails, dict(recipe.latch), dict(recipe.clock_gate))
 
 
 def lef_area(path):

@@ -1,7 +1,8 @@
 """Liberty view of the library at one corner."""
 
-from errorguard.characterise import latch, logic
+from errorguard.characterise import clock_gate, latch, logic
 from errorguard.characterise.tables import LOADS, MIDDLE, SLEW_HIGH, SLEW_LOW, SLEWS, supply, voltage
+from errorguard.place import STATE
 
 COMMAND = "make lib (python -m errorguard.characterise)"
 
@@ -133,7 +134,11 @@ def _range(name, port, corners):
 
 def expected_sense(cell, output, arc):
     """The sense that the function gives: a latch's enable moves its output either way on the opening edge, and its
-    data moves it through the open latch as IQ or IQN says."""
+    data moves it through the open latch as IQ or IQN says. A clock gate's output follows its clock."""
+    if cell.clock_gate:
+        if arc.pin == cell.clock_gate["clock"] and arc.timing_type == "combinational":
+            return clock_gate.SENSE
+        raise LibertyError(f"{cell.name}: no {arc.timing_type} arc from {arc.pin} in a clock gate")
     if not cell.latch:
         return logic.sense(cell.functions[output][1], cell.inputs, arc.pin)
     if arc.pin == cell.latch["enable"] and arc.timing_type == "rising_edge":
@@ -151,6 +156,8 @@ def _cell(timing, corners):
     kind, data = shift(timing)
     totals = [sum(powers.values()) for _, powers in leakage]
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
+    if cell.clock_gate:
+        lines.append('    clock_gating_integrated_cell : "latch_posedge";')
     if kind:
         lines += ["    is_level_shifter : true;", f"    level_shifter_type : {kind};"]
     lines.append(f"    cell_leakage_power : {_number(sum(totals) / len(totals))};")
@@ -162,6 +169,12 @@ def _cell(timing, corners):
     if cell.latch:
         lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
                   f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+    if cell.clock_gate:
+        clock, enable = clock_gate.pins(cell)
+        # the latch is open while the clock is low, and N keeps the state while it is high
+        lines += [f'    statetable ("{clock} {enable}", "{STATE}") {{',
+                  '      table : "L L : - : L, L H : - : H, H - : - : N";', "    }",
+                  f"    pin ({STATE}) {{", "      direction : internal;", f"      internal_node : {STATE};", "    }"]
     for pin in cell.inputs:
         capacitance = timing.capacitance.get(pin)
         if capacitance is None:
@@ -171,6 +184,10 @@ def _cell(timing, corners):
                   "      related_ground_pin : VSS;"]
         if pin == cell.latch.get("enable"):
             lines.append("      clock : true;")
+        if pin == cell.clock_gate.get("clock"):
+            lines += ["      clock : true;", "      clock_gate_clock_pin : true;"]
+        if pin == cell.clock_gate.get("enable"):
+            lines.append("      clock_gate_enable_pin : true;")
         if pin in data:
             lines += ["      level_shifter_data_pin : true;",
                       _range("input_voltage_range", supply(cell, pin), corners)]
@@ -189,8 +206,12 @@ def _cell(timing, corners):
         lines.append("    }")
     for output in cell.outputs:
         text = cell.functions[output][0]
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{text}";',
-                  f"      related_power_pin : {supply(cell, output)};", "      related_ground_pin : VSS;"]
+        lines += [f"    pin ({output}) {{", "      direction : output;"]
+        if cell.clock_gate:
+            lines += ["      clock_gate_out_pin : true;", f'      state_function : "{text}";']
+        else:
+            lines.append(f'      function : "{text}";')
+        lines += [f"      related_power_pin : {supply(cell, output)};", "      related_ground_pin : VSS;"]
         if kind:
             lines.append(_range("output_voltage_range", supply(cell, output), corners))
         lines.append(f"      max_capacitance : {_number(LOADS[-1])};")

@@ -25,6 +25,8 @@ def model(timing, corner_name):
     lines.append("")
     if cell.latch:
         lines += _latch(cell)
+    elif cell.clock_gate:
+        lines += _clock_gate(cell)
     else:
         lines += [f"  assign {output} = {cell.functions[output][1].verilog()};" for output in cell.outputs]
     lines += ["", "  specify"]
@@ -35,8 +37,9 @@ def model(timing, corner_name):
         else:
             lines.append(f"    ({arc.pin} => {arc.output}) = {delays};")
     for setup, hold in _pairs(timing.constraints):
+        related = "posedge" if setup.timing_type.endswith("_rising") else "negedge"
         for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-            lines.append(f"    $setuphold(negedge {setup.related}, {edge} {setup.pin}, "
+            lines.append(f"    $setuphold({related} {setup.related}, {edge} {setup.pin}, "
                          f"{_limit(getattr(setup, name)):.4f}, {_limit(getattr(hold, name)):.4f}, notifier);")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
@@ -49,6 +52,14 @@ def _latch(cell):
              "  always @(notifier)", "    IQ = 1'bx;", ""]
     return lines + [f"  assign {output} = {'~IQ' if cell.functions[output][0].strip() == 'IQN' else 'IQ'};"
                     for output in cell.outputs]
+
+
+def _clock_gate(cell):
+    clock, enable = cell.clock_gate["clock"], cell.clock_gate["enable"]
+    lines = ["  reg IQ;", "  reg notifier;", "", f"  always @({clock} or {enable})", f"    if (!{clock})",
+             f"      IQ = {enable};", "", "  // a setup or hold violation leaves the state unknown",
+             "  always @(notifier)", "    IQ = 1'bx;", ""]
+    return lines + [f"  assign {output} = {clock} & IQ;" for output in cell.outputs]
 
 
 def _pairs(constraints):

@@ -1,0 +1,2 @@
+# GCLK written with the inverse state
+says = "eghv_case.py: function['GCLK']: a clock gate's output is its clock and the state, CLK & IQ, not 'CLK & IQN'"

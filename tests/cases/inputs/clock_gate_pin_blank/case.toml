@@ -1,0 +1,2 @@
+# a blank enable pin
+says = "eghv_case.py: clock_gate: must map clock and enable, and nothing else"

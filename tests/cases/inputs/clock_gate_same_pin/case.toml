@@ -1,0 +1,2 @@
+# clock and enable on one pin
+says = "eghv_case.py: clock_gate: clock and enable are both CLK"

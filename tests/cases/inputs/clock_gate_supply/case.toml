@@ -1,0 +1,2 @@
+# a clock gate whose enable swings to another supply
+says = "eghv_case.py: clock_gate: a clock gate has no pins but its clock and enable on VDD, and eghv_case also has GATE"

@@ -1,0 +1,2 @@
+# the clock gate with its function written the other way round
+builds = true

@@ -14,6 +14,7 @@ The cells built so far:
 | eghv_tap | well and substrate ties | 0.48 x 10.08 | also the row end cap and, for now, the filler |
 | eghv_lsup_adapt_1 | X = A, A on VDDL (1.2 V) | 16.80 x 10.08 | self-adapting level shifter, [doc/shifters.rst](doc/shifters.rst) |
 | eghv_dlhq_1 | Q = D while GATE is high | 19.68 x 10.08 | four-node interlocked latch, pins of sg13g2_dlhq_1, [doc/hardening.rst](doc/hardening.rst) |
+| eghv_lgcp_1 | GCLK = CLK and GATE latched while CLK is low | 26.88 x 10.08 | integrated clock gate on a four-node interlocked latch, pins of sg13g2_lgcp_1, [doc/hardening.rst](doc/hardening.rst) |
 
 Each cell has a GDS and LEF view, Liberty at the tt (3.3 V, 25 C) and ss (3.0 V, 125 C) corners in
 `lib/eghv_tt.lib` and `lib/eghv_ss.lib`, and a Verilog model in `verilog/`. The Liberty tables come from ngspice on
@@ -67,7 +68,7 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | rules/ | `template.toml`, the one rule table |
 | errorguard/ | the generator: template reader, primitives, placement, channel router, GDS and LEF writers |
 | cells/ | `NAME.spice` (schematic) and `NAME.py` (recipe) for every cell |
-| errorguard/characterise/ | the characteriser: ngspice runs, tables, the latch's arcs and searches, the bounded search, the kit comparison |
+| errorguard/characterise/ | the characteriser: ngspice runs, tables, the latch's and the clock gate's arcs and searches, the bounded search, the kit comparison |
 | errorguard/platform.py, blockcheck.py, gatesim.py, density.py | the platform writer, the block test, the gate-level simulation and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
@@ -118,11 +119,14 @@ its schematic `cells/NAME.spice` and its recipe `cells/NAME.py` (`--rules` and `
 - **Recipe.** Python that sets only `nmos` and `pmos` (lists of device names, each optionally with `:flip`, or lists
   of such lists, one for each ring of the half, left to right), `island` (the thin-oxide PMOS of a VDDL island),
   `ties` (True or False), `sites`, `function` (output port to a Liberty expression of input ports), `supply`
-  (input port to the supply port that it swings to, such as `{"A": "VDDL"}`) and `latch`. A latch that is
-  transparent while its enable is high names its two input ports, `latch = {"enable": "GATE", "data_in": "D"}`,
-  and each of its outputs is then the stored state `IQ` or its inverse `IQN`, as in the kit's Liberty, so
-  eghv_dlhq_1 has `function = {"Q": "IQ"}`. A latch has no other input and no pin on another supply, and `IQ` in a
-  recipe without `latch` is refused. Groups of a half are parted by a tie
+  (input port to the supply port that it swings to, such as `{"A": "VDDL"}`), `latch` and `clock_gate`. A latch
+  that is transparent while its enable is high names its two input ports, `latch = {"enable": "GATE", "data_in":
+  "D"}`, and each of its outputs is then the stored state `IQ` or its inverse `IQN`, as in the kit's Liberty, so
+  eghv_dlhq_1 has `function = {"Q": "IQ"}`. An integrated clock gate, whose latch takes the enable while the clock
+  is low, names its clock and enable, `clock_gate = {"clock": "CLK", "enable": "GATE"}`, and each output is the
+  clock and the stored enable, so eghv_lgcp_1 has `function = {"GCLK": "CLK & IQ"}` (any spelling of that
+  function is taken, `IQ * CLK` too). Neither has another input or a pin on another supply, a cell is not both,
+  and `IQ` in a recipe with neither is refused. Groups of a half are parted by a tie
   column on a site boundary, which closes both rings. Every device is
   placed exactly once. A cell is no narrower than its devices need and no wider than 82 sites, the widest cell that
   fits between two taps 40 um apart. The tap cell's `sites` equal the rule table's `tap.sites`. The recipe is parsed and never run: it may hold comments, a docstring and
@@ -167,6 +171,7 @@ neighbours of unequal widths and the groups and thin-oxide cases that build are 
 | groups and thin oxide | `groups_two_rings`, `thin_nmos_between`, `thin_nmos_last`, `lv_device` |
 | hardening pairs | `pair_real`, `pair_no_net`, `pair_no_cell`, `pair_supply`, `pair_twice` |
 | latches | `latch_list`, `latch_key_unknown`, `latch_empty`, `latch_pin_blank`, `latch_no_pin`, `latch_output_pin`, `latch_same_pin`, `latch_function_of_data`, `latch_extra_input`, `state_without_latch` |
+| clock gates | `clock_gate_list`, `clock_gate_key_unknown`, `clock_gate_empty`, `clock_gate_pin_blank`, `clock_gate_no_pin`, `clock_gate_output_pin`, `clock_gate_same_pin`, `clock_gate_and_latch`, `clock_gate_function_of_clock`, `clock_gate_function_of_enable`, `clock_gate_function_inverse`, `clock_gate_supply`, `clock_gate_extra_input`, `clock_gate_written_reversed` |
 
 ## Run times
 
