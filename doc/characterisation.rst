@@ -245,6 +245,127 @@ Reading a run back costs about 30 ms, most of it in the run's key, which walks t
 deck includes. With nine times the runs, reading back now takes half a minute, on two workers less than on eight.
 Both rebuilds wrote exactly the committed Liberty and Verilog views.
 
+The clock gate
+--------------
+
+eghv_lgcp_1 passes CLK to GCLK in every high phase that follows a low phase in which GATE was high. Its latch is
+transparent while CLK is low, so GATE may change freely during the high phase and GCLK never shows a partial pulse
+as long as GATE meets its setup and hold. The recipe says so with ``clock_gate = {"clock": "CLK", "enable":
+"GATE"}`` and ``function = {"GCLK": "CLK & IQ"}``. The Liberty entry has the shape of the kit's sg13g2_lgcp_1:
+``clock_gating_integrated_cell : "latch_posedge"``, a ``statetable`` on CLK and GATE whose internal node IQ follows
+GATE while CLK is low and holds while it is high, a ``pin (IQ)`` of direction ``internal``, and the flags
+``clock_gate_clock_pin`` on CLK (with ``clock : true``), ``clock_gate_enable_pin`` on GATE and
+``clock_gate_out_pin`` on GCLK, whose ``state_function`` is ``CLK & IQ``. The kit names the node ``int_GATE``.
+
+=====================  ==============================  =====================================================
+timing group           type and sense                  how it is simulated
+=====================  ==============================  =====================================================
+CLK to GCLK            combinational, positive_unate   as any other arc, with GATE held high, 5 by 5
+GATE to CLK            setup_rising, hold_rising       a search at each point of a 3 by 3 table, for a
+                                                       rising GATE (``rise_constraint``) and a falling one
+                                                       (``fall_constraint``)
+=====================  ==============================  =====================================================
+
+The CLK to GCLK arc uses the delay tables' grid and the plain 1 ns window. The constraint tables have the latch's
+index, 0.02, 0.25 and 2.5 ns, with GATE's transition as index_1 and CLK's as index_2, and GCLK carries 1 fF. In a
+trial CLK is low with GATE at its old level, GATE moves, and CLK rises and stays high until the end of the run,
+2 ns after the later edge. For setup GATE's middle comes the setup time before CLK's rising middle, and for hold it
+comes the hold time after it. Each trial is judged on GCLK over the whole run.
+
+* Where the level that should win is high (setup of a rising GATE, hold of a falling one), the trial passes when
+  GCLK pulses. It must end within 10 % of VDD of VDD, and its last rise through the middle may come no more than
+  10 % later after CLK's middle than with GATE at the far end of the range, which is the search's working end and
+  is simulated first. A pulse that is cut short or comes twice therefore fails, and so does one that is late.
+* Where that level is low (setup of a falling GATE, hold of a rising one), the trial passes when GCLK never rises
+  more than 10 % of VDD above VSS.
+
+The ranges, the eight steps and the refusal of a bound are those of the latch. A rising GATE's setup is set by the
+10 % push-out and not by the lost pulse. X2 and X4 are pulled up through the 0.3 um keepers and drive the 1 um gates
+of the NAND, so their last few hundred millivolts take about a nanosecond, and GCLK rises later while they settle.
+At tt and the fastest slews, GCLK's rise came 242 ps after CLK with GATE 2.5 ns ahead, and 26 ps later than that
+with GATE 1.0 ns ahead (``build/char/tt/eghv_lgcp_1/setup_rise_00``), so the setup is 1.024 ns. Both holds are
+negative, because a GATE edge that reaches the latch less than that time before CLK rises is never stored.
+
+These are the middle points (0.25 ns on GATE and on CLK, 15 fF on GCLK for the delays), as OpenSTA's
+``report_dcalc`` reads them from ``lib/`` of commit 834b396.
+
+======  ===============  ===============  ==============  ==============  ============  ============
+corner  setup GATE rise  setup GATE fall  hold GATE rise  hold GATE fall  CLK to GCLK   CLK to GCLK
+                                                                          rise          fall
+======  ===============  ===============  ==============  ==============  ============  ============
+tt      0.985 ns         0.955 ns         -0.386 ns       -0.760 ns       0.368 ns      0.150 ns
+ss      1.614 ns         1.958 ns         -0.581 ns       -1.449 ns       0.531 ns      0.213 ns
+======  ===============  ===============  ==============  ==============  ============  ============
+
+``tests/test_clock_gate.py`` compares the setup at tt and the fastest slews with a plain row of trials in one
+ngspice run, 5 ps apart around the search's figure. The row's deck (``tests/cases/clock_gate/setup_sweep.sp``) is
+written by hand and shares no code with the search. It judges each trial by the same rules, with its own reference
+trial 3 ns ahead. The two GATE edges lie 120 ps apart here, and a setup taken against CLK falling would find no
+pulse to judge, so the comparison would catch a swapped edge.
+
+=========  ============================  =============================================
+GATE edge  search (8 steps of 12.0 ps)   row of trials, 5 ps apart
+=========  ============================  =============================================
+rise       1.024 ns (fails at 1.012 ns)  last passing at 1.019 ns, failing at 1.014 ns
+fall       0.904 ns (fails at 0.892 ns)  last passing at 0.894 ns, failing at 0.889 ns
+=========  ============================  =============================================
+
+The search's figures are the tt setup tables' first entries, and the rows are those that ``python -m pytest
+tests/test_clock_gate.py -k plain_sweep`` leaves in ``build/char/tests/``.
+
+The clock gate has six leakage states, and each ``when`` names GCLK, which is the stored enable while CLK is high.
+With CLK low an operating point gives the state. With CLK high, GATE and the stored level are each either value,
+and a DC sweep raises CLK on GATE equal to the stored level and then moves GATE, as the latch's sweeps do, with
+``abstol=1e-15``. GCLK's level at the end of the sweep must be the stored one.
+
+CLK's pin capacitance comes from the CLK to GCLK runs. GATE's comes from two runs at the middle transition, one with
+CLK held low and one with it held high, each the larger of the two for each edge, and GCLK must not move by more
+than 10 % of VDD in either. The CLK to GCLK energy is that of the arc's runs, as for any other arc. A CLK edge
+while the clock is gated and a GATE edge have no energy table.
+
+============================  ===========  ===========
+figure                        tt           ss
+============================  ===========  ===========
+CLK capacitance               27.4 fF      26.9 fF
+GATE capacitance              8.51 fF      8.28 fF
+leakage, mean of six states   5.70 pW      634 pW
+energy, CLK rise plus fall    0.822 pJ     0.631 pJ
+============================  ===========  ===========
+
+The energy is the sum of the two edges' tables at the middle point, and the leakage the ``cell_leakage_power``.
+CLK's capacitance is about twice that of the latch's GATE, because CLK drives both clock pairs and the NAND's 4 um
+PMOS.
+
+The Verilog model holds IQ in a ``reg`` written while CLK is low, with ``assign GCLK = CLK & IQ``. Its specify
+block has ``(CLK => GCLK)`` with the middle of the two tables at tt, and a ``$setuphold`` on CLK rising for each
+GATE edge with the middle of the setup and hold tables. The gate-level simulation of the block recognises the
+model by that ``assign`` and refuses an instance of it, since the block holds none. Yosys builds no logic from a
+``statetable``, and its ``read_liberty`` without ``-lib`` stops at the internal pin, as it does at the kit's
+sg13g2_lgcp_1. ``-lib`` reads the cell with its three ports, and the latch's Yosys test leaves cells without a
+function out.
+
+Signoff's logic, liberty and arcs checks read the clock gate as it stands (``signoff run signoff/hvrows.toml --only
+logic,liberty,arcs -v`` on commit 834b396). The logic check stepped GCLK through 20 steps against both the Liberty
+and the Verilog model at tt and ss. The arcs check simulated the setup and hold of both GATE edges at one table
+point of each corner and found the cell working at 105 % of each figure and disturbed at 70 %, for example the tt
+setup of a rising GATE, 1094 ps at slews of 20 ps on CLK and 250 ps on GATE, working at 1149 ps and disturbed at
+766 ps.
+
+The clock gate nearly doubles the library's ngspice runs. The after column is ``time make lib`` on commit 834b396
+after ``rm -rf build/char build/lib build/verilog``, with ``build/runs`` emptied for the first row, on four cores
+(``taskset -c 2-5``, so four workers). The before row is the first ``make`` of commit 671bc88 with the runs of main
+in ``build/runs``. Both rebuilds of 834b396 wrote exactly the committed Liberty and Verilog views.
+
+===================  =================================  ==============================================
+                     before (671bc88), without the      after (834b396)
+                     clock gate
+===================  =================================  ==============================================
+ngspice runs         940                                1726, of which the clock gate's are 786, and
+                                                        720 of those are setup and hold trials
+four workers         not run                            425 s (``make lib`` 7 min 5 s)
+every run read back  28.3 s on four workers             53.8 s on four workers
+===================  =================================  ==============================================
+
 eghv_inv_1 beside sg13g2_inv_1
 ------------------------------
 

@@ -211,5 +211,12 @@ build of f1ef34c (two cores, 131 s), the VDDL wire took 43 s, the filled gaps 34
 density count 9 s. The comparison of the lowest-VDD search with its plain sweep took 0.3 s there, because its runs
 were in `build/runs` already. In CI they are not, and it took about 50 s in earlier runs.
 
+The clock gate eghv_lgcp_1 brings the library's characterisation from 940 to 1726 ngspice runs, 786 of them its
+own and 720 of those its setup and hold trials. On commit 834b396, `make lib` took 7 min 5 s on four cores
+(`taskset -c 2-5`) with an empty `build/runs` and 54 s with every run read back, against 28 s read back before the
+clock gate, as [doc/characterisation.rst](doc/characterisation.rst) lists. `tests/test_clock_gate.py` took 19 s on
+the same cores, most of it the two rows of trials that it simulates beside the setup search, whose runs it reads
+back from the characterisation.
+
 The critical charge runner's ngspice tests (`tests/test_qcrit_kit.py`, 71 runs on the extracted kit latch and ours)
 took 44 s on two cores with an empty `build/runs`, on commit ec3140b.
