@@ -155,11 +155,12 @@ def check_function(recipe, schematic):
     the inverse IQN. A clock gate's clock and enable are its two input ports, and each output is the clock and the
     state, which the enable wrote while the clock was low."""
     inputs = {port for port, direction in schematic.directions.items() if direction == "INPUT"}
-    for entry, pins, what in (("latch", recipe.latch, "a latch"), ("clock_gate", recipe.clock_gate, "a clock gate")):
+    for entry, pins, what, (first, second) in (("latch", recipe.latch, "a latch", LATCH_KEYS),
+                                               ("clock_gate", recipe.clock_gate, "a clock gate", CLOCK_GATE_KEYS)):
         if not pins:
             continue
-        first, second = pins.keys()
-        for key, pin in pins.items():
+        for key in (first, second):
+            pin = pins[key]
             if pin not in inputs:
                 raise RecipeError(recipe.path, f"{pin} is not an input port of {schematic.name}",
                                   entry=f"{entry}[{key!r}]")
