@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from errorguard import build
+from errorguard import build, library
 from errorguard.template import load
 from kitdrc import need_deck, start, violations
 
@@ -11,13 +11,8 @@ METAL2 = (10, 0)
 WIRE = 0.20
 
 # top cell: built cell, centres of the added Metal2 wires above the VDDL track (um)
-RUNS = {
-    "eghv_inv_1_vddl": ("eghv_inv_1", (0.0,)),
-    "eghv_tap_vddl": ("eghv_tap", (0.0,)),
-    "eghv_lsup_adapt_1_vddl": ("eghv_lsup_adapt_1", (0.0,)),
-    "eghv_dlhq_1_vddl": ("eghv_dlhq_1", (0.0,)),
-    "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10)),
-}
+RUNS = {**{f"{name}_vddl": (name, (0.0,)) for name in library.cells()},
+        "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10))}
 
 
 def with_wires(source, top, offsets, path):
@@ -62,7 +57,7 @@ def finish(runs, top):
     return code, violations(run_dir, top), Path(output.name).read_text()[-2000:]
 
 
-@pytest.mark.parametrize("name", build.CELLS)
+@pytest.mark.parametrize("name", library.cells())
 def test_vddl_wire_is_clean(runs, name):
     code, found, tail = finish(runs, f"{name}_vddl")
     assert not found, dict(found)
