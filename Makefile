@@ -4,7 +4,7 @@ PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
-CELLS := eghv_inv_1 eghv_tap eghv_lsup_adapt_1 eghv_dlhq_1
+CELLS := eghv_inv_1 eghv_tap eghv_lsup_adapt_1 eghv_dlhq_1 eghv_lgcp_1
 CORNERS := tt ss
 
 # what each step writes

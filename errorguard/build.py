@@ -10,7 +10,7 @@ from errorguard.route import Unrouted
 from errorguard.views import gds, lef, write
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1")
+CELLS = ("eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1", "eghv_lgcp_1")
 
 
 def views(out, name):

@@ -182,9 +182,10 @@ def test_built_cells(views, tmp_path, capsys):
     report = tmp_path / "report.txt"
     assert hardening.main(["--gds", str(views / "gds"), "--report", str(report)]) == 0
     lines = dict(line.split(": ", 1) for line in report.read_text().splitlines())
-    assert set(lines) == {"eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1"}
+    assert set(lines) == {"eghv_inv_1", "eghv_tap", "eghv_lsup_adapt_1", "eghv_dlhq_1", "eghv_lgcp_1"}
     assert lines["eghv_tap"] == "no device, so no ring is needed: pass"
     assert lines["eghv_inv_1"].startswith("2 groups (NMOS") and "pairs" not in lines["eghv_inv_1"]
     assert lines["eghv_lsup_adapt_1"].startswith("3 groups") and "ntap on VDDL" in lines["eghv_lsup_adapt_1"]
     assert lines["eghv_dlhq_1"].startswith("6 groups") and "pairs X1/X3 NMOS" in lines["eghv_dlhq_1"]
     assert "X2/X4 NMOS" in lines["eghv_dlhq_1"] and lines["eghv_dlhq_1"].endswith(": pass")
+    assert lines["eghv_lgcp_1"].startswith("8 groups") and lines["eghv_lgcp_1"].endswith(": pass")

@@ -16,6 +16,7 @@ RUNS = {
     "eghv_tap_vddl": ("eghv_tap", (0.0,)),
     "eghv_lsup_adapt_1_vddl": ("eghv_lsup_adapt_1", (0.0,)),
     "eghv_dlhq_1_vddl": ("eghv_dlhq_1", (0.0,)),
+    "eghv_lgcp_1_vddl": ("eghv_lgcp_1", (0.0,)),
     "eghv_inv_1_vddl_crowded": ("eghv_inv_1", (0.0, WIRE + 0.10)),
 }
 
