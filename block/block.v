@@ -1,9 +1,11 @@
 // Inverter chains with fan-out of 1 to 4, each fed from a 1.2 V input through a level
-// shifter, and a hardened latch between two of them, placed and routed as written: every
-// instance stays, and no port is buffered.
+// shifter, a hardened latch between two of them, and a clock gate on two others whose
+// gated clock opens two more latches. Placed and routed as written: every instance stays,
+// and no port is buffered.
 module block (
     input  west0, west1, north0, south0,
-    output east0, east1, east2, east3, north1, north2, north3, south1, south2, south3, west2
+    output east0, east1, east2, east3, east4, north1, north2, north3, north4, south1, south2, south3, south4,
+           west2
 );
     wire a0, a1, a2, a3;
     wire b0, b1, b2;
@@ -48,4 +50,11 @@ module block (
 
     // data from chain a, open while west1 is low
     eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(east3));
+
+    // clock from chain b, enable from chain c, and the gated clock on north4
+    eghv_lgcp_1 ucg (.CLK(b2), .GATE(c2), .GCLK(north4));
+
+    // data from chains a and d, open while the gated clock is high
+    eghv_dlhq_1 ul1 (.D(a3), .GATE(north4), .Q(east4));
+    eghv_dlhq_1 ul2 (.D(d4), .GATE(north4), .Q(south4));
 endmodule

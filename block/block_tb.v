@@ -3,13 +3,14 @@
 
 module block_tb;
     reg west0, west1, north0, south0;
-    wire east0, east1, east2, east3, north1, north2, north3, south1, south2, south3, west2;
+    wire east0, east1, east2, east3, east4, north1, north2, north3, north4, south1, south2, south3, south4, west2;
     integer step;
 
     block dut (
         .west0(west0), .west1(west1), .north0(north0), .south0(south0),
-        .east0(east0), .east1(east1), .east2(east2), .east3(east3), .north1(north1), .north2(north2), .north3(north3),
-        .south1(south1), .south2(south2), .south3(south3), .west2(west2)
+        .east0(east0), .east1(east1), .east2(east2), .east3(east3), .east4(east4),
+        .north1(north1), .north2(north2), .north3(north3), .north4(north4),
+        .south1(south1), .south2(south2), .south3(south3), .south4(south4), .west2(west2)
     );
 
     // output changes
@@ -17,20 +18,26 @@ module block_tb;
     always @(east1) $display("change %0t east1 %b", $realtime, east1);
     always @(east2) $display("change %0t east2 %b", $realtime, east2);
     always @(east3) $display("change %0t east3 %b", $realtime, east3);
+    always @(east4) $display("change %0t east4 %b", $realtime, east4);
     always @(north1) $display("change %0t north1 %b", $realtime, north1);
     always @(north2) $display("change %0t north2 %b", $realtime, north2);
     always @(north3) $display("change %0t north3 %b", $realtime, north3);
+    always @(north4) $display("change %0t north4 %b", $realtime, north4);
     always @(south1) $display("change %0t south1 %b", $realtime, south1);
     always @(south2) $display("change %0t south2 %b", $realtime, south2);
     always @(south3) $display("change %0t south3 %b", $realtime, south3);
+    always @(south4) $display("change %0t south4 %b", $realtime, south4);
     always @(west2) $display("change %0t west2 %b", $realtime, west2);
 
-    // the bench's own copy of the latch
-    reg east3_held;
+    // the bench's own copies of the latches and the clock gate
+    reg east3_held, east4_held, south4_held;
+    reg north4_kept, north4_value;
 
     // One row per output: the input it follows, and whether it is inverted. The level shifter
     // keeps the polarity, so an odd number of inverters on the way inverts. A latch output has
-    // its data and enable inputs, each with its polarity.
+    // its data and enable inputs, each with its polarity, and a clock gate output its clock and
+    // enable inputs. The latches on the gated clock name north4 as their enable, so the gate
+    // comes first. Their outputs are unknown until the gated clock first opens them.
     task outputs(input header);
         begin
             follow(header, "east0", "west0", west0, 0);
@@ -44,6 +51,9 @@ module block_tb;
             follow(header, "south3", "south0", south0, 0);
             follow(header, "west2", "south0", south0, 1);
             latch(header, "east3", "west0", west0, 0, "west1", west1, 1, east3_held);
+            gate(header, "north4", "west1", west1, 0, "north0", north0, 0, north4_kept, north4_value);
+            latch(header, "east4", "west0", west0, 1, "north4", north4_value, 0, east4_held);
+            latch(header, "south4", "south0", south0, 1, "north4", north4_value, 0, south4_held);
         end
     endtask
 
@@ -63,6 +73,19 @@ module block_tb;
             if (enable ^ enable_inverted)
                 held = data ^ data_inverted;
             $display("expect %0d %0s %b", step, name, held);
+        end
+    endtask
+
+    task gate(input header, input [8*8-1:0] name, input [8*8-1:0] clock_name, input clock, input clock_inverted,
+              input [8*8-1:0] enable_name, input enable, input enable_inverted, inout kept, output value);
+        if (header)
+            $display("gates %0s %0s %0s %0s %0s", name, clock_name, clock_inverted ? "inverted" : "same",
+                     enable_name, enable_inverted ? "inverted" : "same");
+        else begin
+            if (!(clock ^ clock_inverted))
+                kept = enable ^ enable_inverted;
+            value = (clock ^ clock_inverted) & kept;
+            $display("expect %0d %0s %b", step, name, value);
         end
     endtask
 
@@ -111,6 +134,34 @@ module block_tb;
         // All four together, with the latch opening as its data rises, then three falling back.
         // A step that closes the latch as its data changes would be a race, so west1 rises alone.
         apply(4'b0100);
+        apply(4'b1011);
+        apply(4'b0000);
+
+        // The clock gate passes west1 while north0, taken while west1 is low, is high. Enable it,
+        // open the latches on north4, change their data while open and while closed, and open
+        // them again on the new values.
+        apply(4'b0010);
+        apply(4'b0110);
+        apply(4'b1110);
+        apply(4'b1111);
+        apply(4'b1011);
+        apply(4'b0011);
+        apply(4'b0010);
+        apply(4'b0110);
+
+        // north0 falls while west1 is high, so the gate keeps passing until west1 falls, and
+        // then stays off: the latches hold through west1 rising, and north0 rising while west1
+        // is high is not taken either.
+        apply(4'b0100);
+        apply(4'b0000);
+        apply(4'b1000);
+        apply(4'b1001);
+        apply(4'b1101);
+        apply(4'b1111);
+
+        // taken with west1 low, so the next rise opens the latches on falling data
+        apply(4'b1011);
+        apply(4'b1111);
         apply(4'b1011);
         apply(4'b0000);
 

@@ -14,7 +14,7 @@ export DIE_AREA = 0 0 81.6 70.56
 export CORE_AREA = 9.6 10.08 72.0 60.48
 
 export OR_SEED = 1
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.60
 
 # 1.2 V inputs as PORT:SIDE:ROW. Each enters through a level shifter placed FIRM at the start of
 # its row, in the floorplan step, and the rows that hold one get a VDDL wire.

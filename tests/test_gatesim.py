@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from errorguard.gatesim import (GateSimError, Latch, arrivals, chain, drivers, judge, main, path_delay,
+from errorguard.gatesim import (Gate, GateSimError, Latch, arrivals, chain, drivers, judge, main, path_delay,
                                 read_model, read_models, read_run, simulate)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +14,7 @@ BLOCK = ROOT / "block" / "block.v"
 BENCH = ROOT / "block" / "block_tb.v"
 MODELS = ROOT / "verilog"
 LATCH = "eghv_dlhq_1.v"
+GATE = "eghv_lgcp_1.v"
 # Made-up delays and limits for the latch, written over those of its committed model, so that the figures of these
 # tests do not move with each characterisation.
 STAND_IN = (
@@ -35,11 +36,12 @@ def _stand_in_text():
 
 
 def _stand_in(folder):
-    """The committed models, the latch's with the made-up delays and limits."""
+    """The committed models, the latch's with the made-up delays and limits, and the clock gate's stand-in."""
     folder.mkdir(parents=True, exist_ok=True)
     for model in MODELS.glob("*.v"):
         shutil.copy(model, folder)
     (folder / LATCH).write_text(_stand_in_text())
+    shutil.copy(CASES / GATE, folder / GATE)
     return folder
 
 
@@ -109,25 +111,27 @@ def lines(tmp_path_factory, models):
 def test_block_passes(capsys, tmp_path, models, netlist):
     status, text = _main(capsys, tmp_path, netlist, models=models)
     assert status == 0, text
-    assert "gatesim: pass (18 steps, 67 output changes, slowest 1.498 ns from west0 to east0)" in text
-    assert "55 arrivals agree" in text and "west0 rise to east0 1083 ps" in text
-    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
-    assert (tmp_path / "out" / "block_tb" / "vvp.log").read_text().endswith("done 360000\n")
+    assert "gatesim: pass (36 steps, 134 output changes, slowest 1.498 ns from west0 to east0)" in text
+    assert "121 arrivals agree" in text and "west0 rise to east0 1083 ps" in text
+    assert "through latches: 8 arrivals from a data edge while open and 3 from an enable edge that opens" in text
+    assert "through clock gates: 6 arrivals from a clock edge at the gated clock and 6 at latches that it opens" in text
+    assert (tmp_path / "out" / "block_tb" / "vvp.log").read_text().endswith("done 720000\n")
 
 
-@pytest.mark.xfail(not (MODELS / LATCH).exists(), strict=True,
-                   reason="the latch's model is not in verilog/ until its characterisation lands")
+@pytest.mark.xfail(not (MODELS / GATE).exists(), strict=True,
+                   reason="the clock gate's model is not in verilog/ until its characterisation lands")
 def test_block_passes_with_committed_models(capsys, tmp_path):
     status, text = _main(capsys, tmp_path)
     assert status == 0, text
-    assert "gatesim: pass (18 steps, 67 output changes, slowest" in text and "55 arrivals agree" in text
-    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
+    assert "gatesim: pass (36 steps, 134 output changes, slowest" in text and "121 arrivals agree" in text
+    assert "through latches: 8 arrivals from a data edge while open and 3 from an enable edge that opens" in text
+    assert "through clock gates: 6 arrivals from a clock edge at the gated clock and 6 at latches that it opens" in text
 
 
 def test_extra_inverter_fails(capsys, tmp_path, models):
     status, text = _main(capsys, tmp_path, _block(tmp_path, EXTRA_INVERTER), models=models)
     assert status == 1
-    assert "gatesim: FAIL (19 problems in east0)" in text
+    assert "gatesim: FAIL (37 problems in east0)" in text
     assert "east0 ends step 1 at 0, expected 1" in text
     assert "east0 is inverted from west0 in the netlist" in text
 
@@ -163,7 +167,7 @@ def test_delay_sum():
 
 
 # The level shifter's rise is below its fall and the inverter's above, so the two swaps cover both orders, and
-# the same holds for the stand-in latch's data and enable paths.
+# the same holds for the stand-in latch's data and enable paths. The stand-in gate's clock rise is above its fall.
 def _swapped(rise, fall):
     return fall, rise
 
@@ -178,6 +182,8 @@ def _doubled(rise, fall):
     ("eghv_inv_1.v", _doubled, "A", "east0"),
     (LATCH, _swapped, "D", "east3"),
     (LATCH, _swapped, "GATE", "east3"),
+    (GATE, _swapped, "CLK", "north4"),
+    (GATE, _doubled, "CLK", "east4"),
 ])
 def test_models_differ_from_simulated(tmp_path, models, name, change, pin, output):
     simulated = _models(tmp_path, name, change, pin)
@@ -227,20 +233,22 @@ def test_change_at_edge_fails(lines):
 AFTER_LATCH = {
     "wire d0, d1, d2, d3, d4;": "wire d0, d1, d2, d3, d4;\n    wire l0, l1;",
     "eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(east3));": "eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(l0));\n"
-                                                       "    eghv_inv_1 ul1 (.A(l0), .Y(l1));\n"
-                                                       "    eghv_inv_1 ul2 (.A(l1), .Y(east3));",
+                                                       "    eghv_inv_1 uq0 (.A(l0), .Y(l1));\n"
+                                                       "    eghv_inv_1 uq1 (.A(l1), .Y(east3));",
 }
 
 
 def test_latch_follows_while_open_and_holds_while_closed(lines):
     run = read_run(lines)
-    assert run.latches == {"east3": Latch("west0", False, "west1", True)}
+    assert run.latches == {"east3": Latch("west0", False, "west1", True),
+                           "east4": Latch("west0", True, "north4", False),
+                           "south4": Latch("south0", True, "north4", False)}
     assert judge(run) == []
     changed = sorted({step.number for step in run.steps for _, output, _ in step.changes if output == "east3"})
-    assert changed == [0, 1, 2, 11, 14, 16, 17]
+    assert changed == [0, 1, 2, 11, 14, 16, 17, 22, 23, 28, 35]
     closed = [step.number for step in run.steps
               if list(step.edges) == ["west0"] and step.before["west1"] == step.after["west1"] == "1"]
-    assert closed == [10, 13]
+    assert closed == [10, 13, 20]
 
 
 def test_latch_change_while_closed_fails(lines):
@@ -280,7 +288,8 @@ def test_latch_arrival_limit(lines, models, line, offset, problem):
     found, problems = arrivals(read_run(edited), drivers(BLOCK, read_models(models)))
     assert problems == ([] if problem is None else [("east3", problem)])
     assert [(arrival.through, arrival.step) for arrival in found if arrival.output == "east3"] == [
-        ("data", 1), ("data", 2), ("enable", 11), ("enable", 14), ("data", 17)]
+        ("data", 1), ("data", 2), ("enable", 11), ("enable", 14), ("data", 17), ("enable", 22), ("data", 23),
+        ("data", 28), ("data", 35)]
 
 
 def test_latch_with_cells_after_it(capsys, tmp_path, models):
@@ -288,7 +297,7 @@ def test_latch_with_cells_after_it(capsys, tmp_path, models):
     assert status == 0, text
     # west0 fall: 944 + 153 + 124 ps to D, 210 ps through the latch, then 153 + 124 ps
     assert "slowest 1.708 ns from west0 to east3)" in text
-    assert "through latches: 3 arrivals from a data edge while open and 2 from an enable edge that opens" in text
+    assert "through latches: 8 arrivals from a data edge while open and 3 from an enable edge that opens" in text
 
 
 @pytest.mark.parametrize("changes, problem", [
@@ -420,6 +429,261 @@ def test_latch_model_missing_delay_fails(tmp_path, old, new, message):
         read_model(_latch_model(tmp_path, {old: new}))
 
 
+# clock gates
+
+def test_gate_arrivals(lines, models):
+    found, problems = arrivals(read_run(lines), drivers(BLOCK, read_models(models)))
+    assert problems == []
+    gated = [(arrival.through, arrival.step, arrival.name, arrival.simulated, arrival.summed, arrival.exact)
+             for arrival in found if arrival.through in ("gate", "gated")]
+
+    # West1 rise: 529.1 + 124.4 + 153.2 ps to CLK, 300 ps through the stand-in gate, and 250.4 ps (Q rising) or
+    # 230.6 ps (Q falling) through the stand-in latch. Fall: 943.8 + 153.2 + 124.4 ps and 250 ps.
+    def rise(step):
+        return [("gate", step, "west1 rise to north4", 1106, 1106, Fraction("1106.7"))]
+
+    def fall(step):
+        return [("gate", step, "west1 fall to north4", 1471, 1471, Fraction("1471.4"))]
+
+    def opened(step, ps, exact):
+        return [("gated", step, f"west1 rise to {output}", ps, ps, Fraction(exact)) for output in ("east4", "south4")]
+
+    assert gated == [*rise(19), *opened(19, 1356, "1357.1"), *fall(22), *rise(25), *opened(25, 1356, "1357.1"),
+                     *fall(27), *rise(33), *opened(33, 1337, "1337.3"), *fall(34)]
+
+
+@pytest.mark.parametrize("line, offset, problem", [
+    ("change 501106 north4 1", 1, None),
+    ("change 501106 north4 1", 2, "west1 rise to north4 in step 25: 1108 ps simulated, 1106 ps from the models"),
+    ("change 501106 north4 1", -2, "west1 rise to north4 in step 25: 1104 ps simulated, 1106 ps from the models"),
+    ("change 441471 north4 0", -1, None),
+    ("change 441471 north4 0", 2, "west1 fall to north4 in step 22: 1473 ps simulated, 1471 ps from the models"),
+    ("change 501356 east4 1", 1, None),
+    ("change 501356 east4 1", 2, "west1 rise to east4 in step 25: 1358 ps simulated, 1356 ps from the models"),
+    ("change 501356 south4 1", -1, None),
+    ("change 501356 south4 1", -2, "west1 rise to south4 in step 25: 1354 ps simulated, 1356 ps from the models"),
+])
+def test_gate_arrival_limit(lines, models, line, offset, problem):
+    assert lines.count(line) == 1
+    time, rest = line.split()[1], " ".join(line.split()[2:])
+    edited = [f"change {int(time) + offset} {rest}" if entry == line else entry for entry in lines]
+    _, problems = arrivals(read_run(edited), drivers(BLOCK, read_models(models)))
+    assert problems == ([] if problem is None else [(line.split()[2], problem)])
+
+
+def test_gate_passes_and_holds(lines):
+    run = read_run(lines)
+    assert run.gates == {"north4": Gate("west1", False, "north0", False)}
+    assert judge(run) == []
+
+    # West1 rises in steps 19, 25, 30 and 33, with north0 taken low only before step 30.
+    rises = [step.number for step in run.steps if step.edges.get("west1", (0, "", ""))[1:] == ("0", "1")]
+    assert rises == [3, 9, 12, 15, 19, 25, 30, 33]
+    changed = {output: sorted({step.number for step in run.steps for _, name, _ in step.changes if name == output})
+               for output in ("north4", "east4", "south4")}
+    assert changed == {"north4": [0, 19, 22, 25, 27, 33, 34], "east4": [19, 20, 25, 33], "south4": [19, 21, 25, 33]}
+    assert [step.expected["east4"] for step in run.steps[18:20]] == ["x", "1"]
+
+
+def _inserted(lines, after, new):
+    at = lines.index(after) + 1
+    return lines[:at] + new + lines[at:]
+
+
+@pytest.mark.parametrize("after, new, problems", [
+    ("change 600930 north1 0", ["change 601106 north4 1", "change 601200 north4 0"], [
+        ("north4", "north4 changes to 1 at 601106 ps in step 30, with its gate off by north0"),
+        ("north4", "north4 changes to 0 at 601200 ps in step 30, with its gate off by north0"),
+        ("north4", "north4 changes 2 times in step 30, a glitch")]),
+    ("edge 520000 north0 0", ["change 520500 north4 0", "change 520600 north4 1"], [
+        ("north4", "north4 changes to 0 at 520500 ps in step 26, with west1 held"),
+        ("north4", "north4 changes to 1 at 520600 ps in step 26, with west1 held"),
+        ("north4", "north4 changes 2 times in step 26, a glitch")]),
+    ("edge 460000 west0 0", ["change 460100 east4 1", "change 460200 east4 0"], [
+        ("east4", "east4 changes to 1 at 460100 ps in step 23, with its latch closed by north4"),
+        ("east4", "east4 changes to 0 at 460200 ps in step 23, with its latch closed by north4"),
+        ("east4", "east4 changes 2 times in step 23, a glitch")]),
+])
+def test_gate_wrong_changes_fail(lines, after, new, problems):
+    assert judge(read_run(_inserted(lines, after, new))) == problems
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("expect 19 north4 1", "expect 19 north4 0", "expects north4 at 0 with west1 at 1 and north0 at 1, where its own "
+                                                 "table gives 1"),
+    ("expect 30 north4 0", "expect 30 north4 1", "expects north4 at 1 with west1 at 1 and north0 at 0, where its own "
+                                                 "table gives 0"),
+    ("expect 23 east4 0", "expect 23 east4 1", "expects east4 at 1 with west0 at 0 and north4 at 0, where its own "
+                                               "table keeps 0"),
+    ("expect 19 east4 1", "expect 19 east4 x", "expects east4 at x with west0 at 0 and north4 at 1, where its own "
+                                               "table keeps 1"),
+    ("expect 18 east4 x", "expect 18 east4 0", "the bench expects east4 in step 18, before its latch has taken a "
+                                               "known value"),
+    ("expect 1 east0 1", "expect 1 east0 x", "the bench expects east0 at x with west0 at 1, against its own table"),
+])
+def test_gate_wrong_expected_value_fails(lines, old, new, message):
+    assert lines.count(old) == 1
+    with pytest.raises(GateSimError, match=message):
+        read_run([new if line == old else line for line in lines])
+
+
+# A small run of one clock gate q with clock c and enable e, both the same polarity, enabled with c low.
+ENABLED = ["gates q c same e same", "step 0 0", "edge 0 c 0", "edge 0 e 1", "change 250 q 0", "expect 0 q 0"]
+
+
+def test_gate_row_passes_and_stops():
+    run = read_run(ENABLED + ["step 1 20000", "edge 20000 c 1", "change 20300 q 1", "expect 1 q 1",
+                              "step 2 40000", "edge 40000 e 0", "expect 2 q 1",
+                              "step 3 60000", "edge 60000 c 0", "edge 60000 e 1", "change 60250 q 0", "expect 3 q 0",
+                              "step 4 80000", "edge 80000 e 0", "expect 4 q 0",
+                              "step 5 100000", "edge 100000 c 1", "expect 5 q 0", "done 120000"])
+    assert judge(run) == []
+    assert [step.kept["q"] for step in run.steps] == ["x", "1", "1", "1", "1", "0"]
+
+
+@pytest.mark.parametrize("run_lines, message", [
+    (ENABLED + ["step 1 20000", "edge 20000 c 1", "edge 20000 e 0", "expect 1 q 1", "done 40000"],
+     "step 1 changes e as c raises the clock of q, so the enable that its gate keeps is a race"),
+    (["gates q c same e same", "step 0 0", "edge 0 c 1", "edge 0 e 1", "expect 0 q 1", "done 20000"],
+     "the bench expects q in step 0, before its clock gate has taken a known enable"),
+    (["gates q c same e same", "step 0 0", "edge 0 c 1", "edge 0 e 1", "expect 0 q x", "done 20000"],
+     "the bench never expects q at a known value"),
+    (["gates g c same e same", "latches q d same g same", "step 0 0", "edge 0 c 0", "edge 0 e 1", "edge 0 d 0",
+      "expect 0 g 0", "expect 0 q x", "step 1 20000", "edge 20000 c 1", "change 20300 g 1", "change 20600 q 0",
+      "expect 1 g 1", "expect 1 q 0", "step 2 40000", "edge 40000 c 0", "edge 40000 d 1", "expect 2 g 0",
+      "expect 2 q 1", "done 60000"],
+     "step 2 closes the latch of q while d changes, so the value it keeps is a race"),
+    (["gates q c same c same"], "q has c as both its clock and its enable"),
+    (["gates q c same e"], "cannot read 'gates q c same e'"),
+    (["follows q d same", "gates q c same e same"], "a second table row for q"),
+    (["follows p d same", "latches q d same p same"], "p is an output of an earlier row, and only a clock gate's "
+                                                       "output may open a latch"),
+    (["gates p c same e same", "latches q p same e same"], "p is an output of an earlier row"),
+    (["follows p d same", "gates q p same e same"], "p is an output of an earlier row"),
+    (["latches q d same p same", "gates p c same e same"], "p is an input of an earlier row"),
+])
+def test_gate_rows_garbled_fail(run_lines, message):
+    with pytest.raises(GateSimError, match=message):
+        read_run(run_lines)
+
+
+# a gated clock inverted on its way to north4, and so to the latches that it opens
+INVERTED_GCLK = {
+    "wire d0, d1, d2, d3, d4;": "wire d0, d1, d2, d3, d4, g0;",
+    ".GCLK(north4)": ".GCLK(g0)",
+    "endmodule": "    eghv_inv_1 ug0 (.A(g0), .Y(north4));\nendmodule",
+}
+
+
+@pytest.mark.parametrize("changes, found", [
+    ({".CLK(b2)": ".CLK(b1)"}, [("north4", "CLK of ucg is inverted from west1 in the netlist, the bench has the "
+                                           "opposite")]),
+    ({".GATE(c2)": ".GATE(c1)"}, [("north4", "GATE of ucg is inverted from north0 in the netlist, the bench has the "
+                                             "opposite")]),
+    ({".CLK(b2)": ".CLK(a2)"}, [("north4", "CLK of ucg comes from west0 in the netlist, the bench has west1")]),
+    ({".GATE(c2)": ".GATE(d2)"}, [("north4", "GATE of ucg comes from south0 in the netlist, the bench has north0")]),
+    ({"ul1 (.D(a3), .GATE(north4)": "ul1 (.D(a3), .GATE(b2)"},
+     [("east4", "GATE of ul1 comes from west1 in the netlist, the bench has the clock gate ucg of north4")]),
+    (INVERTED_GCLK, [("north4", "north4 is inverted from GCLK of ucg in the netlist, the bench has it not inverted"),
+                     ("east4", "GATE of ul1 is inverted from north4 in the netlist, the bench has the opposite"),
+                     ("south4", "GATE of ul2 is inverted from north4 in the netlist, the bench has the opposite")]),
+    ({"eghv_lgcp_1 ucg (.CLK(b2), .GATE(c2), .GCLK(north4));": "eghv_dlhq_1 ucg (.D(c2), .GATE(b2), .Q(north4));"},
+     [("north4", "north4 comes through latch ucg in the netlist, the bench has a clock gate on west1 and north0"),
+      ("east4", "GATE of ul1 is opened by north4, whose clock gate is not found"),
+      ("south4", "GATE of ul2 is opened by north4, whose clock gate is not found")]),
+    ({"eghv_inv_1 ub3 (.A(b2), .Y(north1));": "eghv_lgcp_1 ub3 (.CLK(b2), .GATE(c2), .GCLK(north1));"},
+     [("north1", "north1 comes through clock gate ub3 in the netlist, the bench has it follow west1")]),
+    ({"eghv_dlhq_1 ul0 (.D(a2), .GATE(b1), .Q(east3));": "eghv_lgcp_1 ul0 (.CLK(b1), .GATE(a2), .GCLK(east3));"},
+     [("east3", "east3 comes through clock gate ul0 in the netlist, the bench has a latch between west0 and it")]),
+])
+def test_gate_netlist_differs_from_bench(lines, models, tmp_path, changes, found):
+    _, problems = arrivals(read_run(lines), drivers(_block(tmp_path, changes), read_models(models)))
+    assert [problem for problem in problems if problem in found] == found
+
+
+def test_gate_pin_missing_fails(models, tmp_path):
+    netlist = _block(tmp_path, {".GATE(c2), ": ""})
+    with pytest.raises(GateSimError, match="instance ucg: expected pins CLK, GATE and GCLK of eghv_lgcp_1, found "
+                                           "CLK, GCLK"):
+        drivers(netlist, read_models(models))
+
+
+def test_gate_model_missing_fails(capsys, tmp_path, models):
+    folder = tmp_path / "models"
+    shutil.copytree(models, folder)
+    (folder / GATE).unlink()
+    status, text = _main(capsys, tmp_path, models=folder)
+    assert status == 1
+    assert "gatesim: FAIL (iverilog exit" in text and "Unknown module type: eghv_lgcp_1" in text
+
+
+# clock gate models
+
+def _gate_model(tmp_path, changes):
+    text = (CASES / GATE).read_text()
+    for old, new in changes.items():
+        assert text.count(old) == 1, f"{old!r} is not in the stand-in {GATE} exactly once"
+        text = text.replace(old, new)
+    path = tmp_path / GATE
+    path.write_text(text)
+    return path
+
+
+GATE_CHECKS = ("        $setuphold(posedge CLK, posedge GATE, 0.2, -0.1, notifier);\n"
+               "        $setuphold(posedge CLK, negedge GATE, 0.25, -0.12, notifier);\n")
+NO_NOTIFIER = {"reg IQ, notifier;": "reg IQ;", "    always @(notifier) IQ = 1'bx;\n": ""}
+
+
+@pytest.mark.parametrize("changes, checks", [
+    ({}, (("negedge", "0.25", "-0.12"), ("posedge", "0.2", "-0.1"))),
+    ({"assign GCLK = CLK & IQ;": "and (GCLK, CLK, IQ);"}, (("negedge", "0.25", "-0.12"), ("posedge", "0.2", "-0.1"))),
+    ({"assign GCLK = CLK & IQ;": "and g0 (GCLK, IQ, CLK);", "always @(CLK or GATE)": "always @*"},
+     (("negedge", "0.25", "-0.12"), ("posedge", "0.2", "-0.1"))),
+    ({"assign GCLK = CLK & IQ;": "assign GCLK = IQ & CLK;",
+      "always @(CLK or GATE) if (!CLK) IQ = GATE;": "always @(GATE, CLK, notifier) begin if (~CLK) IQ <= GATE; end"},
+     (("negedge", "0.25", "-0.12"), ("posedge", "0.2", "-0.1"))),
+    ({GATE_CHECKS: "        $setuphold(posedge CLK, GATE, 0.2, -0.1);\n", **NO_NOTIFIER}, (("", "0.2", "-0.1"),)),
+    ({GATE_CHECKS: "", **NO_NOTIFIER}, ()),
+])
+def test_gate_model_forms(tmp_path, changes, checks):
+    cell = read_model(_gate_model(tmp_path, changes))
+    assert (cell.name, cell.input, cell.enable, cell.output, cell.gate, cell.kind) == (
+        "eghv_lgcp_1", "CLK", "GATE", "GCLK", True, "clock gate")
+    assert (cell.rise, cell.fall, cell.inverting) == (Fraction("0.30"), Fraction("0.25"), False)
+    assert cell.checks == tuple((edge, Fraction(setup), Fraction(hold)) for edge, setup, hold in checks)
+    assert cell.pins == ("CLK", "GATE", "GCLK")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("if (!CLK)", "if (CLK)", r"expected one 'always @\(CLK or GATE\) if \(!CLK\) IQ = GATE;'"),
+    ("IQ = GATE;", "IQ = CLK;", r"the clock gate's if must test one input and copy the other, not "
+                                r"'if \(!CLK\) IQ = CLK;'"),
+    ("CLK & IQ", "CLK | IQ", r"expected 'reg IQ;' and 'assign GCLK = CLK & IQ;' or 'and \(GCLK, CLK, IQ\);'"),
+    ("CLK & IQ", "GATE & IQ", r"expected 'reg IQ;' and 'assign GCLK = CLK & IQ;'"),
+    ("reg IQ, notifier;", "reg notifier;", r"expected 'reg IQ;' and 'assign GCLK = CLK & IQ;'"),
+    ("assign GCLK = CLK & IQ;", "assign GCLK = CLK & IQ;\n    initial IQ = 0;",
+     r"cannot read 'initial IQ = 0;' in a clock gate model"),
+    ("always @(CLK or GATE)", "always @(CLK)", r"must wait on CLK and GATE, not CLK$"),
+    ("IQ = 1'bx;", "IQ = 1'b0;", r"cannot read \"always @\(notifier\) IQ = 1'b0;\" in a clock gate model"),
+    ("(CLK => GCLK) = (0.30, 0.25);", "(CLK => GCLK) = (0.30);",
+     r"cannot read specify statement '\(CLK => GCLK\) = \(0.30\)'"),
+    ("        (CLK => GCLK) = (0.30, 0.25);\n", "", r"no clock path '\(CLK => GCLK\) = \(rise, fall\);'"),
+    ("(CLK => GCLK) = (0.30, 0.25);", "(CLK => GCLK) = (0.30, 0.25);\n        (GATE => GCLK) = (0.1, 0.1);",
+     r"cannot read specify statement '\(GATE => GCLK\) = \(0.1, 0.1\)'"),
+    ("(CLK => GCLK)", "(posedge CLK => (GCLK +: GATE))", r"cannot read specify statement '\(posedge CLK"),
+    ("$setuphold(posedge CLK, posedge GATE", "$setuphold(negedge CLK, posedge GATE",
+     r"cannot read specify statement '\$setuphold\(negedge CLK"),
+    ("negedge GATE, 0.25", "posedge GATE, 0.25",
+     r"cannot read specify statement '\$setuphold\(posedge CLK, posedge GATE, 0.25, -0.12, notifier\)', or it is a "
+     r"second one"),
+    ("0.25, -0.12, notifier", "0.25, -0.12, other", r"the checks name notifiers notifier, other, expected one"),
+    ("`timescale 1ns/1ps\n", "", r"expected one `timescale"),
+])
+def test_garbled_gate_model_fails(tmp_path, old, new, message):
+    with pytest.raises(GateSimError, match=message):
+        read_model(_gate_model(tmp_path, {old: new}))
+
+
 def test_timing_check_outside_models_fails(capsys, tmp_path, models):
     netlist = _block(tmp_path, {"endmodule": "    specify\n        $setuphold(negedge west1, west0, 0.1, 0.05);\n"
                                              "    endspecify\nendmodule"})
@@ -434,7 +698,7 @@ def test_timing_check_outside_models_fails(capsys, tmp_path, models):
 @pytest.mark.parametrize("old, new, message", [
     ("change 21083 east0 1", "change 21083 east0 one", "cannot read 'change 21083 east0 one'"),
     ("expect 1 east0 1", "expect 1 east0 0", "the bench expects east0 at 0 with west0 at 1"),
-    ("done 360000", "", "cannot read ''"),
+    ("done 720000", "", "cannot read ''"),
 ])
 def test_garbled_output_fails(lines, old, new, message):
     assert lines.count(old) == 1
@@ -443,7 +707,7 @@ def test_garbled_output_fails(lines, old, new, message):
 
 
 def test_missing_final_line_fails(lines):
-    assert lines[-1] == "done 360000"
+    assert lines[-1] == "done 720000"
     with pytest.raises(GateSimError, match="no final 'done' line"):
         read_run(lines[:-1])
 

@@ -3,14 +3,17 @@ module block (east0,
     east1,
     east2,
     east3,
+    east4,
     north0,
     north1,
     north2,
     north3,
+    north4,
     south0,
     south1,
     south2,
     south3,
+    south4,
     west0,
     west1,
     west2);
@@ -18,14 +21,17 @@ module block (east0,
  output east1;
  output east2;
  output east3;
+ output east4;
  input north0;
  output north1;
  output north2;
  output north3;
+ output north4;
  input south0;
  output south1;
  output south2;
  output south3;
+ output south4;
  input west0;
  input west1;
  output west2;
@@ -86,6 +92,9 @@ module block (east0,
     .Y(north2));
  eghv_inv_1 uc5 (.A(c3),
     .Y(east2));
+ eghv_lgcp_1 ucg (.CLK(b2),
+    .GATE(c2),
+    .GCLK(north4));
  eghv_inv_1 ud0 (.A(d0),
     .Y(d1));
  eghv_inv_1 ud1 (.A(d1),
@@ -105,4 +114,10 @@ module block (east0,
  eghv_dlhq_1 ul0 (.D(a2),
     .GATE(b1),
     .Q(east3));
+ eghv_dlhq_1 ul1 (.D(a3),
+    .GATE(north4),
+    .Q(east4));
+ eghv_dlhq_1 ul2 (.D(d4),
+    .GATE(north4),
+    .Q(south4));
 endmodule
