@@ -210,8 +210,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - Activ covers 79.8 % of the routed block, over AFil.g1 (55 %), because the taps that fill the rows are mostly
        tie Activ.
      - minor
-     - None yet. The fill cells hold no Activ. The figure is reported by ``make density``.
-     - ``plan:density:AFil.g1``, ``plan:cell:eghv_fill_1``
+     - None yet. The fill cells hold no Activ. The figure is reported by ``make density``. The block with the clock
+       gate (commit d957120) fills fewer sites with taps, and its Activ is 49.53 %, under the limit.
+     - ``plan:cell:eghv_fill_1``
    * - B8
      - run_drc.py gives KLayout as many threads as the machine has CPUs unless ``--density_thr`` is set, even with
        ``--mp=1``. The gap and VDDL tests start their runs together, and KLayout crashed (exit 11) in 2 of 8 runs

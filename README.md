@@ -21,9 +21,10 @@ the extracted layout, as [doc/characterisation.rst](doc/characterisation.rst) de
 with the kit's sg13g2_inv_1.
 
 Each row cell's LEF blocks Metal2 over the VDDL band and gives its pins' antenna areas. A routed block of four
-level shifters on 1.2 V inputs, 22 inverters and a hardened latch, built with OpenROAD-flow-scripts on our own
-platform with VDDL on the reserved track, is described in [doc/block.rst](doc/block.rst), together with its block
-test, gate-level simulation through the latch and density report.
+level shifters on 1.2 V inputs, 22 inverters, three hardened latches and the hardened clock gate eghv_lgcp_1, whose
+gated clock opens two of the latches, built with OpenROAD-flow-scripts on our own platform with VDDL on the reserved
+track, is described in [doc/block.rst](doc/block.rst), together with its block test, gate-level simulation through
+the latches and the clock gate, and density report.
 
 The row template (24 tracks of 0.42 um, 10.08 um high, on a 0.48 um site) is described in
 [doc/template.rst](doc/template.rst), and the design review with the cases it found in
