@@ -151,8 +151,14 @@ def lef_rects(text, section, layer):
     return found
 
 
-@pytest.mark.parametrize("name", build.CELLS)
-@pytest.mark.parametrize("where", ["built", "committed"])
+# The clock gate's committed LEF comes with its characterisation.
+LEF_CASES = [pytest.param(name, where, marks=pytest.mark.xfail(strict=True, reason="lef/eghv_lgcp_1.lef is not "
+                                                                                "committed yet"))
+             if where == "committed" and name == "eghv_lgcp_1" and not (ROOT / "lef" / f"{name}.lef").exists()
+             else (name, where) for where in ("built", "committed") for name in build.CELLS]
+
+
+@pytest.mark.parametrize("name, where", LEF_CASES)
 def test_vddl_band_is_blocked_in_lef(folder, name, where):
     path = folder / "lef" / f"{name}.lef" if where == "built" else ROOT / "lef" / f"{name}.lef"
     low, high = load().vddl_band
