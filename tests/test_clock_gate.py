@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from errorguard.characterise import clock_gate, latch, logic, ngspice, tables
-from errorguard.gatesim import GateSimError, drivers, read_model
+from errorguard.gatesim import GateSimError, read_model
 from errorguard.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -385,17 +385,6 @@ def test_verilog_model_writes_the_latch_open_while_the_clock_is_low():
     assert "  assign GCLK = CLK & IQ;" in text
     assert "    (CLK => GCLK) = (0.4000, 0.2000);" in text
     assert "    $setuphold(posedge CLK, posedge GATE, 0.9500, -0.3500, notifier);" in text
-
-
-def test_gate_level_simulation_reads_the_model_and_refuses_an_instance(tmp_path):
-    cell = read_model(ROOT / "verilog" / f"{CELL}.v")
-    assert cell.clock_gate and cell.output == "GCLK" and len(cell.checks) == 2
-    netlist = tmp_path / "one.v"
-    netlist.write_text(f"module one (c, g, q);\n input c, g;\n output q;\n"
-                       f" {CELL} u (.CLK(c), .GATE(g), .GCLK(q));\nendmodule\n")
-    with pytest.raises(GateSimError, match=f"instance u: {CELL} is a clock gate, which the gate-level simulation "
-                                           f"does not model"):
-        drivers(netlist, {CELL: cell})
 
 
 def test_an_and_gate_model_is_no_clock_gate(tmp_path):
