@@ -221,8 +221,9 @@ not move Q has no table in the Liberty.
 The Verilog model holds the state in a ``reg`` written while GATE is high. Its specify block has ``(D => Q)`` and
 ``(posedge GATE => (Q +: D))`` with the middle of each table at tt, and a ``$setuphold`` on GATE falling for each D
 edge with the middle of the setup and hold tables. A violation sets the state to x in a simulator that checks timing.
-Icarus Verilog reads the checks, warns that it does not support them, and ignores them, so the gate-level simulation
-compiles only the models of the cells that its netlist uses, and refuses a latch on a path. Signoff's liberty and
+Icarus Verilog reads the checks, warns that it does not support them, and ignores them. The gate-level simulation
+accepts that warning from a model that has a ``$setuphold`` only, follows the latch itself and refuses a bench step
+that changes D as GATE falls (doc/block.rst). Signoff's liberty and
 arcs checks pass without a ``min_pulse_width`` on GATE, which is therefore not characterised.
 
 The characterisation of the library before and after the latch was timed on this machine (eight cores), with an
