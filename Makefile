@@ -20,9 +20,9 @@ BLOCK := $(addprefix build/block/6_final.,odb gds def v)
 PICTURE := build/block/block.png build/doc/eghv_dlhq_1.png
 DENSITY := build/density/block_density.txt
 HARDENING := build/hardening/report.txt
-KIT_CELLS := sg13g2_dlhq_1
+KIT_CELLS := sg13g2_dlhq_1 sg13g2_lgcp_1
 KIT := $(KIT_CELLS:%=build/kit/%.spice)
-KIT_QCRIT := build/qcrit/sg13g2_dlhq_1/qcrit.csv
+KIT_QCRIT := build/qcrit/sg13g2_dlhq_1/qcrit.csv build/qcrit/sg13g2_lgcp_1/qcrit.csv
 
 # what each step reads
 SCHEMATICS := $(CELLS:%=cells/%.spice)
@@ -129,9 +129,15 @@ $(HARDENING): $(GDS) $(SCHEMATICS) rules/template.toml errorguard/hardening.py |
 $(KIT) &: signoff/hvrows.toml
 	signoff extract signoff/hvrows.toml $(KIT_CELLS) --to build/kit --out build/kit/signoff
 
-# critical charge of the kit's latch at the kit's own corners, kit_tt and kit_ss
-$(KIT_QCRIT): build/kit/sg13g2_dlhq_1.spice errorguard/qcrit.py | $(READY)
+# critical charge of the kit's latch and clock gate at the kit's own corners, kit_tt and kit_ss, the clock gate
+# loaded by the kit's latch
+build/qcrit/sg13g2_dlhq_1/qcrit.csv: build/kit/sg13g2_dlhq_1.spice errorguard/qcrit.py | $(READY)
 	$(PYTHON) -m errorguard.qcrit sg13g2_dlhq_1 --netlist build/kit/sg13g2_dlhq_1.spice
+
+build/qcrit/sg13g2_lgcp_1/qcrit.csv: build/kit/sg13g2_lgcp_1.spice build/kit/sg13g2_dlhq_1.spice errorguard/qcrit.py \
+		| $(READY)
+	$(PYTHON) -m errorguard.qcrit sg13g2_lgcp_1 --netlist build/kit/sg13g2_lgcp_1.spice \
+		--load-netlist build/kit/sg13g2_dlhq_1.spice
 
 # The tables of doc/hardening.rst, from signoff's last report and the bench's and the kit's strike tables, so that
 # nothing is simulated twice. study.py refuses a report older than the files that it judged.

@@ -7,23 +7,44 @@ import json
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
-from errorguard.qcrit import FIELDS  # noqa: E402
+from errorguard.qcrit import FIELDS, GROUPS  # noqa: E402
 from template_tables import table  # noqa: E402
 
 SIGNOFF = ROOT / "build" / "signoff" / "hvrows"
 LIMITS = ROOT / "signoff" / "hvrows.limits.toml"
-BENCH = "qcrit_dlhq"
-ROWS = {"storage": "dlhq_storage_qcrit", "clock": "dlhq_clock_qcrit", "pair": "dlhq_pair_qcrit"}
-KIT_TABLE = ROOT / "build" / "qcrit" / "sg13g2_dlhq_1" / "qcrit.csv"
-OUT = ROOT / "doc" / "hardening_tables.rst"
+KIT = ROOT / "build" / "qcrit"
+OUT = ROOT / "doc"
 CORNERS = ("tt", "ss")
 RESULTS = ("figure", "no upset", "upset")
+KINDS = ("storage", "clock", "output", "pair")
+PHASES = ("closed", "open")
+
+
+@dataclass(frozen=True)
+class Subject:
+    """One of our cells with its signoff bench, the spec row of each group of strikes, the kit's cell that it is
+    compared with, and the file of its tables."""
+    cell: str
+    bench: str
+    rows: dict
+    kit: str
+    tables: str
+
+
+SUBJECTS = (
+    Subject("eghv_dlhq_1", "qcrit_dlhq",
+            {"storage": "dlhq_storage_qcrit", "clock": "dlhq_clock_qcrit", "pair": "dlhq_pair_qcrit"}, "sg13g2_dlhq_1",
+            "hardening_tables.rst"),
+    Subject("eghv_lgcp_1", "qcrit_lgcp", {"storage": "lgcp_storage_qcrit", "clock": "lgcp_clock_qcrit"},
+            "sg13g2_lgcp_1", "hardening_lgcp_tables.rst"),
+)
 
 
 class StudyError(RuntimeError):
@@ -106,8 +127,13 @@ def read_strikes(path, corners=None):
             raise StudyError(f"{where}: cannot read the charge or the stored bit") from None
         if row["result"] not in RESULTS:
             raise StudyError(f"{where}: result {row['result']!r} is none of {', '.join(RESULTS)}")
-        if row["strike"] not in ROWS:
-            raise StudyError(f"{where}: strike {row['strike']!r} is none of {', '.join(ROWS)}")
+        if row["strike"] not in KINDS:
+            raise StudyError(f"{where}: strike {row['strike']!r} is none of {', '.join(KINDS)}")
+        if row["phase"] not in PHASES or row["load"] not in ("", "0", "1"):
+            raise StudyError(f"{where}: phase {row['phase']!r} or load {row['load']!r} is not one that "
+                             "errorguard.qcrit writes")
+        if row["phase"] == "open" and row["strike"] not in ("output",):
+            raise StudyError(f"{where}: a {row['strike']} strike with the latch open")
         if row["strike"] == "pair" and row["charge_sharing"] not in ("yes", "no"):
             raise StudyError(f"{where}: a pair without yes or no under charge_sharing")
         if corners is not None and row["corner"] not in corners:
@@ -128,36 +154,43 @@ def charge(row):
 
 
 def by_key(rows):
-    found = {}
+    """The strikes by corner, kind, nodes and state, each the least over the bits that a clock gate's load held."""
+    seen, found = set(), {}
     for row in rows:
-        key = (row["corner"], row["strike"], row["nodes"], row["stored"])
-        if key in found:
-            raise StudyError(f"{row['cell']} {' '.join(map(str, key))}: struck twice")
-        found[key] = row
+        struck = (row["corner"], row["strike"], row["nodes"], row["stored"], row["phase"])
+        if struck + (row["load"],) in seen:
+            raise StudyError(f"{row['cell']} {' '.join(map(str, struck + (row['load'],)))}: struck twice")
+        seen.add(struck + (row["load"],))
+        if struck not in found or row["qcrit_fc"] < found[struck]["qcrit_fc"]:
+            found[struck] = row
     return found
+
+
+def state(stored, phase):
+    return f"{stored}" + (", open" if phase == "open" else "")
 
 
 def node_table(rows, corners):
     found = by_key(rows)
     roles = {row["nodes"]: row["roles"] or row["strike"] for row in rows}
-    keys = sorted({key[1:] for key in found}, key=lambda key: (list(ROWS).index(key[0]), key[1], key[2]))
+    keys = sorted({key[1:] for key in found}, key=lambda key: (KINDS.index(key[0]), key[1], key[2], key[3]))
     lines = []
-    for kind, nodes, stored in keys:
+    for kind, nodes, stored, phase in keys:
         if kind == "pair":
             continue
-        lines.append([nodes, roles[nodes], stored] + [charge(found.get((corner, kind, nodes, stored)))
-                                                                 for corner in corners])
+        lines.append([nodes, roles[nodes], state(stored, phase)]
+                     + [charge(found.get((corner, kind, nodes, stored, phase))) for corner in corners])
     return table(["node", "role", "stored"] + list(corners), lines)
 
 
 def pair_table(rows, corners):
     found = by_key(rows)
-    keys = sorted({key[2:] for key in found if key[1] == "pair"})
+    keys = sorted({key[2:4] for key in found if key[1] == "pair"})
     lines = []
     for nodes, stored in keys:
         line = [nodes.replace(" ", " and "), stored]
         for corner in corners:
-            row = found.get((corner, "pair", nodes, stored))
+            row = found.get((corner, "pair", nodes, stored, "closed"))
             line += [charge(row), "" if row is None else row["charge_sharing"]]
         lines.append(line)
     if not lines:
@@ -166,17 +199,18 @@ def pair_table(rows, corners):
                  lines)
 
 
-def least(rows, kind, corner):
-    """The lowest figure of one kind of strike at one corner, pairs only where listed, or None."""
-    found = [row for row in rows if row["corner"] == corner and row["strike"] == kind
-             and (kind != "pair" or row["charge_sharing"] == "yes")]
+def least(rows, group, corner):
+    """The lowest figure of one group of strikes at one corner (clock nodes and a clock gate's output stage are
+    one group), pairs only where listed, or None."""
+    found = [row for row in rows if row["corner"] == corner and row["strike"] in GROUPS[group]
+             and (row["strike"] != "pair" or row["charge_sharing"] == "yes")]
     return min(found, key=lambda row: row["qcrit_fc"], default=None)
 
 
-def agree(rows, values, spec, stretch, corner):
+def agree(subject, rows, values, spec, stretch, corner):
     """The least of the bench's own table at one corner is the figure that signoff judged."""
-    for kind, name in ROWS.items():
-        row = least(rows, kind, corner)
+    for group, name in subject.rows.items():
+        row = least(rows, group, corner)
         judged = values.get((name, corner))
         if name not in spec and name not in stretch:
             raise StudyError(f"signoff's report has no row {name}")
@@ -188,15 +222,18 @@ def agree(rows, values, spec, stretch, corner):
                              f"{'nothing' if mine is None else f'{mine:g} fC'}")
 
 
-def summary(ours, kit, spec, stretch, kit_corners):
+def summary(subject, ours, kit, spec, stretch, kit_corners):
     lines = []
-    for kind, name in ROWS.items():
-        status = "stretch, not judged" if name in stretch else spec[name].get("status", "")
-        found = [least(ours, kind, corner) for corner in CORNERS] + [least(kit, kind, corner) for corner in kit_corners]
-        line = [kind] + [charge(row) if row or kind != "pair" else "none listed" for row in found] + [status]
+    for group in GROUPS:
+        name = subject.rows.get(group)
+        status = ("no spec row" if name is None else "stretch, not judged" if name in stretch
+                  else spec[name].get("status", ""))
+        found = [least(ours, group, corner) for corner in CORNERS] + [least(kit, group, corner)
+                                                                      for corner in kit_corners]
+        line = [group] + [charge(row) if row or group != "pair" else "none listed" for row in found] + [status]
         lines.append(line)
-    return table(["strike", "eghv_dlhq_1 tt", "eghv_dlhq_1 ss"] + [f"sg13g2_dlhq_1 {corner}" for corner in kit_corners]
-                 + ["signoff"], lines)
+    return table(["strike"] + [f"{subject.cell} {corner}" for corner in CORNERS]
+                 + [f"{subject.kit} {corner}" for corner in kit_corners] + ["signoff"], lines)
 
 
 def commit():
@@ -210,55 +247,71 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+SINGLE = {
+    "eghv_dlhq_1": "single strikes with the latch closed and D opposite to the stored bit",
+    "eghv_lgcp_1": "single strikes with the latch closed and GATE opposite to the latched bit, and on the output "
+                   "stage also with CLK low and GATE at 1 (stored 1, open), each the least over the two bits that the "
+                   "load held",
+}
+
+
+def section(subject, spec, values, stretch, args, made):
+    ours = []
+    for corner in CORNERS:
+        rows = read_strikes(args.spec / subject.bench / corner / "qcrit.csv", (corner,))
+        agree(subject, rows, values, spec, stretch, corner)
+        ours += rows
+    kit = read_strikes(args.kit / subject.kit / "qcrit.csv")
+    kit_corners = list(dict.fromkeys(row["corner"] for row in kit))
+    supplies = {row["corner"]: row["supply_v"] for row in kit}
+    return [f"From signoff's bench {subject.bench} (signoff run of commit {made}) at tt (3.3 V, 25 C) and ss "
+            f"(3.0 V, 125 C), and from ``python -m errorguard.qcrit {subject.kit}`` on the kit's extracted cell at "
+            + " and ".join(f"{corner} ({supplies[corner]} V)" for corner in kit_corners) + ".", "",
+            f"{subject.cell}, least critical charge of each kind of strike:", "",
+            summary(subject, ours, kit, spec, stretch, kit_corners),
+            f"{subject.cell}, {SINGLE[subject.cell]}:", "",
+            node_table(ours, CORNERS),
+            f"{subject.cell}, pairs of storage nodes at one level, struck at once with the charge split equally "
+            "(total charge):", "",
+            pair_table(ours, CORNERS),
+            f"{subject.kit}, single strikes:", "",
+            node_table(kit, kit_corners),
+            f"{subject.kit}, pairs:", "",
+            pair_table(kit, kit_corners)]
+
+
 def write(args):
+    """Every subject's tables, written only once all of them are made."""
     spec = read_report(args.report)
     values = read_values(args.values)
     stretch = read_stretch(args.limits)
-    ours = []
-    for corner in CORNERS:
-        rows = read_strikes(args.bench / corner / "qcrit.csv", (corner,))
-        agree(rows, values, spec, stretch, corner)
-        ours += rows
-    kit = read_strikes(args.kit)
-    kit_corners = list(dict.fromkeys(row["corner"] for row in kit))
-    supplies = {row["corner"]: row["supply_v"] for row in kit}
     made = commit()
-
-    text = [f".. Generated by make study (python doc/study.py) from {shown(args.report)} and the strike tables; "
-            "do not edit.", "",
-            f"From signoff's bench {BENCH} (signoff run of commit {made}) at tt (3.3 V, 25 C) and ss (3.0 V, 125 C), "
-            f"and from ``python -m errorguard.qcrit sg13g2_dlhq_1`` on the kit's extracted latch at "
-            + " and ".join(f"{corner} ({supplies[corner]} V)" for corner in kit_corners) + ".", "",
-            "Least critical charge of each kind of strike:", "",
-            summary(ours, kit, spec, stretch, kit_corners),
-            "eghv_dlhq_1, single strikes with the latch closed and D opposite to the stored bit:", "",
-            node_table(ours, CORNERS),
-            "eghv_dlhq_1, pairs of storage nodes at one level, struck at once with the charge split equally "
-            "(total charge):", "",
-            pair_table(ours, CORNERS),
-            "sg13g2_dlhq_1, single strikes:", "",
-            node_table(kit, kit_corners),
-            "sg13g2_dlhq_1, pairs:", "",
-            pair_table(kit, kit_corners)]
-    args.out.write_text("\n".join(text))
+    texts = {}
+    for subject in SUBJECTS:
+        texts[args.out / subject.tables] = "\n".join(
+            [f".. Generated by make study (python doc/study.py) from {shown(args.report)} and the strike tables; "
+             "do not edit.", ""] + section(subject, spec, values, stretch, args, made))
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", type=Path, default=SIGNOFF / "report.json")
     parser.add_argument("--values", type=Path, default=SIGNOFF / "spec" / "values.csv")
-    parser.add_argument("--bench", type=Path, default=SIGNOFF / "spec" / BENCH,
-                        help="the bench's run folder, with CORNER/qcrit.csv")
+    parser.add_argument("--spec", type=Path, default=SIGNOFF / "spec",
+                        help="signoff's spec folder, with BENCH/CORNER/qcrit.csv")
     parser.add_argument("--limits", type=Path, default=LIMITS)
-    parser.add_argument("--kit", type=Path, default=KIT_TABLE)
-    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--kit", type=Path, default=KIT, help="the kit's strike tables, CELL/qcrit.csv")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the tables' files")
     args = parser.parse_args(argv)
     try:
-        write(args)
+        written = write(args)
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    print(f"study: wrote {shown(args.out)}")
+    print(f"study: wrote {' and '.join(shown(path) for path in written)}")
     return 0
 
 

@@ -45,7 +45,7 @@ def searched(tmp_path_factory):
             cell = qcrit.find_nodes(qcrit.CELLS[cell_name], netlist)
             setups = qcrit.corner_setups(cell, [corner], netlist, tmp_path_factory.mktemp(name))
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-                levels = qcrit.states(cell, setups, ngspice.run, pool)[corner, strike.stored]
+                levels = qcrit.states(cell, setups, ngspice.run, pool)[corner, strike.scenario]
             figure = qcrit.critical(cell, setups[corner], strike, levels, ngspice.run)
             found[name] = Searched(cell, setups[corner], strike, levels, figure)
         return found[name]
