@@ -1,5 +1,5 @@
-Hardened latch
-==============
+Hardened latch and clock gate
+=============================
 
 eghv_dlhq_1 is a transparent-high D-latch for the 3.3 V domain. Q follows D while GATE is high and holds while GATE
 is low, and its pins are those of the kit's sg13g2_dlhq_1, so a netlist can swap one for the other. The bit is kept
@@ -142,6 +142,138 @@ The cell is 19.68 x 10.08 um (198.37 um2), 6.4 times the kit's sg13g2_dlhq_1 (8.
 that is the 3.3 V row and the rings: the kit's latch has 18 thin-oxide devices in a 3.78 um row without guard rings,
 and ours has 24 thick-oxide devices. Its timing and power at tt and ss are in ``lib/eghv_tt.lib`` and
 ``lib/eghv_ss.lib``, and ``doc/characterisation.rst`` describes how they were found.
+
+Clock gate
+----------
+
+eghv_lgcp_1 is the integrated clock gate of the 3.3 V domain, with the pins of the kit's sg13g2_lgcp_1. GCLK is CLK
+gated by the enable that GATE held when CLK last rose, so GATE may change while CLK is high without cutting a GCLK
+pulse short. The enable is kept in the same four-node interlocked core as in eghv_dlhq_1.
+
+=====  =========  ========================================================
+pin    direction  function
+=====  =========  ========================================================
+CLK    input      clock, with the enable latch transparent while it is low
+GATE   input      enable, taken while CLK is low
+GCLK   output     CLK and the latched enable
+=====  =========  ========================================================
+
+Circuit
+~~~~~~~
+
+GATE is inverted to DN, and two transmission gates write DN into X1 and X3 while CLK is low, each on its own clock
+pair (CN1 and CP1, CN2 and CP2) from its own inverters of CLK, as in the latch. The core then holds X2 = X4 = the
+latched enable. The output stage is GN = NAND(CLK, X2, X4) and GCLK = !GN.
+
+We take both X2 and X4 into the NAND, so that one struck storage node can't pull GN low. With 0 latched, X2 and X4
+hold the two lower NMOS of GN's stack off. A strike on X2 or X4 lifts only one of them, and a strike on X1 or X3
+disturbs X2 or X4 through the core, again only one of them. GN stays high as long as the other is low, and the core
+restores the struck node afterwards. A NAND of a single storage node would pass every transient of that node on to
+GCLK, even one that the core recovers from.
+
+Every device is thick oxide (sg13_hv_nmos at L = 0.45 um, sg13_hv_pmos at L = 0.40 um). The core devices are 0.30 um
+wide and the write path is the latch's (a 2 um PMOS and 1 um NMOS input inverter, transmission gates of 1 um PMOS and
+0.6 um NMOS). The NAND has 1 um devices except its CLK PMOS, which is 4 um, and the GCLK inverter has a 2 um PMOS and
+a 2 um NMOS. Those two widths set the clock gate's clock figure, as the sizing runs below show.
+
+The write through the core is slow. In a plain ngspice run of the extracted cell on commit 2aa2201, with CLK low and
+GATE falling, X2 and X4 crossed half the supply 1.1 ns after GATE at tt and 2.2 ns after it at ss.
+
+Pairs
+~~~~~
+
+As in the latch, X1 and X3 hold one value and X2 and X4 the other. The runner struck every pair of storage nodes at
+one level, with 0 and 1 latched and the load holding either bit, on the extracted netlist of commit cd07ef3::
+
+    build/venv/bin/python -m errorguard.qcrit eghv_lgcp_1
+
+and both pairs came out charge-sharing in every state at both corners, the least being (X1, X3) with 0 latched at
+134 fC at ss. The rule table lists (X1, X3) and (X2, X4) for eghv_lgcp_1 under ``[hardening.pairs]``, and
+``make hardening`` measures X1 to X3 at 9.30 um (NMOS) and 10.26 um (PMOS) and X2 to X4 at 13.14 um and 14.10 um.
+The run made 76 strikes with 302 ngspice runs in 247 s on four workers.
+
+Critical charge
+~~~~~~~~~~~~~~~
+
+The runner treats a cell with a gated clock output as a clock gate. It finds the storage and clock nodes as in a
+latch, with CLK as the enable, and takes the output stage as the input of the inverter that drives GCLK (GN) and
+GCLK itself. We strike GCLK as well as GN, because the drains of the GCLK inverter lie in the cell and a hit there
+pulses GCLK directly. N1 and N2, the nodes inside GN's NMOS stack, are not struck. With 0 latched N1 stands about
+0.9 V below the supply behind the CLK NMOS and N2 floats near ground between two NMOS that are off (2.4 V and
+-0.24 V in the state run at tt), so the runner can't read N1 as a rail. Charge taken from N1 reaches GN only through
+the CLK NMOS, and X2's NMOS cuts N2 off from GN.
+
+GCLK drives a loaded latch of the same library, the extracted eghv_dlhq_1 for ours and the kit's sg13g2_dlhq_1 at the
+kit's supply for the kit's (design review H3), whose D is opposite to its Q. Each deck first writes the load through
+one GCLK pulse with GATE at 1, then sets GATE to the bit to be latched while CLK is low, turns the load's D over and
+closes the latch on CLK, giving every step 3.5 ns because of the slow write above. A run without a strike checks
+that GCLK and the load's Q stand where the state needs them before any strike of that state is made. An upset is a
+storage node of the clock gate on the other rail 5 ns after the pulse, or a change of the load's stored bit (read from
+its own storage nodes). A strike is made in these states:
+
+============================  ===================================  ==========================================
+state                         load                                 struck
+============================  ===================================  ==========================================
+CLK high, 0 latched, GATE 1   holds 0 or 1, D opposite             storage, clock, GN, GCLK, pairs
+CLK high, 1 latched, GATE 0   transparent, D at 0                  storage, clock, pairs
+CLK low, GATE 1               holds 0 or 1, D opposite             GN, GCLK
+============================  ===================================  ==========================================
+
+With 1 latched and CLK high, GCLK is high, so a strike on the output stage can only shorten that pulse, which writes
+nothing wrong, and the output stage is not struck there. With CLK low the storage nodes follow GATE, and the runner
+refuses a storage strike then. The load's two bits are struck separately because a GCLK pulse does not write the
+load equally well both ways. GN struck with CLK high writes a load holding 0 above 441 fC at tt and leaves one
+holding 1 alone up to 500 fC.
+
+Signoff judges the clock gate through the bench ``qcrit_lgcp`` (``errorguard/benches/qcrit_lgcp.py``), the latch's
+bench with the clock gate's cell, its listed pairs and two figures: ``storage_min_fc``, the least storage strike, and
+``clock_min_fc``, the least of the clock nodes and the output stage. Signoff hands a command bench the netlist of its
+own cell only, so the bench reads the load from ``build/extracted/eghv_dlhq_1.spice`` and fails when that file is
+missing. ``make study`` writes the tables below from the same report and from the kit's clock gate, which
+``make kit-qcrit`` strikes with the same code, loaded by the kit's sg13g2_dlhq_1 at ``kit_tt`` and ``kit_ss``
+(``build/qcrit/sg13g2_lgcp_1/qcrit.csv``).
+
+.. include:: hardening_lgcp_tables.rst
+
+No storage strike upsets our clock gate up to 500 fC at either corner, and no clock node either. The least is GN
+struck with CLK high and 0 latched, where GN is held by the two 1 um PMOS of X2 and X4, at 441 fC at tt and 314 fC at
+ss, against the specification's 100 fC. The kit's clock gate loses its enable from 19 fC on net1, its latch node
+written from GATE, and pulses GCLK from 63 fC on net3, its NAND node, at ``kit_ss``. Its run on commit cd07ef3 made
+40 strikes with 450 ngspice runs, which took 312 s on four workers when they were first simulated.
+
+The tests compare the GCLK judge with the load alone. They record GCLK and the load's D in the runner's own decks at
+both ends of its last bracket for GN struck with CLK high at tt, and drive the extracted eghv_dlhq_1 alone with those
+waveforms in a plain deck, judged from Q. The pulse of the upper end (410 ps above half the supply) wrote the load
+and that of the lower end (395 ps) did not, in both the runner and the plain deck.
+
+Output stage sizing
+~~~~~~~~~~~~~~~~~~~
+
+With CLK low and GATE at 1, X2 and X4 turn their PMOS off and GN is held high by the CLK PMOS alone (design review
+H5), and with GCLK low a strike into GCLK is held off by the inverter's NMOS. ``python doc/lgcp_sizing.py`` strikes
+GN and GCLK wherever GCLK is low on the schematic with one width changed, loaded by the extracted latch, and gives
+the least over the load's two bits in fC. On commit cd07ef3 it made 338 ngspice runs, simulated in 7 min 21 s on
+four workers:
+
+====================  ===============  ==============  =================  ================  ===============  ==============  =================  ================
+variant               tt GN, CLK high  tt GN, CLK low  tt GCLK, CLK high  tt GCLK, CLK low  ss GN, CLK high  ss GN, CLK low  ss GCLK, CLK high  ss GCLK, CLK low
+====================  ===============  ==============  =================  ================  ===============  ==============  =================  ================
+as drawn              416              > 500           > 500              > 500             299              > 500           > 500              > 500
+CLK PMOS XMP8 1 um    413              218             > 500              > 500             296              155             > 500              > 500
+CLK PMOS XMP8 2 um    413              403             > 500              > 500             296              306             > 500              > 500
+GCLK NMOS XMN15 1 um  386              > 500           427                427               275              > 500           324                324
+====================  ===============  ==============  =================  ================  ===============  ==============  =================  ================
+
+A 1 um CLK PMOS leaves the CLK-low phase the weakest case, at 155 fC at ss. At 2 um it is level with the CLK-high
+phase, where GN is held by the two 1 um enable PMOS in parallel, and at 4 um it holds beyond 500 fC, so that the
+CLK-high phase alone sets the figure. A 1 um GCLK NMOS lets a strike into GCLK write the load from 324 fC at ss and
+lowers the GN figure as well (275 fC against 299 fC), because the smaller NMOS fights GCLK's rise less and loads GN
+less. At 2 um GCLK holds beyond 500 fC in both phases. The schematic lacks the extraction's wiring capacitance, so its
+GN figures lie a few percent below the extracted ones (416 fC against 441 fC at tt).
+
+The figures hold for this pulse shape and one loaded latch. A GCLK net with many loads is slower to pulse, so one
+load is the harder case. Strikes on N1 and N2, strikes while the output stage shortens a GCLK pulse, and multi-node
+strikes other than the listed pairs are not simulated.
 
 Hardening check
 ---------------

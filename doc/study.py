@@ -173,7 +173,7 @@ def state(stored, phase):
 def node_table(rows, corners):
     found = by_key(rows)
     roles = {row["nodes"]: row["roles"] or row["strike"] for row in rows}
-    keys = sorted({key[1:] for key in found}, key=lambda key: (KINDS.index(key[0]), key[1], key[2], key[3]))
+    keys = sorted({key[1:] for key in found}, key=lambda key: (KINDS.index(key[0]), key[1].lower(), key[2], key[3]))
     lines = []
     for kind, nodes, stored, phase in keys:
         if kind == "pair":

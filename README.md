@@ -43,10 +43,11 @@ Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs
 `make block` places and routes the block alone, with the committed Liberty, `make gatesim` simulates its routed
 netlist, `make picture` draws it into `build/block/block.png`, and `make density` runs the kit's density and antenna
 decks on it. `make picture` also draws eghv_dlhq_1 into `build/doc/eghv_dlhq_1.png`. `make hardening` checks the guard rings and pair distances in every cell's GDS, as
-[doc/hardening.rst](doc/hardening.rst) describes. `make kit` extracts the kit's sg13g2_dlhq_1 into `build/kit`, and
-`make kit-qcrit` finds its critical charge at the kit's own corners for the comparison in the same document.
-`make study`, the last step of `make test`, writes that document's critical charge tables
-(`doc/hardening_tables.rst`) from signoff's report and the strike tables of its bench and of the kit's latch. The Makefile puts gdstk, klayout and pytest into a virtual environment under
+[doc/hardening.rst](doc/hardening.rst) describes. `make kit` extracts the kit's sg13g2_dlhq_1 and sg13g2_lgcp_1 into
+`build/kit`, and `make kit-qcrit` finds their critical charge at the kit's own corners for the comparison in the same
+document. `make study`, the last step of `make test`, writes that document's critical charge tables
+(`doc/hardening_tables.rst` for the latch, `doc/hardening_lgcp_tables.rst` for the clock gate) from signoff's report
+and the strike tables of its benches and of the kit's cells. The Makefile puts gdstk, klayout and pytest into a virtual environment under
 `build/venv`. Its targets are the files they write, so make redoes only what a change touched, and every ngspice run
 is kept in `build/runs` by a hash of its deck, netlist and models, so a run that nothing changed is read back and not
 simulated again. `make test` ends with the number of ngspice runs it made and reused, signoff's fault copies
@@ -71,12 +72,12 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | errorguard/platform.py, blockcheck.py, gatesim.py, density.py | the platform writer, the block test, the gate-level simulation and the density report |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
-| errorguard/qcrit.py | critical charge of a latch's storage nodes, clock nodes and same-level pairs, all read from its netlist (`build/venv/bin/python -m errorguard.qcrit eghv_dlhq_1`), with a CSV table in `build/qcrit/CELL/`; the kit's sg13g2_dlhq_1 at the kit's corners kit_tt and kit_ss |
-| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`, and `qcrit_dlhq` for the latch's critical charge), and the comparison with the kit's level shifter |
+| errorguard/qcrit.py | critical charge of a latch's or a clock gate's storage nodes, clock nodes, output stage and same-level pairs, all read from its netlist (`build/venv/bin/python -m errorguard.qcrit eghv_lgcp_1`), a clock gate judged also from a loaded latch, with a CSV table in `build/qcrit/CELL/`; the kit's sg13g2_dlhq_1 and sg13g2_lgcp_1 at the kit's corners kit_tt and kit_ss |
+| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`, and `qcrit_dlhq` and `qcrit_lgcp` for the critical charge of the latch and the clock gate), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | block/ | the block's netlist, testbench, SDC, pin sides, shifter placement and flow configuration; `block/platform/` holds our platform's sources, VDDL wires included |
-| doc/ | the template page and its generator, the shifters and their sizing runs, the critical charge tables of both latches and their generator (`doc/study.py`, `make study`), the block, the design review |
+| doc/ | the template page and its generator, the shifters and their sizing runs, the critical charge tables of our and the kit's latch and clock gate and their generator (`doc/study.py`, `make study`), the clock gate's output stage sizing runs (`doc/lgcp_sizing.py`), the block, the design review |
 
 After a change that moves a view, `make commit-views` copies the rebuilt LEF, Liberty and Verilog files and
 `doc/template.rst` over the committed ones.
@@ -193,6 +194,13 @@ cores. The same command on four cores (`taskset -c 0-3`) took 65 s, and 43 s in 
 that commit. Other jobs shared the machine during these runs (load average 4 to 7.5). We did not run it on all eight
 cores, where the two corners would start sixteen runs at once. With every run in `build/runs` it takes 6 s.
 
+The clock gate's bench `qcrit_lgcp` makes 151 ngspice runs at each corner, 302 in all. Five runs have no strike, one
+for each state, and of the 32 single strikes and 6 pair strikes, the GN strike with CLK high and the load holding 0
+and the six pairs take 12 runs each and the rest 2. Each run simulates 15.6 ns of the clock gate and its load, about
+3.5 s of one core. On commit cd07ef3, with none of its runs in `build/runs`,
+`taskset -c 4-5 signoff run signoff/hvrows.toml --only spec` took 6 min 55 s, the bench 390 s at tt and 411 s at ss
+with two workers each, while other jobs shared the machine. With every run in `build/runs` it took 9 s.
+
 `make block` on a clean clone of 80a721e, after `make`, took 1 min 12 s on this machine's eight cores and 1 min
 20 s on two (`taskset -c 0,1`, so that the flow's NUM_CORES was 2). Both runs wrote the same DEF.
 
@@ -202,4 +210,7 @@ density count 9 s. The comparison of the lowest-VDD search with its plain sweep 
 were in `build/runs` already. In CI they are not, and it took about 50 s in earlier runs.
 
 The critical charge runner's ngspice tests (`tests/test_qcrit_kit.py`, 71 runs on the extracted kit latch and ours)
-took 44 s on two cores with an empty `build/runs`, on commit ec3140b.
+took 44 s on two cores with an empty `build/runs`, on commit ec3140b. The clock gate's judge test
+(`tests/test_qcrit_judge.py`, one bisection of 13 runs, two recorded runs and two runs of the load alone) took 52 s
+of the 56 s of `tests/test_qcrit_gate.py` and `tests/test_qcrit_judge.py` on two cores with an empty `build/runs`, on
+commit 481780b, because the bisection's runs follow one another.
