@@ -8,7 +8,7 @@ to G9 from a seeded run of 165 mutated generator inputs through ``make cells``, 
 460 mutated inputs against the reworked reader, whose built layouts went through the kit's DRC. A third reading, of
 the plan for the latch, its critical charge and the clock gate, gave H1 to H5, and a review of the landed work with
 seeded probes of 300 inputs and 3,000 channels gave G11 to G16 and W1. A second seeded draw of channels gave W2, and
-drawing the adaptive shifter gave I1, building the hardened latch gave L1 to L6, and its critical charge bench and the kit comparison gave Q1 to Q3. Each row says what fails, how bad it is, what we changed, and which test or
+drawing the adaptive shifter gave I1, building the hardened latch gave L1 to L6, its critical charge bench and the kit comparison gave Q1 to Q3, and the clock gate gave K1 to K5. Each row says what fails, how bad it is, what we changed, and which test or
 run covers it now. A part that is not built yet is named as such, and its row in ``signoff/pending`` keeps it open.
 
 .. list-table::
@@ -84,7 +84,8 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - 5 by 5 grids, a 10 ps step, windows scaled with slew and load, one thread a run on a pool sized from the
        CPUs. The inverter at two corners takes 54 runs, 2.4 s on 8 cores and 9.7 s on 2. The latch's
        arcs, 3 by 3 setup and hold tables (eight bisection steps after both ends) and leakage take 940 runs, 110 s
-       on 8 cores and 6 min 25 s on 2 (doc/characterisation.rst). The clock gate is not built yet.
+       on 8 cores and 6 min 25 s on 2 (doc/characterisation.rst). The clock gate adds 786 runs, 720 of them
+       setup and hold trials, and the library's 1,726 took 7 min 5 s on four cores from an empty run cache.
      - signoff logic, liberty and arcs, ``tests/test_characterise.py``, README timings
    * - R10
      - A Metal2 jumper on the track next to VDDL comes 0.175 um from a VDDL wire (Mn.b).
@@ -109,9 +110,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
    * - R13
      - The kit comparison fed from 3.3 V raises the kit cells' critical charge about 2.8 times.
      - minor
-     - Kit cells run through our own runner at 1.2 V and 1.08 V. Built for the kit's latch (``make kit-qcrit``,
-       ``tests/test_qcrit_kit.py``), not yet for the clock gate.
-     - ``plan:bench:kit_comparison``
+     - Kit cells run through our own runner at 1.2 V and 1.08 V, the kit's latch and clock gate alike
+       (``make kit-qcrit``). The tables compare each library at its own supply, and doc/hardening.rst says so.
+     - ``tests/test_qcrit_kit.py``, ``tests/test_qcrit_gate.py``, ``make study``
    * - R14
      - The clock mux is not glitch-free, and S switching while GATE is high passes a runt.
      - minor
@@ -135,9 +136,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
        stored bit. A GCLK pulse that can write a loaded eghv_dlhq_1 counts as an upset. The latch's four clock
        nodes were struck at both values and both corners on its extracted netlist, and none writes it up to
        500 fC (doc/hardening.rst, run on 6623a99), nor in the signoff bench ``qcrit_dlhq`` on 8222c00. The
-       clock gate and its bench are not built yet.
-     - ``make study``, ``tests/test_qcrit.py``, signoff spec (``dlhq_clock_qcrit``),
-       ``plan:bench:critical_charge_clock``
+       clock gate's bench ``qcrit_lgcp`` strikes its clock nodes, GN and GCLK and judges GCLK with a loaded
+       eghv_dlhq_1. The two nodes inside the GN stack are not struck.
+     - ``make study``, ``tests/test_qcrit.py``, ``tests/test_qcrit_gate.py``, ``tests/test_qcrit_judge.py``, signoff
+       spec (``dlhq_clock_qcrit``, ``lgcp_clock_qcrit``), ``plan:bench:critical_charge_clock``
    * - S2
      - GATE falls while CLK is high and S changes right after. The clock gate's latch still holds 1, so GCLK follows
        the mux down and gives a runt, although the plan's rule is kept.
@@ -328,8 +330,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - The kit's clock gate judged with our 3.3 V latch never shows an upset, because its 1.2 V GCLK pulse never
        reaches that latch's threshold.
      - serious
-     - Not built yet. Each clock gate is judged with a latch of its own library at its own supply.
-     - ``plan:bench:kit_comparison``
+     - Each clock gate is judged with a latch of its own library at its own supply: ours with the extracted
+       eghv_dlhq_1, the kit's sg13g2_lgcp_1 with sg13g2_dlhq_1 at kit_tt and kit_ss (``make kit-qcrit``).
+     - ``tests/test_qcrit_gate.py``, ``make study``
    * - H4
      - One ``.ci/run`` characterised the library five times (``make``, ``make test``, the swapped-edges fault and
        both copies of the VDDL band fault), which with the latch's and clock gate's setup and hold searches breaks
@@ -343,8 +346,10 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - With CLK low and GATE at 1, a strike on the clock gate's NAND node pulses GCLK, and a check made with CLK high
        never sees it.
      - serious
-     - Not built yet. The output stage is struck in both clock phases.
-     - ``plan:bench:critical_charge_clock``, ``hvrows:spec:lgcp_clock_qcrit``
+     - The output stage (GN and GCLK) is struck in both clock phases. With its CLK PMOS of 4 um and GCLK NMOS of
+       2 um, CLK low holds to 500 fC, and the least figure is GN with CLK high (doc/hardening.rst, sizing runs of
+       ``doc/lgcp_sizing.py``).
+     - ``tests/test_qcrit_gate.py``, signoff spec (``lgcp_clock_qcrit``)
    * - G11
      - A recipe ran as Python, so ``while True: pass`` hung the build, ``raise KeyboardInterrupt`` ended in a
        traceback, and ``import os; os._exit(0)`` exited 0 with no views and no message.
@@ -487,3 +492,37 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - minor
      - None. Each run is one thread with a fixed number of steps, so only the wall time moves (README run times).
      - README run times
+   * - K1
+     - With the clock gate's output stage in the middle group of each half, the storage nets X1 to X4 crossed the
+       whole channel, and none of 200 seeded orders of that recipe routed in the nine trunks.
+     - minor
+     - The output stage (NAND of CLK, X2 and X4, and the GCLK inverter) is a group of its own at the left, which
+       routed in 3 of 200 seeded orders; the narrowest, 56 sites, is drawn. The clock gate is 10.0 times the kit's
+       sg13g2_lgcp_1.
+     - ``make cells``, signoff drc, lvs and abutment on eghv_lgcp_1
+   * - K2
+     - The clock gate's setup of a rising GATE is about 1 ns at tt, set by GCLK arriving more than 10 % late: X2 and
+       X4 rise slowly through the 0.3 um interlocked devices while they drive the 1 um gates of the NAND.
+     - minor
+     - None yet. The figure is in the Liberty tables and signoff's arcs check re-simulates it.
+     - signoff arcs on eghv_lgcp_1, ``tests/test_clock_gate.py`` (setup against a plain sweep)
+   * - K3
+     - N1 and N2, the nodes inside the GN stack, are not struck: with 0 latched N1 stands at 2.4 V at tt behind the
+       CLK NMOS, which the runner can't read as a rail.
+     - minor
+     - None yet.
+     - ``plan:bench:critical_charge_clock``
+   * - K4
+     - Yosys's ``read_liberty`` without ``-lib`` stops at the clock gate's internal pin IQ (missing function), as it
+       does on the kit's sg13g2_lgcp_1.
+     - minor
+     - The library is read with ``-lib``, which signoff's liberty check does too, and the latch's Yosys test uses
+       ``-ignore_miss_func``.
+     - signoff liberty, ``tests/test_clock_gate.py``, ``tests/test_latch.py``
+   * - K5
+     - The block's only clock is virtual and reaches no pin, so OpenSTA does not treat ucg as a clock gate and
+       makes no clock gating check on it.
+     - minor
+     - None yet. The block adds no clock tree, because the library has no buffer; the gate-level simulation follows
+       ucg and refuses a GATE change as CLK rises. The shift register's real clock is not built yet.
+     - ``doc/block.rst``, ``make gatesim``, ``plan:block:shift_register``
