@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from errorguard.characterise import clock_gate, latch, logic, ngspice, tables
+from errorguard.characterise import clock_gate, logic, ngspice, sequential, tables
 from errorguard.gatesim import GateSimError, read_model
 from errorguard.views import liberty, verilog
-
-ROOT = Path(__file__).resolve().parent.parent
+from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, middle, pwl,
+                               setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
 CASES = ROOT / "tests" / "cases" / "clock_gate"
 CELL = "eghv_lgcp_1"
 
@@ -22,44 +22,19 @@ def _cell(netlist=Path("probe_gate.spice")):
                        clock_gate={"clock": "CLK", "enable": "GATE"})
 
 
-def _pwl(deck, source):
-    """(time in ns, level) of a source's PWL, with {vdd} as 1."""
-    words = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
-    return [(float(time.rstrip("n")), 1 if level == "{vdd}" else int(level)) for time, level in
-            zip(words[::2], words[1::2])]
-
-
-def _middle(points, before):
-    """The middle of the one edge that leaves level before."""
-    for (start, first), (stop, second) in zip(points, points[1:]):
-        if first == before and second != before:
-            return (start + stop) / 2
-    raise AssertionError(f"no edge from {before} in {points}")
-
-
 # decks
 
 @pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
 def test_constraint_deck_times_gate_against_clk_rising(kind, edge):
-    corner = ngspice.corner("tt")
-    low, high = latch.span(kind, 0.02, 0.25)
+    search = clock_gate.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 1, Path())
+    low, high = sequential.span(kind, 0.02, 0.25)
     ends = set()
     for gap in (low, 0.3, high):
-        deck, names, rising = clock_gate.constraint_deck(_cell(), corner, kind, edge, 0.02, 0.25, gap)
-        clock, enable = _pwl(deck, "VCLK"), _pwl(deck, "VGATE")
-        before = 0 if edge == "rise" else 1
         # CLK rises once and stays high to the end of the trial
-        assert [level for _, level in clock] == [0, 0, 1]
-        assert [level for _, level in enable] == [before, before, 1 - before]
-        assert clock[2][0] - clock[1][0] == pytest.approx(0.25 / 0.6, abs=1e-4)
-        assert enable[2][0] - enable[1][0] == pytest.approx(0.02 / 0.6, abs=1e-4)
-        # setup: GATE's middle before CLK's; hold: after it
-        offset = _middle(clock, 0) - _middle(enable, before)
-        assert offset == pytest.approx(gap if kind == "setup" else -gap, abs=1e-4)
-        assert rising == pytest.approx(_middle(clock, 0), abs=1e-4)
-        assert min(clock[1][0], enable[1][0]) >= tables.START_NS - 1e-9
+        deck, names, rising, clock, enable = trial(search, gap)
+        assert rising == pytest.approx(middle(clock, 0), abs=1e-4)
         end = float(re.search(r"final_gclk find v\(gclk\) at=(\S+)n$", deck, re.MULTILINE).group(1))
-        assert end > max(clock[2][0], enable[2][0]) + latch.SETTLE_NS - 1e-6
+        assert end > max(clock[2][0], enable[2][0]) + sequential.SETTLE_NS - 1e-6
         ends.add(end)
         if clock_gate.pulses(kind, edge):
             assert re.search(r"^Bjudge_gclk judge_gclk 0 v=time < \S+n \? v\(gclk\) : \{vdd\}$", deck, re.M)
@@ -84,7 +59,7 @@ def test_clock_arcs_hold_gate_high_and_move_clk():
     for (deck, _, _), item in arcs:
         assert item[1:4] == ("GCLK", "CLK", "positive_unate")
         assert "VGATE gate 0 {vdd}" in deck.splitlines()
-        assert [level for _, level in _pwl(deck, "VCLK")] == [0, 0, 1, 1, 0]
+        assert [level for _, level in pwl(deck, "VCLK")] == [0, 0, 1, 1, 0]
     assert sorted(item[0] for item in plan).count("leakage") == 6
     assert [item for item in plan if item[0] == "enable"] == [("enable", 0), ("enable", 1)]
 
@@ -93,7 +68,7 @@ def test_clock_arcs_hold_gate_high_and_move_clk():
 def test_enable_deck_holds_clk_and_moves_gate(level):
     deck = clock_gate.enable_deck(_cell(), ngspice.corner("tt"), level)
     assert f"VCLK clk 0 {'{vdd}' if level else 0}" in deck.splitlines()
-    enable = _pwl(deck, "VGATE")
+    enable = pwl(deck, "VGATE")
     assert [value for _, value in enable] == [0, 0, 1, 1, 0]
     assert enable[2][0] - enable[1][0] == pytest.approx(0.25 / 0.6, abs=1e-4)
     for name in clock_gate.enable_measures(_cell()):
@@ -101,7 +76,8 @@ def test_enable_deck_holds_clk_and_moves_gate(level):
 
 
 def test_held_leakage_deck_closes_the_latch_then_moves_gate():
-    deck = clock_gate.held_leakage_deck(_cell(), ngspice.corner("ss"), 0, 1)
+    cell = _cell()
+    deck = sequential.held_leakage_deck(cell, ngspice.corner("ss"), *clock_gate.pins(cell), clock_gate.CLOSING, 0, 1)
     lines = deck.splitlines()
     assert ".option abstol=1e-15" in lines and "dc Vsweep 0 2 0.02" in lines
     assert "BCLK clk 0 v={vdd}*max(0, min(1, v(sweep)))" in lines
@@ -111,51 +87,21 @@ def test_held_leakage_deck_closes_the_latch_then_moves_gate():
 
 # searches on stubs
 
-class Stub:
-    """Stands in for ngspice.run: a trial works from a threshold gap on. A pulse that works comes 0.3 ns after CLK's
-    middle; one that fails is lost. Its output goes through ngspice.parse, as a real run's does."""
-
-    def __init__(self, threshold, text=None):
-        self.threshold, self.text, self.gaps = threshold, text, []
-
-    def __call__(self, deck, folder, names):
-        title = deck.splitlines()[0]
-        gap = float(re.search(r", (\S+) ns$", title).group(1))
-        self.gaps.append(gap)
-        works = self.threshold is not None and gap >= self.threshold
-        rising = _middle(_pwl(deck, "VCLK"), 0)
-        if self.text is not None:
-            text = self.text
-        elif "cross_gclk" in names:
-            text = f"cross_gclk = {(rising + 0.3) * 1e-9 if works else 1e-7}\nfinal_gclk = {3.3 if works else 0}\n"
-        else:
-            text = f"peak_gclk = {0.01 if works else 3.3}\nfinal_gclk = {0.0 if works else 3.3}\n"
-        return ngspice.parse(text, names, folder)
-
-
-def _search(monkeypatch, tmp_path, stub, kind="setup", edge="rise"):
-    monkeypatch.setattr(clock_gate.ngspice, "run", stub)
-    return clock_gate.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 0, tmp_path)
+def _search(kind="setup", edge="rise", folder=Path()):
+    return clock_gate.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 0, folder)
 
 
 @pytest.mark.parametrize("kind, edge, threshold", [("setup", "rise", 0.8137), ("setup", "fall", 0.6021),
                                                    ("hold", "rise", -0.2513), ("hold", "fall", -0.5402)])
 def test_search_simulates_both_ends_first_and_finds_the_threshold(monkeypatch, tmp_path, kind, edge, threshold):
-    stub = Stub(threshold)
-    value, runs = _search(monkeypatch, tmp_path, stub, kind, edge).run()
-    low, high = latch.span(kind, 0.02, 0.02)
-    step = (high - low) / 2 ** latch.STEPS
-    assert sorted(stub.gaps[:2]) == pytest.approx([low, high], abs=1e-5)
-    assert runs == len(stub.gaps) == 2 + latch.STEPS
-    assert threshold <= value < threshold + step
+    finds_threshold(monkeypatch, _search(kind, edge, tmp_path), Stub("gclk", "VCLK", threshold))
 
 
 @pytest.mark.parametrize("threshold, says", [(None, "fails up to the ceiling"), (-100.0, "works down to the floor")])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_a_bound_is_an_error_and_never_a_figure(monkeypatch, tmp_path, threshold, says, edge):
-    with pytest.raises(tables.CharacterisationError, match=f"setup of GATE {edge} to CLK rise.*{says}.*gives no "
-                                                           f"figure"):
-        _search(monkeypatch, tmp_path, Stub(threshold), edge=edge).run()
+    fails(monkeypatch, _search(edge=edge, folder=tmp_path), Stub("gclk", "VCLK", threshold),
+          tables.CharacterisationError, f"setup of GATE {edge} to CLK rise.*{says}.*gives no figure")
 
 
 @pytest.mark.parametrize("edge, text, says", [
@@ -164,14 +110,14 @@ def test_a_bound_is_an_error_and_never_a_figure(monkeypatch, tmp_path, threshold
     ("fall", "peak_gclk = 0.01\nfinal_gclk = 0.0e\n", "final_gclk is not a number"),
     ("fall", "final_gclk = 0.0\n", "no value for peak_gclk")])
 def test_a_missing_or_garbled_measure_fails(monkeypatch, tmp_path, edge, text, says):
-    with pytest.raises(ngspice.SimulationError, match=says):
-        _search(monkeypatch, tmp_path, Stub(0.4, text), edge=edge).run()
+    fails(monkeypatch, _search(edge=edge, folder=tmp_path), Stub("gclk", "VCLK", 0.4, text), ngspice.SimulationError,
+          says)
 
 
 # pass criteria, just inside and just past each limit
 
 def _judge(kind, edge, result, reference=None):
-    return clock_gate.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 0, Path()).works(result, 5.0, reference)
+    return _search(kind, edge).works(result, 5.0, reference)
 
 
 @pytest.mark.parametrize("kind, edge", [("setup", "fall"), ("hold", "rise")])
@@ -218,9 +164,7 @@ def _runs(rising=(2e-14, 3e-14), falling=(-1e-14, -4e-14), level=None, gclk=(0.0
 
 
 def _constraints():
-    return {(kind, edge, row, column): 0.1 * row - 0.05 * column + (0.9 if kind == "setup" else -0.4)
-            for kind, _ in clock_gate.KINDS for edge in ("rise", "fall")
-            for row in range(3) for column in range(3)}
+    return constraints(clock_gate.KINDS, 0.9, -0.4)
 
 
 def test_gate_capacitance_is_the_worst_clock_level_in_either_order():
@@ -262,10 +206,6 @@ def test_gclk_that_moves_while_gate_moves_fails():
 
 # Liberty
 
-def _committed(corner):
-    return ROOT / "lib" / f"eghv_{corner}.lib"
-
-
 def test_liberty_writes_the_clock_gating_group():
     corner = ngspice.corner("tt")
     text = liberty.library(corner, [clock_gate.assemble(_cell(), corner, _runs(), _constraints())], [])
@@ -293,16 +233,8 @@ def test_liberty_refuses_an_arc_from_the_enable():
 
 
 def _sta(tmp_path, corner, commands):
-    netlist = tmp_path / "one.v"
-    netlist.write_text("module one (c, g, q);\n input c, g;\n output q;\n"
-                       f" {CELL} u (.CLK(c), .GATE(g), .GCLK(q));\nendmodule\n")
-    script = tmp_path / "one.tcl"
-    script.write_text(f"read_liberty {_committed(corner)}\nread_verilog {netlist}\nlink_design one\n{commands}\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert not re.search(r"error|warning|critical", output, re.IGNORECASE), output
-    return output
+    return sta(tmp_path, corner, "module one (c, g, q);\n input c, g;\n output q;\n"
+               f" {CELL} u (.CLK(c), .GATE(g), .GCLK(q));\nendmodule\n", commands)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -322,27 +254,18 @@ def test_opensta_reads_the_clock_gate(tmp_path, corner):
 def _dcalc(tmp_path, corner="tt"):
     """OpenSTA's table values at a transition of 0.25 ns on CLK and GATE and 15 fF on GCLK: {(arc type, from, edge,
     to, edge): ns}."""
-    output = _sta(tmp_path, corner, "create_clock -name clk -period 20 [get_ports c]\n"
-                  "set_clock_transition 0.25 [get_clocks clk]\nset_input_transition 0.25 [get_ports {c g}]\n"
-                  "set_load 0.015 [get_ports q]\n"
-                  + "\n".join(f"report_dcalc -from [get_pins u/{start}] -to [get_pins u/{end}] -digits 4{extra}"
-                              for start, end, extra in (("CLK", "GCLK", ""), ("CLK", "GATE", ""),
-                                                        ("CLK", "GATE", " -min"))))
-    values, kind, arc = {}, None, None
-    for line in output.splitlines():
-        if found := re.match(r"Arc type: (.+)$", line):
-            kind = found.group(1)
-        elif found := re.match(r"(\w+) ([v^]) -> (\w+) ([v^])$", line):
-            arc = found.groups()
-        elif found := re.match(r"(?:Delay|Check) = (\S+)$", line):
-            values[(kind, *arc)] = float(found.group(1))
-    return values
+    return dcalc(_sta(tmp_path, corner, "create_clock -name clk -period 20 [get_ports c]\n"
+                      "set_clock_transition 0.25 [get_clocks clk]\nset_input_transition 0.25 [get_ports {c g}]\n"
+                      "set_load 0.015 [get_ports q]\n"
+                      + "\n".join(f"report_dcalc -from [get_pins u/{start}] -to [get_pins u/{end}] -digits 4{extra}"
+                                  for start, end, extra in (("CLK", "GCLK", ""), ("CLK", "GATE", ""),
+                                                            ("CLK", "GATE", " -min")))))
 
 
 def test_yosys_reads_the_clock_gate_as_a_black_box():
     """Yosys builds no logic from a statetable and refuses an internal pin without a function, as it does the kit's
     sg13g2_lgcp_1, so it reads the library with -lib, which gives the ports."""
-    script = f"read_liberty -lib {_committed('tt')}; write_json /dev/stdout"
+    script = f"read_liberty -lib {committed('tt')}; write_json /dev/stdout"
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     module = json.loads(done.stdout)["modules"][CELL]
@@ -355,28 +278,15 @@ def test_yosys_reads_the_clock_gate_as_a_black_box():
 def test_verilog_model_in_icarus_gates_the_clock_with_the_liberty_delays(tmp_path):
     table = _dcalc(tmp_path)
     model = ROOT / "verilog" / f"{CELL}.v"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
-                               str(CASES / "clock_gate_tb.v"), str(model)], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    messages = (compiled.stdout + compiled.stderr).splitlines()
-    warning = re.compile(r"\.v:\d+: warning: Timing checks are not supported\.")
-    assert messages and all(warning.search(line) for line in messages)
-
-    ran = subprocess.run(["vvp", "-N", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    assert ran.returncode == 0 and ran.stderr == "", ran.stderr
-    changes = [(float(time), int(level)) for time, level in re.findall(r"^gclk ([\d.]+) ([01x])$", ran.stdout, re.M)]
+    output = icarus(tmp_path, CASES / "clock_gate_tb.v", model)
+    changes = [(float(time), int(level)) for time, level in re.findall(r"^gclk ([\d.]+) ([01x])$", output, re.M)]
     # enabled at 10 and 20 ns; gated at 30 ns while GATE rises with CLK high; enabled at 50 ns while GATE falls
     # with CLK high; gated at 70 ns
     rise, fall = (table[("combinational", "CLK", edge, "GCLK", edge)] for edge in "^v")
     expected = [(10 + rise, 1), (20 + fall, 0), (50 + rise, 1), (60 + fall, 0)]
-    assert changes[1:] == [(pytest.approx(time, abs=1e-3), level) for time, level in expected], ran.stdout
+    assert changes[1:] == [(pytest.approx(time, abs=1e-3), level) for time, level in expected], output
 
-    limits = re.findall(r"\$setuphold\(posedge CLK, (pos|neg)edge GATE, (\S+), (\S+), notifier\);", model.read_text())
-    stated = {edge: (float(setup), float(hold)) for edge, setup, hold in limits}
-    assert stated == {"pos": pytest.approx((table[("setup", "CLK", "^", "GATE", "^")],
-                                            table[("hold", "CLK", "^", "GATE", "^")]), abs=1e-4),
-                      "neg": pytest.approx((table[("setup", "CLK", "^", "GATE", "v")],
-                                            table[("hold", "CLK", "^", "GATE", "v")]), abs=1e-4)}
+    setuphold_follows(model, table, "CLK", "pos", "GATE")
 
 
 def test_verilog_model_writes_the_latch_open_while_the_clock_is_low():
@@ -402,18 +312,6 @@ def test_setup_agrees_with_a_plain_sweep(edge):
     """The search at tt and the fastest slews, beside a row of setups 5 ps apart around it, each simulated in one
     ngspice session and judged by GCLK in the high phase. The other GATE edge's setup lies over 100 ps away, and a
     setup taken against CLK falling would have no pulse to judge."""
-    corner = ngspice.corner("tt")
-    cell = tables.describe(CELL)
     folder = ROOT / "build" / "char" / "tests" / f"gate_setup_{edge}"
-    value, _ = clock_gate.Search(cell, corner, "setup", edge, 0, 0, folder / "search").run()
-    before, after = (0, 1) if edge == "rise" else (1, 0)
-    step, count = 0.005, 25
-    first = round(value, 3) + step * (count // 2)
-    deck = (f"* {CELL} setup of GATE {edge}, a row of trials\n{ngspice.header(corner)}.include {cell.netlist}\n"
-            f".param before={before} after={after} first={first} step={-step} count={count}\n"
-            + (CASES / "setup_sweep.sp").read_text())
-    swept = ngspice.run(deck, folder / "sweep", ["sweep_trials", "sweep_working", "sweep_last", "sweep_gaps"])
-    assert swept["sweep_trials"] == count and swept["sweep_gaps"] == 0
-    assert 0 < swept["sweep_working"] < count, swept
-    low, high = latch.span("setup", 0.02, 0.02)
-    assert abs(value - swept["sweep_last"]) <= step + (high - low) / 2 ** latch.STEPS, (value, swept)
+    search = clock_gate.Search(tables.describe(CELL), ngspice.corner("tt"), "setup", edge, 0, 0, folder / "search")
+    setup_agrees_with_a_sweep(search, folder, CASES / "setup_sweep.sp")

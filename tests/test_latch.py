@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from errorguard.characterise import latch, logic, ngspice, tables
+from errorguard.characterise import latch, logic, ngspice, sequential, tables
 from errorguard.views import liberty, verilog
+from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, middle, pwl,
+                               setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "latch"
 CELL = "eghv_dlhq_1"
 
@@ -21,41 +22,17 @@ def _cell(netlist=Path("probe_latch.spice"), function="IQ"):
                        latch={"enable": "GATE", "data_in": "D"})
 
 
-def _pwl(deck, source):
-    """(time in ns, level) of a source's PWL, with {vdd} as 1."""
-    words = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
-    return [(float(time.rstrip("n")), 1 if level == "{vdd}" else int(level)) for time, level in
-            zip(words[::2], words[1::2])]
-
-
-def _middle(points, before):
-    """The middle of the one edge that leaves level before."""
-    for (start, first), (stop, second) in zip(points, points[1:]):
-        if first == before and second != before:
-            return (start + stop) / 2
-    raise AssertionError(f"no edge from {before} in {points}")
-
-
 # decks
 
 @pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
 def test_constraint_deck_times_d_against_gate_falling(kind, edge):
-    corner = ngspice.corner("tt")
-    low, high = latch.span(kind, 0.02, 0.25)
+    search = latch.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 1, Path())
+    low, high = sequential.span(kind, 0.02, 0.25)
     ends = set()
     for gap in (low, 0.3, high):
-        deck, names, moved = latch.constraint_deck(_cell(), corner, kind, edge, 0.02, 0.25, gap)
-        clock, data = _pwl(deck, "VGATE"), _pwl(deck, "VD")
+        deck, names, moved, _, data = trial(search, gap)
         before = 0 if edge == "rise" else 1
-        assert [level for _, level in clock] == [1, 1, 0]
-        assert [level for _, level in data] == [before, before, 1 - before]
-        assert clock[2][0] - clock[1][0] == pytest.approx(0.25 / 0.6, abs=1e-4)
-        assert data[2][0] - data[1][0] == pytest.approx(0.02 / 0.6, abs=1e-4)
-        # setup: D's middle before GATE's; hold: after it
-        offset = _middle(clock, 1) - _middle(data, before)
-        assert offset == pytest.approx(gap if kind == "setup" else -gap, abs=1e-4)
-        assert moved == pytest.approx(_middle(data, before), abs=1e-4)
-        assert min(clock[1][0], data[1][0]) >= tables.START_NS - 1e-9
+        assert moved == pytest.approx(middle(data, before), abs=1e-4)
         ends.add(re.search(r"^\.tran \S+ (\S+)n$", deck, re.MULTILINE).group(1))
         if kind == "setup":
             target = "{vdd}" if edge == "rise" else "0"
@@ -65,13 +42,13 @@ def test_constraint_deck_times_d_against_gate_falling(kind, edge):
             assert f"peak_q {'max' if edge == 'rise' else 'min'} v(q)" in deck and names == ["peak_q", "final_q"]
     # one end for every trial of a search, and D's edge at the far end starts with the run
     assert len(ends) == 1
-    far = latch.constraint_deck(_cell(), corner, kind, edge, 0.02, 0.25, high if kind == "setup" else low)[0]
-    assert _pwl(far, "VD")[1][0] == pytest.approx(tables.START_NS, abs=1e-4)
+    far = search.deck(high if kind == "setup" else low)[0]
+    assert pwl(far, "VD")[1][0] == pytest.approx(tables.START_NS, abs=1e-4)
 
 
 def test_clock_deck_moves_d_only_while_gate_is_low():
     deck, ((open1, end1), (open2, end2)) = latch.clock_deck(_cell(), ngspice.corner("tt"), "Q", 0.25, 0.015)
-    clock, data = _pwl(deck, "VGATE"), _pwl(deck, "VD")
+    clock, data = pwl(deck, "VGATE"), pwl(deck, "VD")
     assert [level for _, level in clock] == [1, 1, 0, 0, 1, 1, 0, 0, 1]
     assert [level for _, level in data] == [0, 0, 1, 1, 0]
     low_phases = [(clock[2][0], clock[3][0]), (clock[6][0], clock[7][0])]
@@ -89,7 +66,8 @@ def test_clock_deck_of_an_inverted_output_swaps_its_edges():
 
 
 def test_held_leakage_deck_sweeps_into_the_stored_state():
-    deck = latch.held_leakage_deck(_cell(), ngspice.corner("ss"), 0, 1)
+    cell = _cell()
+    deck = sequential.held_leakage_deck(cell, ngspice.corner("ss"), *latch.pins(cell), latch.CLOSING, 0, 1)
     lines = deck.splitlines()
     assert ".option abstol=1e-15" in lines and "dc Vsweep 0 2 0.02" in lines
     assert "BGATE gate 0 v={vdd}*max(0, min(1, 1 - v(sweep)))" in lines
@@ -99,62 +77,32 @@ def test_held_leakage_deck_sweeps_into_the_stored_state():
 
 # searches on stubs
 
-class Stub:
-    """Stands in for ngspice.run: a setup or hold trial works from a threshold gap on, and the delay of a captured
-    output is 0.3 ns. Its output goes through ngspice.parse, as a real run's does."""
-
-    def __init__(self, threshold, text=None):
-        self.threshold, self.text, self.gaps = threshold, text, []
-
-    def __call__(self, deck, folder, names):
-        title = deck.splitlines()[0]
-        gap = float(re.search(r", (\S+) ns$", title).group(1))
-        self.gaps.append(gap)
-        works = self.threshold is not None and gap >= self.threshold
-        moved = _middle(_pwl(deck, "VD"), 0)
-        if self.text is not None:
-            text = self.text
-        elif "setup" in title:
-            text = f"cross_q = {(moved + 0.3) * 1e-9 if works else 1e-7}\nfinal_q = {3.3 if works else 0}\n"
-        else:
-            text = f"peak_q = {0.01 if works else 3.0}\nfinal_q = {0.0 if works else 3.3}\n"
-        return ngspice.parse(text, names, folder)
-
-
-def _search(monkeypatch, tmp_path, stub, kind="setup"):
-    monkeypatch.setattr(latch.ngspice, "run", stub)
-    return latch.Search(_cell(), ngspice.corner("tt"), kind, "rise", 0, 0, tmp_path)
+def _search(kind="setup", edge="rise", folder=Path()):
+    return latch.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 0, folder)
 
 
 @pytest.mark.parametrize("kind, threshold", [("setup", 0.4137), ("hold", -0.2513)])
 def test_search_simulates_both_ends_first_and_finds_the_threshold(monkeypatch, tmp_path, kind, threshold):
-    stub = Stub(threshold)
-    value, runs = _search(monkeypatch, tmp_path, stub, kind).run()
-    low, high = latch.span(kind, 0.02, 0.02)
-    step = (high - low) / 2 ** latch.STEPS
-    assert sorted(stub.gaps[:2]) == pytest.approx([low, high], abs=1e-5)
-    assert runs == len(stub.gaps) == 2 + latch.STEPS
-    assert threshold <= value < threshold + step
+    finds_threshold(monkeypatch, _search(kind, folder=tmp_path), Stub("q", "VD", threshold))
 
 
 @pytest.mark.parametrize("threshold, says", [(None, "fails up to the ceiling"), (-100.0, "works down to the floor")])
 def test_a_bound_is_an_error_and_never_a_figure(monkeypatch, tmp_path, threshold, says):
-    with pytest.raises(tables.CharacterisationError, match=f"{says}.*gives no figure"):
-        _search(monkeypatch, tmp_path, Stub(threshold)).run()
+    fails(monkeypatch, _search(folder=tmp_path), Stub("q", "VD", threshold), tables.CharacterisationError,
+          f"{says}.*gives no figure")
 
 
 @pytest.mark.parametrize("text, says", [("cross_q = 1.2e-9\n", "no value for final_q"),
                                         ("cross_q = 1.2e-9\nfinal_q = 3.3e\n", "final_q is not a number"),
                                         ("cross_q = failed\nfinal_q = 3.3\n", "cross_q is not a number")])
 def test_a_missing_or_garbled_measure_fails(monkeypatch, tmp_path, text, says):
-    with pytest.raises(ngspice.SimulationError, match=says):
-        _search(monkeypatch, tmp_path, Stub(0.4, text)).run()
+    fails(monkeypatch, _search(folder=tmp_path), Stub("q", "VD", 0.4, text), ngspice.SimulationError, says)
 
 
 # pass criteria, just inside and just past each limit
 
 def _judge(kind, edge, result, reference=None):
-    return latch.Search(_cell(), ngspice.corner("tt"), kind, edge, 0, 0, Path()).works(result, 5.0, reference)
+    return _search(kind, edge).works(result, 5.0, reference)
 
 
 @pytest.mark.parametrize("edge, held", [("rise", 0.0), ("fall", 3.3)])
@@ -202,9 +150,7 @@ def _runs(rising=(2e-14, 3e-14), closing=(-1e-14, -4e-14), held=(0.0, 3.3), leve
 
 
 def _constraints():
-    return {(kind, edge, row, column): 0.1 * row - 0.05 * column + (0.3 if kind == "setup" else -0.2)
-            for kind, _ in latch.KINDS for edge in ("rise", "fall")
-            for row in range(3) for column in range(3)}
+    return constraints(latch.KINDS, 0.3, -0.2)
 
 
 def test_gate_capacitance_is_the_worst_edge_in_either_order():
@@ -244,10 +190,6 @@ def test_an_output_that_moves_while_gate_is_low_fails():
 
 # Liberty
 
-def _committed(corner):
-    return ROOT / "lib" / f"eghv_{corner}.lib"
-
-
 def test_liberty_writes_the_latch_group_and_constraints():
     corner = ngspice.corner("tt")
     text = liberty.library(corner, [latch.assemble(_cell(), corner, _runs(), _constraints())], [])
@@ -276,16 +218,8 @@ def test_liberty_refuses_a_gate_arc_of_another_type():
 
 
 def _sta(tmp_path, corner, commands):
-    netlist = tmp_path / "one.v"
-    netlist.write_text("module one (d, g, q);\n input d, g;\n output q;\n"
-                       f" {CELL} u (.D(d), .GATE(g), .Q(q));\nendmodule\n")
-    script = tmp_path / "one.tcl"
-    script.write_text(f"read_liberty {_committed(corner)}\nread_verilog {netlist}\nlink_design one\n{commands}\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert not re.search(r"error|warning|critical", output, re.IGNORECASE), output
-    return output
+    return sta(tmp_path, corner, "module one (d, g, q);\n input d, g;\n output q;\n"
+               f" {CELL} u (.D(d), .GATE(g), .Q(q));\nendmodule\n", commands)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -299,27 +233,18 @@ def test_opensta_reads_the_latch(tmp_path, corner):
 def _dcalc(tmp_path, corner="tt"):
     """OpenSTA's table values at a transition of 0.25 ns on D and GATE and 15 fF on Q: {(arc type, from, edge, to,
     edge): ns}."""
-    output = _sta(tmp_path, corner, "create_clock -name gate -period 20 [get_ports g]\n"
-                  "set_clock_transition 0.25 [get_clocks gate]\nset_input_transition 0.25 [get_ports {d g}]\n"
-                  "set_load 0.015 [get_ports q]\n"
-                  + "\n".join(f"report_dcalc -from [get_pins u/{start}] -to [get_pins u/{end}] -digits 4{extra}"
-                              for start, end, extra in (("D", "Q", ""), ("GATE", "Q", ""), ("GATE", "D", ""),
-                                                        ("GATE", "D", " -min"))))
-    values, kind, arc = {}, None, None
-    for line in output.splitlines():
-        if found := re.match(r"Arc type: (.+)$", line):
-            kind = found.group(1)
-        elif found := re.match(r"(\w+) ([v^]) -> (\w+) ([v^])$", line):
-            arc = found.groups()
-        elif found := re.match(r"(?:Delay|Check) = (\S+)$", line):
-            values[(kind, *arc)] = float(found.group(1))
-    return values
+    return dcalc(_sta(tmp_path, corner, "create_clock -name gate -period 20 [get_ports g]\n"
+                      "set_clock_transition 0.25 [get_clocks gate]\nset_input_transition 0.25 [get_ports {d g}]\n"
+                      "set_load 0.015 [get_ports q]\n"
+                      + "\n".join(f"report_dcalc -from [get_pins u/{start}] -to [get_pins u/{end}] -digits 4{extra}"
+                                  for start, end, extra in (("D", "Q", ""), ("GATE", "Q", ""), ("GATE", "D", ""),
+                                                            ("GATE", "D", " -min")))))
 
 
 def test_yosys_reads_the_latch():
     """Yosys builds no logic from the clock gate's statetable and would stop at it, so it is told to leave out cells
     with an output of no function."""
-    script = f"read_liberty -ignore_miss_func {_committed('tt')}; write_json /dev/stdout"
+    script = f"read_liberty -ignore_miss_func {committed('tt')}; write_json /dev/stdout"
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     modules = json.loads(done.stdout)["modules"]
@@ -335,30 +260,16 @@ def test_yosys_reads_the_latch():
 def test_verilog_model_in_icarus_follows_the_liberty_middle(tmp_path):
     table = _dcalc(tmp_path)
     model = ROOT / "verilog" / f"{CELL}.v"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(CASES / "latch_tb.v"),
-                               str(model)], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    # Icarus parses $setuphold and does not check it
-    messages = (compiled.stdout + compiled.stderr).splitlines()
-    warning = re.compile(r"\.v:\d+: warning: Timing checks are not supported\.")
-    assert messages and all(warning.search(line) for line in messages)
-
-    ran = subprocess.run(["vvp", "-N", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    assert ran.returncode == 0 and ran.stderr == "", ran.stderr
-    changes = [(float(time), int(level)) for time, level in re.findall(r"^q ([\d.]+) ([01x])$", ran.stdout, re.M)]
+    output = icarus(tmp_path, CASES / "latch_tb.v", model)
+    changes = [(float(time), int(level)) for time, level in re.findall(r"^q ([\d.]+) ([01x])$", output, re.M)]
     # transparent: D at 10 and 20 ns; held: D at 40 and 70 ns with GATE low; opening: GATE at 50 and 80 ns
     expected = [(10 + table[("Latch D to Q", "D", "^", "Q", "^")], 1),
                 (20 + table[("Latch D to Q", "D", "v", "Q", "v")], 0),
                 (50 + table[("Latch En to Q", "GATE", "^", "Q", "^")], 1),
                 (80 + table[("Latch En to Q", "GATE", "^", "Q", "v")], 0)]
-    assert changes[1:] == [(pytest.approx(time, abs=1e-3), level) for time, level in expected], ran.stdout
+    assert changes[1:] == [(pytest.approx(time, abs=1e-3), level) for time, level in expected], output
 
-    limits = re.findall(r"\$setuphold\(negedge GATE, (pos|neg)edge D, (\S+), (\S+), notifier\);", model.read_text())
-    stated = {edge: (float(setup), float(hold)) for edge, setup, hold in limits}
-    assert stated == {"pos": pytest.approx((table[("setup", "GATE", "v", "D", "^")],
-                                            table[("hold", "GATE", "v", "D", "^")]), abs=1e-4),
-                      "neg": pytest.approx((table[("setup", "GATE", "v", "D", "v")],
-                                            table[("hold", "GATE", "v", "D", "v")]), abs=1e-4)}
+    setuphold_follows(model, table, "GATE", "neg", "D")
 
 
 def test_verilog_refuses_setup_without_hold():
@@ -375,18 +286,6 @@ def test_setup_agrees_with_a_plain_sweep(edge):
     """The search at tt and the fastest slews, beside a row of setups 5 ps apart around it, each simulated in one
     ngspice session and judged by Q's end alone. A setup of the other D edge, or against GATE rising, lies hundreds
     of ps away."""
-    corner = ngspice.corner("tt")
-    cell = tables.describe(CELL)
     folder = ROOT / "build" / "char" / "tests" / f"setup_{edge}"
-    value, _ = latch.Search(cell, corner, "setup", edge, 0, 0, folder / "search").run()
-    before, after = (0, 1) if edge == "rise" else (1, 0)
-    step, count = 0.005, 25
-    first = round(value, 3) + step * (count // 2)
-    deck = (f"* {CELL} setup of D {edge}, a row of trials\n{ngspice.header(corner)}.include {cell.netlist}\n"
-            f".param before={before} after={after} first={first} step={-step} count={count}\n"
-            + (CASES / "setup_sweep.sp").read_text())
-    swept = ngspice.run(deck, folder / "sweep", ["sweep_trials", "sweep_working", "sweep_last", "sweep_gaps"])
-    assert swept["sweep_trials"] == count and swept["sweep_gaps"] == 0
-    assert 0 < swept["sweep_working"] < count, swept
-    low, high = latch.span("setup", 0.02, 0.02)
-    assert abs(value - swept["sweep_last"]) <= step + (high - low) / 2 ** latch.STEPS, (value, swept)
+    search = latch.Search(tables.describe(CELL), ngspice.corner("tt"), "setup", edge, 0, 0, folder / "search")
+    setup_agrees_with_a_sweep(search, folder, CASES / "setup_sweep.sp")

@@ -1,6 +1,7 @@
 """Liberty view of the library at one corner."""
 
 from errorguard.characterise import clock_gate, latch, logic
+from errorguard.characterise.sequential import CONSTRAINT_SLEWS
 from errorguard.characterise.tables import LOADS, MIDDLE, SLEW_HIGH, SLEW_LOW, SLEWS, supply, voltage
 from errorguard.place import STATE
 
@@ -87,8 +88,8 @@ def library(corner, timings, physical, corners=()):
                   f"    index_2 ({_index(LOADS)});", "  }"]
     if any(timing.constraints for timing in timings):
         lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
-                  "    variable_2 : related_pin_transition;", f"    index_1 ({_index(latch.CONSTRAINT_SLEWS)});",
-                  f"    index_2 ({_index(latch.CONSTRAINT_SLEWS)});", "  }"]
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({_index(CONSTRAINT_SLEWS)});",
+                  f"    index_2 ({_index(CONSTRAINT_SLEWS)});", "  }"]
     for timing in timings:
         if timing.corner != corner:
             raise LibertyError(f"{timing.cell.name}: characterised at {timing.corner.name}, not {corner.name}")
@@ -200,8 +201,8 @@ def _cell(timing, corners):
             lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
                       f"        timing_type : {constraint.timing_type};"]
             for name in ("rise_constraint", "fall_constraint"):
-                lines += _table(name, "constraint_3x3", getattr(constraint, name), 8, latch.CONSTRAINT_SLEWS,
-                                latch.CONSTRAINT_SLEWS)
+                lines += _table(name, "constraint_3x3", getattr(constraint, name), 8, CONSTRAINT_SLEWS,
+                                CONSTRAINT_SLEWS)
             lines.append("      }")
         lines.append("    }")
     for output in cell.outputs:

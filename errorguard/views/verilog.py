@@ -1,6 +1,6 @@
 """Verilog models with specify delays taken from the Liberty tables."""
 
-from errorguard.characterise.latch import CONSTRAINT_SLEWS
+from errorguard.characterise.sequential import CONSTRAINT_SLEWS
 from errorguard.characterise.tables import LOADS, SLEWS
 from errorguard.views.liberty import COMMAND
 
