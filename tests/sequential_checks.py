@@ -91,6 +91,21 @@ def fails(monkeypatch, search, stub, error, says):
         search.run()
 
 
+def leakage_runs(cell, state, opened, odd, level=None):
+    """Fake leakage runs with the latch open (the related pin at opened) and holding, each output at its stored
+    level but in the held run odd, (constrained level, stored), where it is at level if given."""
+    output = f"level_{cell.outputs[0].lower()}"
+    runs = []
+    for constrained in (0, 1):
+        runs.append((("leakage", state(cell, constrained, opened, constrained)), Path(f"open{constrained}"),
+                     {"leakage": 1e-12}))
+        for stored in (0, 1):
+            measured = level if (constrained, stored) == odd and level is not None else stored * 3.3
+            runs.append((("leakage", state(cell, constrained, 1 - opened, stored)), Path(f"held{constrained}{stored}"),
+                         {"leakage": 1e-12, output: measured}))
+    return runs
+
+
 def constraints(kinds, setup, hold):
     """Searched constraints of every table point, unequal along rows and columns."""
     return {(kind, edge, row, column): 0.1 * row - 0.05 * column + (setup if kind == "setup" else hold)

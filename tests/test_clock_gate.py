@@ -10,8 +10,8 @@ import pytest
 from errorguard.characterise import clock_gate, logic, ngspice, sequential, tables
 from errorguard.gatesim import GateSimError, read_model
 from errorguard.views import liberty, verilog
-from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, middle, pwl,
-                               setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
+from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, leakage_runs,
+                               middle, pwl, setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
 CASES = ROOT / "tests" / "cases" / "clock_gate"
 CELL = "eghv_lgcp_1"
 
@@ -152,15 +152,7 @@ def _runs(rising=(2e-14, 3e-14), falling=(-1e-14, -4e-14), level=None, gclk=(0.0
         low, high = gclk if clock_level == 0 else (3.29, 3.3)
         runs.append((("enable", clock_level), Path(f"enable{clock_level}"),
                      {"input1": up, "input2": down, "low_gclk": low, "high_gclk": high}))
-    cell = _cell()
-    for enable in (0, 1):
-        runs.append((("leakage", clock_gate.leakage_state(cell, enable, 0, enable)), Path(f"open{enable}"),
-                     {"leakage": 1e-12}))
-        for stored in (0, 1):
-            measured = level if (enable, stored) == (0, 1) and level is not None else stored * 3.3
-            runs.append((("leakage", clock_gate.leakage_state(cell, enable, 1, stored)), Path(f"held{enable}{stored}"),
-                         {"leakage": 1e-12, "level_gclk": measured}))
-    return runs
+    return runs + leakage_runs(_cell(), clock_gate.leakage_state, 0, (0, 1), level)
 
 
 def _constraints():

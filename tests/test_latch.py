@@ -9,8 +9,8 @@ import pytest
 
 from errorguard.characterise import latch, logic, ngspice, sequential, tables
 from errorguard.views import liberty, verilog
-from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, middle, pwl,
-                               setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
+from sequential_checks import (ROOT, Stub, committed, constraints, dcalc, fails, finds_threshold, icarus, leakage_runs,
+                               middle, pwl, setup_agrees_with_a_sweep, setuphold_follows, sta, trial)
 
 CASES = ROOT / "tests" / "cases" / "latch"
 CELL = "eghv_dlhq_1"
@@ -139,14 +139,7 @@ def _runs(rising=(2e-14, 3e-14), closing=(-1e-14, -4e-14), held=(0.0, 3.3), leve
                           "closing1": closing[0], "held1": held[0], "final1": 3.3,
                           "delay2": 8e-10, "slew2": 3e-10, "supply2": -4e-14, "input2": rising[1],
                           "closing2": closing[1], "held2": held[1], "final2": 0.0}))
-    cell = _cell()
-    for data in (0, 1):
-        runs.append((("leakage", latch.leakage_state(cell, data, 1, data)), Path(f"open{data}"), {"leakage": 1e-12}))
-        for stored in (0, 1):
-            measured = level if (data, stored) == (0, 0) and level is not None else stored * 3.3
-            runs.append((("leakage", latch.leakage_state(cell, data, 0, stored)), Path(f"held{data}{stored}"),
-                         {"leakage": 1e-12, "level_q": measured}))
-    return runs
+    return runs + leakage_runs(_cell(), latch.leakage_state, 1, (0, 0), level)
 
 
 def _constraints():
