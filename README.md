@@ -198,6 +198,14 @@ on cores 0 and 1 (`taskset -c 0,1`), while other jobs ran on the machine. pytest
 that `make` had just made. The same script on 4a61b18,
 before the bench, took 8 min 9 s on all eight cores.
 
+With the clock gate as well, `.ci/run` on a clean clone of c204e83, the same way on cores 0 and 1, took 37 min 28 s,
+with other jobs on the other cores. `make` characterised the library in 544 s (1,726 runs, all simulated), and
+pytest took 356 s for 1,193 tests. In signoff's run the logic, spec and arcs checks, which run side by side, ended
+after 554 s, 575 s and 584 s, with the bench `qcrit_lgcp` taking 414 s at tt and 425 s at ss (151 runs each), and
+its faults took 187 s. The kit's clock gate took 414 s (450 runs) for `make study`. `make test` counted 3,033
+ngspice runs and simulated 1,249. That is within the hour that CI may take on two cores (design review H4), but the
+clock gate's searches and strikes doubled the time.
+
 Before, `make`, the `lib` prerequisite of `make test`, the `swapped_edges` copy and both copies of `vddl_band_open`
 each characterised the library again. The before run shared the machine with other jobs on the other six cores. A
 second run of a81f1cb on cores 2 and 3 took 9 min 55 s, beside a run of commit f1ef34c on cores 0 and 1 that took
