@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
+from errorguard.errors import shown  # noqa: E402
 from errorguard.qcrit import FIELDS, GROUPS  # noqa: E402
 from template_tables import table  # noqa: E402
 
@@ -49,11 +50,6 @@ SUBJECTS = (
 
 class StudyError(RuntimeError):
     pass
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # inputs

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from errorguard.benches import setting
 from errorguard.characterise import ngspice, tables
 from errorguard.errors import shown
 from errorguard.characterise.search import Result, search
@@ -302,10 +303,7 @@ def measure(cell, setup, run=ngspice.run, workers=None):
 
 def from_environment(environ):
     def word(name):
-        text = environ.get(f"SIGNOFF_{name}", "").strip()
-        if not text:
-            raise BenchError(f"SIGNOFF_{name} is not set")
-        return text
+        return setting(environ, name, BenchError)
 
     def number(name):
         text = word(name)

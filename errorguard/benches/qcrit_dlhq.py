@@ -9,6 +9,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from errorguard import qcrit, template
+from errorguard.benches import setting
 from errorguard.characterise import ngspice
 from errorguard.errors import shown
 
@@ -23,13 +24,8 @@ class BenchError(RuntimeError):
 
 
 def from_environment(environ):
-    def word(name):
-        text = environ.get(f"SIGNOFF_{name}", "").strip()
-        if not text:
-            raise BenchError(f"SIGNOFF_{name} is not set")
-        return text
-
-    corner, header, netlist, folder, supply = (word(name) for name in ("CORNER", "HEADER", "NETLIST", "DIR", "VDD"))
+    corner, header, netlist, folder, supply = (setting(environ, name, BenchError)
+                                               for name in ("CORNER", "HEADER", "NETLIST", "DIR", "VDD"))
     try:
         volts = float(supply)
     except ValueError:
