@@ -75,7 +75,7 @@ models and the project's planted faults. Its last line is the verdict, and only 
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, equal to the ones that `make` builds |
 | benches/ | ngspice decks that signoff runs as benches |
 | errorguard/qcrit.py | critical charge of a latch's or a clock gate's storage nodes, clock nodes, output stage and same-level pairs, all read from its netlist (`build/venv/bin/python -m errorguard.qcrit eghv_lgcp_1`), a clock gate judged also from a loaded latch, with a CSV table in `build/qcrit/CELL/`; the kit's sg13g2_dlhq_1 and sg13g2_lgcp_1 at the kit's corners kit_tt and kit_ss |
-| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`, and `qcrit_dlhq` and `qcrit_lgcp` for the critical charge of the latch and the clock gate), and the comparison with the kit's level shifter |
+| errorguard/benches/ | benches that signoff runs as commands (`lsup_adapt`, `lsup_settled` for the shifter's falling Liberty arc against a fall from the settled state, and `qcrit_dlhq` and `qcrit_lgcp` for the critical charge of the latch and the clock gate), and the comparison with the kit's level shifter |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, `tests/cases/`, `tests/fixtures/` and the planted faults in `tests/faults/` |
 | block/ | the block's netlist, testbench, SDC, pin sides, shifter placement and flow configuration; `block/platform/` holds our platform's sources, VDDL wires included |
