@@ -306,7 +306,10 @@ Figures
 From ``make block``, ``make density`` and ``signoff run signoff/hvrows.toml --only routed`` on commit d957120
 (OR_SEED = 1), on six cores, and from ``python -m errorguard.gatesim`` on its routed netlist with the stand-in clock
 gate model described above. signoff read a copy of ``build/lef/eghv_lgcp_1.lef`` in ``lef/``, which is not
-committed yet. The flow gave the same DEF again on six cores and with NUM_CORES = 2 on two.
+committed yet. The flow gave the same DEF again on six cores and with NUM_CORES = 2 on two. The longest path and the
+gate-level simulation moved when the shifter's falling arc was characterised from the settled state, and their rows
+come from ``make block`` and ``make gatesim`` on the tree of the commit that made that change, with the committed
+clock gate model.
 
 ==================================  ================================================================================
 die                                 81.60 x 70.56 um (5,757.7 um2)
@@ -319,8 +322,9 @@ taps                                15 from the tap step, 206 as fill
 VDDL                                4 row wires of 19.20 x 0.29 um, a stripe of 0.96 x 51.81 um, pin on Metal2
 routed wire length                  815 um, 162 vias (detailed route), 0 violations
 antenna violations                  0 after global and detailed routing
-longest path (tt, estimated RC)     1.31 ns, south0 to south3 (the storage cells are not timed, see above)
-gate-level simulation               pass, 36 steps, 134 output changes, slowest 2.279 ns (west0 to east3 through
+longest path (tt, estimated RC)     1.52 ns, west1 falling through lsb and ucg to north4 (the latches are not
+                                    timed, see above)
+gate-level simulation               pass, 36 steps, 134 output changes, slowest 2.344 ns (west0 to east3 through
                                     ul0)
 signoff routed                      pass: kit DRC clean, LVS 202 devices match
 tap spacing                         widest 27.36 um between taps, limit 40 um

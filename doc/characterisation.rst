@@ -52,17 +52,22 @@ output load (pF)        0.001, 0.004, 0.015, 0.05, 0.2
 
 The input is a straight ramp. Transitions are measured from 20 % to 80 % of VDD and delays from 50 % to 50 %, as in
 the kit's own Liberty, and the Liberty header states these thresholds with ``slew_derate_from_library : 1``. A ramp
-from 0 V to VDD therefore lasts the table's transition divided by 0.6. One run holds both input edges of one table
-point: the input rises, and after a window it falls again. Each window is 1 ns plus twice the ramp plus 80 ns for each
-pF of load, which scales the simulated time with the slew and the load. The output must be within 1 % of its rail at
-the end of each window, or the run fails. The transient runs with a 10 ps step.
+from 0 V to VDD therefore lasts the table's transition divided by 0.6. Each input edge of a table point has a run of
+its own, in which the input sits at its old level from time 0 and moves at 0.2 ns. The transient starts from the
+operating point, so every edge starts from the settled state, as a cell delay should. The window after the edge is
+1 ns plus twice the ramp plus 80 ns for each pF of load, which scales the simulated time with the slew and the load.
+The output must be within 1 % of its rail at the end of the window, or the run fails. The transient runs with a
+10 ps step.
 
 A level shifter's input swings to its own supply. The recipe names it (``supply = {"A": "VDDL"}`` for
 eghv_lsup_adapt_1), the deck ties VDDL to the corner's ``vddl`` parameter (1.2 V at tt, 1.08 V at ss) and drives A
 from 0 V to VDDL, and every threshold of that pin is a share of its own swing, while X's are shares of VDD. The
 shifter's window is 3 ns instead of 1 ns plus the slew and load terms, because its falling output creeps through its
 last percent while NH rises from the diode-fed NHH, and with 1 ns X was still 39 mV up at ss at the fastest slew and
-smallest load. Pin capacitance is the input's charge over VDDL. Energy and leakage count every supply at its own
+smallest load. The shifter is also why each edge starts from the operating point. After X rises, NLL hangs from the
+diode XMP7 and creeps towards VDD for milliseconds, and the higher NLL stands, the harder XMP3 and XMP5 hold NL up
+against XMN3 on the next fall. A fall 3 ns after the rise therefore came out 12 % faster at ss than one from the
+settled state, at the fastest slew and lightest load. Pin capacitance is the input's charge over VDDL. Energy and leakage count every supply at its own
 level, and Liberty gives the leakage of VDD and VDDL as separate groups.
 
 Where other inputs can hold a cell in several states that let the pin move the output, every such state is
@@ -139,7 +144,8 @@ these two entries, so the device sizes may change without any change to the code
 =====================  =============================  ======================================================
 timing group           type and sense                 how it is simulated
 =====================  =============================  ======================================================
-D to Q                 combinational, positive_unate  as any other arc, with GATE held high, 5 by 5
+D to Q                 combinational, positive_unate  with GATE held high, D rising and then falling in
+                                                      one run, 5 by 5
 GATE to Q              rising_edge, non_unate         GATE closes on one level, D moves 1 ns later, GATE
                                                       opens 1 ns after that and Q follows D; then the same
                                                       towards the other level, both in one run, 5 by 5
@@ -152,6 +158,11 @@ The arcs use the delay tables' grid and window, except that a latch's window is 
 and load terms. D writes the storage nodes through the transmission gates against the interlock's keepers, so a
 falling Q takes 1.83 ns at ss at the fastest slew and lightest load. In the GATE deck, Q must also still be within
 1 % of its old rail when GATE opens, which shows that the closed latch held while D moved.
+
+The D to Q runs, and the clock gate's CLK to GCLK runs below, still take both edges in one run, the second one window
+after the first. Neither cell has a node that creeps like the shifter's NLL. With each edge started from the
+operating point instead, both cells gave the same delays within 0.2 ps at the fastest and middle table points of
+both corners (a one-off script around ``tables.arc_deck``, not kept as a command).
 
 The index of both constraint axes is 0.02, 0.25 and 2.5 ns, the ends and middle of the delay grid. index_1 is D's
 transition and index_2 GATE's, and Q carries 1 fF. Setup and hold are measured between the middles of the two edges,
@@ -261,7 +272,8 @@ GATE while CLK is low and holds while it is high, a ``pin (IQ)`` of direction ``
 =====================  ==============================  =====================================================
 timing group           type and sense                  how it is simulated
 =====================  ==============================  =====================================================
-CLK to GCLK            combinational, positive_unate   as any other arc, with GATE held high, 5 by 5
+CLK to GCLK            combinational, positive_unate   with GATE held high, CLK rising and then falling
+                                                       in one run, 5 by 5
 GATE to CLK            setup_rising, hold_rising       a search at each point of a 3 by 3 table, for a
                                                        rising GATE (``rise_constraint``) and a falling one
                                                        (``fall_constraint``)

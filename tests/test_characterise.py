@@ -196,6 +196,21 @@ def test_deck_drives_a_vddl_input_to_vddl_and_ties_vddl(tmp_path):
     assert {"VA a 0 {vddl}", "Vvddl vddl 0 {vddl}", "let leakage_vddl = -i(vvddl)", "print leakage_vddl"} <= leakage
 
 
+def test_each_edge_of_a_combinational_arc_starts_from_the_operating_point(tmp_path):
+    cell, corner = _adapt(tmp_path), ngspice.corner("ss")
+    jobs, plan = tables._jobs(cell, corner, tmp_path / "char")
+    arcs = [(job, item) for job, item in zip(jobs, plan) if item[0] == "arc"]
+    assert len(arcs) == 2 * len(tables.SLEWS) * len(tables.LOADS)
+    for (deck, folder, names), item in arcs:
+        edges, times = item[7], item[8]
+        source = re.search(r"^VA a 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+        assert len(edges) == 1 and len(times) == 2 and folder.name.endswith(f"_{edges[0]}")
+        # held at the level before the edge from time 0, so the operating point is the settled state
+        before, after = ("0", "{vddl}") if edges[0] == "rise" else ("{vddl}", "0")
+        assert source == ["0", before, f"{tables.START_NS}n", before, source[4], after]
+        assert "delay2" not in deck and "delay2" not in names
+
+
 def test_a_supply_with_no_level_at_the_corner_fails(tmp_path):
     with pytest.raises(tables.CharacterisationError, match="sets no vddl for VDDL"):
         tables._jobs(_adapt(tmp_path), ngspice.Corner("tt", "tt", 3.3, 25), tmp_path / "char")
@@ -302,6 +317,31 @@ def test_shifter_capacitance_is_charge_over_vddl_whichever_state_comes_first():
     for charges in ((2e-14, 3e-14), (3e-14, 2e-14)):
         timing = tables._assemble(_level_shifter(), corner, _shifter_runs(corner, charges))
         assert timing.capacitance["A"] == pytest.approx((3e-14 / 1.2 * 1e12, 3e-14 / 1.2 * 1e12))
+
+
+def _one_edge_runs(charges, order):
+    """Fake one-edge runs of an inverter at every grid point: the input's rise draws charges[0] and its fall
+    charges[1], and the runs come in the given order of input edges."""
+    runs = []
+    for row in range(len(tables.SLEWS)):
+        for column in range(len(tables.LOADS)):
+            for input_edge in order:
+                output_edge = tables.other_edge("negative_unate", input_edge)
+                charge = charges[0] if input_edge == "rise" else -charges[1]
+                result = {"delay1": 1e-10, "slew1": 2e-10, "supply1": -1e-14, "input1": charge,
+                          "final1": 3.3 if output_edge == "rise" else 0.0}
+                runs.append((("arc", "Y", "A", "negative_unate", 0, row, column, (output_edge,), (0.2, 5.0)),
+                             Path(f"run{row}{column}{input_edge}"), result))
+    runs.append((("leakage", {"A": 0}), Path("leakage0"), {"leakage": 1e-13}))
+    return runs
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_capacitance_of_one_edge_runs_follows_the_input_edge(order):
+    timing = tables._assemble(_inverter(), ngspice.corner("tt"), _one_edge_runs((2e-14, 3e-14), order))
+    assert timing.capacitance["A"] == pytest.approx((2e-14 / 3.3 * 1e12, 3e-14 / 3.3 * 1e12))
+    arc = timing.arcs[0]
+    assert arc.cell_rise[2][2] == pytest.approx(0.1) and arc.cell_fall[2][2] == pytest.approx(0.1)
 
 
 def test_shifter_output_settles_at_vdd():

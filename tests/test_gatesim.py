@@ -111,7 +111,7 @@ def lines(tmp_path_factory, models):
 def test_block_passes(capsys, tmp_path, models, netlist):
     status, text = _main(capsys, tmp_path, netlist, models=models)
     assert status == 0, text
-    assert "gatesim: pass (36 steps, 134 output changes, slowest 1.498 ns from west0 to east0)" in text
+    assert "gatesim: pass (36 steps, 134 output changes, slowest 1.563 ns from west0 to east0)" in text
     assert "121 arrivals agree" in text and "west0 rise to east0 1083 ps" in text
     assert "through latches: 8 arrivals from a data edge while open and 3 from an enable edge that opens" in text
     assert "through clock gates: 6 arrivals from a clock edge at the gated clock and 6 at latches that it opens" in text
@@ -142,7 +142,7 @@ def test_extra_inverter_fails(capsys, tmp_path, models):
 def test_slowest(capsys, tmp_path, models, changes, path):
     status, text = _main(capsys, tmp_path, _block(tmp_path, changes), models=models)
     assert status == 0, text
-    assert f"slowest 1.775 ns from {path})" in text
+    assert f"slowest 1.840 ns from {path})" in text
 
 
 def test_unknown_cell_fails(capsys, tmp_path, models):
@@ -159,9 +159,9 @@ def test_delay_sum():
     assert source == "in"
     assert [cell.name for cell in cells] == ["eghv_lsup_adapt_1"] + ["eghv_inv_1"] * 3
 
-    # rise 529.1 + 124.4 + 153.2 + 124.4 ps, fall 943.8 + 153.2 + 124.4 + 153.2 ps, each rounded to 1 ps
+    # rise 529.1 + 124.4 + 153.2 + 124.4 ps, fall 1008.7 + 153.2 + 124.4 + 153.2 ps, each rounded to 1 ps
     assert path_delay(cells, True) == (Fraction("931.1"), 930)
-    assert path_delay(cells, False) == (Fraction("1374.6"), 1374)
+    assert path_delay(cells, False) == (Fraction("1439.5"), 1439)
 
 
 # The level shifter's rise is below its fall and the inverter's above, so the two swaps cover both orders, and
@@ -250,7 +250,7 @@ def test_latch_follows_while_open_and_holds_while_closed(lines):
 
 
 def test_latch_change_while_closed_fails(lines):
-    edited = [line for line in lines if line != "change 221347 east3 1"]
+    edited = [line for line in lines if line != "change 221412 east3 1"]
     edited.insert(edited.index("edge 200000 west0 1") + 1, "change 200994 east3 1")
     assert judge(read_run(edited)) == [
         ("east3", "east3 changes to 1 at 200994 ps in step 10, with its latch closed by west1"),
@@ -275,9 +275,9 @@ def test_latch_wrong_expected_value_fails(lines, old, new, message):
     ("change 20994 east3 1", 1, None),
     ("change 20994 east3 1", 2, "west0 rise to east3 in step 1: 996 ps simulated, 994 ps from the models"),
     ("change 20994 east3 1", -2, "west0 rise to east3 in step 1: 992 ps simulated, 994 ps from the models"),
-    ("change 221347 east3 1", 1, None),
-    ("change 221347 east3 1", 2, "west1 fall to east3 in step 11: 1349 ps simulated, 1347 ps from the models"),
-    ("change 221347 east3 1", -2, "west1 fall to east3 in step 11: 1345 ps simulated, 1347 ps from the models"),
+    ("change 221412 east3 1", 1, None),
+    ("change 221412 east3 1", 2, "west1 fall to east3 in step 11: 1414 ps simulated, 1412 ps from the models"),
+    ("change 221412 east3 1", -2, "west1 fall to east3 in step 11: 1410 ps simulated, 1412 ps from the models"),
 ])
 def test_latch_arrival_limit(lines, models, line, offset, problem):
     time, rest = line.split()[1], " ".join(line.split()[2:])
@@ -293,8 +293,8 @@ def test_latch_arrival_limit(lines, models, line, offset, problem):
 def test_latch_with_cells_after_it(capsys, tmp_path, models):
     status, text = _main(capsys, tmp_path, _block(tmp_path, AFTER_LATCH), models=models)
     assert status == 0, text
-    # west0 fall: 944 + 153 + 124 ps to D, 210 ps through the latch, then 153 + 124 ps
-    assert "slowest 1.708 ns from west0 to east3)" in text
+    # west0 fall: 1009 + 153 + 124 ps to D, 210 ps through the latch, then 153 + 124 ps
+    assert "slowest 1.773 ns from west0 to east3)" in text
     assert "through latches: 8 arrivals from a data edge while open and 3 from an enable edge that opens" in text
 
 
@@ -436,12 +436,12 @@ def test_gate_arrivals(lines, models):
              for arrival in found if arrival.through in ("gate", "gated")]
 
     # West1 rise: 529.1 + 124.4 + 153.2 ps to CLK, 300 ps through the stand-in gate, and 250.4 ps (Q rising) or
-    # 230.6 ps (Q falling) through the stand-in latch. Fall: 943.8 + 153.2 + 124.4 ps and 250 ps.
+    # 230.6 ps (Q falling) through the stand-in latch. Fall: 1008.7 + 153.2 + 124.4 ps and 250 ps.
     def rise(step):
         return [("gate", step, "west1 rise to north4", 1106, 1106, Fraction("1106.7"))]
 
     def fall(step):
-        return [("gate", step, "west1 fall to north4", 1471, 1471, Fraction("1471.4"))]
+        return [("gate", step, "west1 fall to north4", 1536, 1536, Fraction("1536.3"))]
 
     def opened(step, ps, exact):
         return [("gated", step, f"west1 rise to {output}", ps, ps, Fraction(exact)) for output in ("east4", "south4")]
@@ -454,8 +454,8 @@ def test_gate_arrivals(lines, models):
     ("change 501106 north4 1", 1, None),
     ("change 501106 north4 1", 2, "west1 rise to north4 in step 25: 1108 ps simulated, 1106 ps from the models"),
     ("change 501106 north4 1", -2, "west1 rise to north4 in step 25: 1104 ps simulated, 1106 ps from the models"),
-    ("change 441471 north4 0", -1, None),
-    ("change 441471 north4 0", 2, "west1 fall to north4 in step 22: 1473 ps simulated, 1471 ps from the models"),
+    ("change 441536 north4 0", -1, None),
+    ("change 441536 north4 0", 2, "west1 fall to north4 in step 22: 1538 ps simulated, 1536 ps from the models"),
     ("change 501356 east4 1", 1, None),
     ("change 501356 east4 1", 2, "west1 rise to east4 in step 25: 1358 ps simulated, 1356 ps from the models"),
     ("change 501356 south4 1", -1, None),

@@ -163,3 +163,26 @@ def test_opensta_reads_every_point_of_the_committed_liberty(corner):
         delays = [found[(row, column)][0] for column in range(len(tables.LOADS))]
         slews = [found[(row, column)][1] for column in range(len(tables.LOADS))]
         assert delays == sorted(delays) and slews == sorted(slews)
+
+
+def test_settled_fall_agrees_with_the_characterisers_run(tmp_path):
+    """At ss, fastest slew and lightest load: the bench's deck and the characteriser's one-edge run give the same
+    fall within 1 %, while a fall 3 ns after a rise, as one run with both edges had it, is over 10 % faster."""
+    corner = ngspice.corner("ss")
+    header = tmp_path / "header.spice"
+    header.write_text(ngspice.header(corner))
+    setup = lsup.Setup(header, EXTRACTED, tmp_path, corner.vdd, float(corner.params["vddl"]))
+    slew, load = tables.SLEWS[0], tables.LOADS[0]
+    deck, names = lsup_settled.fall_deck(setup, slew, load)
+    settled = ngspice.run(deck, tmp_path / "bench", names)
+
+    cell = tables.describe("eghv_lsup_adapt_1")
+    one, edges, _ = tables.arc_deck(cell, corner, "A", {}, "positive_unate", "X", slew, load, ("fall",))
+    own = ngspice.run(one, tmp_path / "one", ["delay1", "slew1"])
+    both, edges, _ = tables.arc_deck(cell, corner, "A", {}, "positive_unate", "X", slew, load)
+    after_rise = ngspice.run(both, tmp_path / "both", ["delay2"])
+
+    assert edges == ("rise", "fall")
+    assert own["delay1"] == pytest.approx(settled["delay"], rel=0.01)
+    assert own["slew1"] == pytest.approx(settled["transition"], rel=0.01)
+    assert after_rise["delay2"] < 0.9 * settled["delay"]

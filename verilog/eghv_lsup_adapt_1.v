@@ -8,7 +8,7 @@ module eghv_lsup_adapt_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.5291, 0.9438);
+    (A => X) = (0.5291, 1.0087);
   endspecify
 endmodule
 `endcelldefine

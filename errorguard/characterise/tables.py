@@ -25,6 +25,7 @@ SHIFTER_WINDOW_NS = 3.0
 # eghv_dlhq_1 takes 1.8 ns at ss at the fastest slew and lightest load, and is within 1 % of VSS 2.2 ns after D.
 LATCH_WINDOW_NS = 4.0
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+FLIPPED = {"rise": "fall", "fall": "rise"}
 
 
 class CharacterisationError(RuntimeError):
@@ -157,28 +158,37 @@ def settling(cell):
     return SHIFTER_WINDOW_NS if cell.supply else LATCH_WINDOW_NS if cell.latch else WINDOW_NS
 
 
+def other_edge(sense, edge):
+    """The output's edge for an input edge, or the input's for an output edge."""
+    return FLIPPED[edge] if sense == "negative_unate" else edge
+
+
 def _window(slew, load, settle=WINDOW_NS):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     return ramp, settle + 2 * ramp + 80.0 * load
 
 
-def arc_deck(cell, corner, pin, state, sense, output, slew, load):
-    """Input rises then falls, each edge followed by its window; both output edges are measured, each pin's
-    levels taken from its own supply."""
+def arc_deck(cell, corner, pin, state, sense, output, slew, load, inputs=("rise", "fall")):
+    """The input's edges in one run, in the order of inputs, each followed by its window and the first starting
+    from the operating point; every output edge is measured, each pin's levels taken from its own supply."""
     swing, output_swing = voltage(corner, supply(cell, pin)), voltage(corner, supply(cell, output))
     level = "{" + supply(cell, pin).lower() + "}"
     ramp, window = _window(slew, load, settling(cell))
-    first, second = START_NS, START_NS + ramp + window
-    end = second + ramp + window
-    edges = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    times = [START_NS]
+    for _ in inputs:
+        times.append(times[-1] + ramp + window)
+    edges = tuple(other_edge(sense, edge) for edge in inputs)
     lines = [f"* {cell.name} {pin} to {output}", ngspice.header(corner).rstrip(), f".include {cell.netlist}"]
     lines += _instance(cell, state)
-    lines.append(f"V{pin} {pin.lower()} 0 pwl(0 0 {first}n 0 {first + ramp}n {level} {second}n {level} "
-                 f"{second + ramp}n 0)")
-    lines += [f"Cload {output.lower()} 0 {load}p", f".tran {STEP_NS}n {end + 5 * STEP_NS:.4f}n"]
+    held = "0" if inputs[0] == "rise" else level
+    points = [f"0 {held}"]
+    for input_edge, start in zip(inputs, times):
+        points += [f"{start}n {held}", f"{start + ramp}n {level if input_edge == 'rise' else 0}"]
+        held = level if input_edge == "rise" else "0"
+    lines.append(f"V{pin} {pin.lower()} 0 pwl({' '.join(points)})")
+    lines += [f"Cload {output.lower()} 0 {load}p", f".tran {STEP_NS}n {times[-1] + 5 * STEP_NS:.4f}n"]
     node, source = f"v({output.lower()})", f"v({pin.lower()})"
-    for number, (edge, start, stop, input_edge) in enumerate(((edges[0], first, second, "rise"),
-                                                              (edges[1], second, end, "fall")), 1):
+    for number, (edge, start, stop, input_edge) in enumerate(zip(edges, times, times[1:], inputs), 1):
         low, high = ((SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW))
         lines += [f".meas tran delay{number} trig {source} val={MIDDLE * swing} {input_edge}=1 "
                   f"targ {node} val={MIDDLE * output_swing} {edge}=1",
@@ -189,7 +199,7 @@ def arc_deck(cell, corner, pin, state, sense, output, slew, load):
                   for rail in cell.rails]
         lines += [f".meas tran input{number} integ i(v{pin.lower()}) from={start}n to={stop}n",
                   f".meas tran final{number} find {node} at={stop}n"]
-    return "\n".join(lines + [".end", ""]), edges, (first, second, end)
+    return "\n".join(lines + [".end", ""]), edges, tuple(times)
 
 
 def leakage_deck(cell, corner, state):
@@ -208,9 +218,7 @@ def _jobs(cell, corner, folder):
     # every supply has a level at this corner
     for port in supplies + tuple(cell.supply.values()):
         voltage(corner, port)
-    measures = [name for number in (1, 2) for name in (
-        f"delay{number}", f"slew{number}", *(_named(f"supply{number}", port) for port in supplies),
-        f"input{number}", f"final{number}")]
+    measures = ["delay1", "slew1", *(_named("supply1", port) for port in supplies), "input1", "final1"]
     jobs, plan = [], []
     for output in cell.outputs:
         function = cell.functions[output][1]
@@ -224,10 +232,14 @@ def _jobs(cell, corner, folder):
             for number, (state, sense) in enumerate(states):
                 for row, slew in enumerate(SLEWS):
                     for column, load in enumerate(LOADS):
-                        deck, edges, times = arc_deck(cell, corner, pin, state, sense, output, slew, load)
-                        where = Path(folder) / f"{pin}_{output}_s{number}_{row}{column}"
-                        jobs.append((deck, where, measures))
-                        plan.append(("arc", output, pin, sense, number, row, column, edges, times))
+                        # Each input edge gets a run of its own from the operating point, because the shifter's
+                        # NLL creeps up for milliseconds after X rises, and a fall 3 ns later is 13 % faster.
+                        for edge in ("rise", "fall"):
+                            deck, edges, times = arc_deck(cell, corner, pin, state, sense, output, slew, load,
+                                                          (edge,))
+                            where = Path(folder) / f"{pin}_{output}_s{number}_{row}{column}_{edge}"
+                            jobs.append((deck, where, measures))
+                            plan.append(("arc", output, pin, sense, number, row, column, edges, times))
     for number, state in enumerate(logic.vectors(list(cell.inputs))):
         jobs.append((leakage_deck(cell, corner, state), Path(folder) / f"leakage_{number}",
                      [_named("leakage", port) for port in supplies]))
@@ -265,10 +277,10 @@ def _assemble(cell, corner, runs):
     for item, where, result in runs:
         if item[0] != "arc":
             continue
-        _, output, pin, sense, _, row, column, edges, (first, second, end) = item
+        _, output, pin, sense, _, row, column, edges, times = item
         load = LOADS[column]
         swing, output_swing = voltage(corner, supply(cell, pin)), voltage(corner, supply(cell, output))
-        for number, (edge, start, stop) in enumerate(((edges[0], first, second), (edges[1], second, end)), 1):
+        for number, (edge, start, stop) in enumerate(zip(edges, times, times[1:]), 1):
             target = output_swing if edge == "rise" else 0.0
             if abs(result[f"final{number}"] - target) > SETTLED * output_swing:
                 raise CharacterisationError(f"{where}: {output} has not settled at {stop} ns")
@@ -279,9 +291,13 @@ def _assemble(cell, corner, runs):
             entries.setdefault(key, []).append((result[f"delay{number}"] * 1e9, result[f"slew{number}"] * 1e9, drawn))
         arcs.setdefault((output, pin), Arc(pin, output, sense))
         if (row, column) == (len(SLEWS) // 2, len(LOADS) // 2):
-            rise, fall = abs(result["input1"]) / swing * 1e12, abs(result["input2"]) / swing * 1e12
-            old = capacitance.get(pin, (0.0, 0.0))
-            capacitance[pin] = (worst([old[0], rise]), worst([old[1], fall]))
+            for number, edge in enumerate(edges, 1):
+                charged = abs(result[f"input{number}"]) / swing * 1e12
+                rise, fall = capacitance.get(pin, (0.0, 0.0))
+                if other_edge(sense, edge) == "rise":
+                    capacitance[pin] = (worst([rise, charged]), fall)
+                else:
+                    capacitance[pin] = (rise, worst([fall, charged]))
 
     for (output, pin), arc in arcs.items():
         for edge, delay_name, slew_name, power_name in (("rise", "cell_rise", "rise_transition", "rise_power"),
