@@ -8,7 +8,7 @@ to G9 from a seeded run of 165 mutated generator inputs through ``make cells``, 
 460 mutated inputs against the reworked reader, whose built layouts went through the kit's DRC. A third reading, of
 the plan for the latch, its critical charge and the clock gate, gave H1 to H5, and a review of the landed work with
 seeded probes of 300 inputs and 3,000 channels gave G11 to G16 and W1. A second seeded draw of channels gave W2, and
-drawing the adaptive shifter gave I1, building the hardened latch gave L1 to L6, its critical charge bench and the kit comparison gave Q1 to Q3, and the clock gate gave K1 to K5. A settled-state re-simulation of the shifter's falling arc gave A1. Each row says what fails, how bad it is, what we changed, and which test or
+drawing the adaptive shifter gave I1, building the hardened latch gave L1 to L6, its critical charge bench and the kit comparison gave Q1 to Q3, and the clock gate gave K1 to K5. A settled-state re-simulation of the shifter's falling arc gave A1, and faster input edges on it gave A2. Each row says what fails, how bad it is, what we changed, and which test or
 run covers it now. A part that is not built yet is named as such, and its row in ``signoff/pending`` keeps it open.
 
 .. list-table::
@@ -532,3 +532,9 @@ run covers it now. A part that is not built yet is named as such, and its row in
      - serious
      - Each combinational edge gets its own run from the operating point.
      - signoff spec (bench ``lsup_settled``), ``tests/test_lsup_settled.py``
+   * - A2
+     - The shifter's thin-oxide stress stays under 1.32 V only for the bench's 100 ps ramp. At tt, a 0.02 ns edge
+       or a strong kit buffer on A takes it above.
+     - moderate
+     - None in the circuit. doc/shifters.rst states the ramp with the claim.
+     - ``lsup_adapt`` bench (100 ps ramp only)

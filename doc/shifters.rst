@@ -38,7 +38,8 @@ The paper splits its devices into low and high threshold. SG13G2 has one thresho
 split is by oxide instead. The input inverter never sees more than VDDL, so it is made of sg13_lv devices, which
 switch well from a low VDDL. Every device with a terminal on NH, NL, NHH, NLL, X or VDD sees up to 3.3 V and is
 sg13_hv. That includes the pull-downs, whose gates swing only to VDDL but whose drains reach VDD. The lv_stress_v
-figure of the bench is the check that no sg13_lv device sees more than the thin oxide allows.
+figure of the bench checks this for its 100 ps input ramp. Faster edges on A, such as the Liberty's 0.02 ns or a
+strong kit buffer on VDDL, take it above 1.32 V at tt.
 
 =======  ============  ================  ====================  ====================================
 device   model         w / l (um)        fingers               role
@@ -168,7 +169,7 @@ area (um2)               169.3                 169.3                 95.2       
 =======================  ====================  ====================  ==============  ==============
 
 Our cell meets every locked limit at both corners: delays under 2.0 ns, static currents under 1 nA and the thin-
-oxide stress under 1.32 V. It rises faster than the kit's cell and falls slower. Part of the difference is the
+oxide stress under 1.32 V with the bench's 100 ps input ramp. It rises faster than the kit's cell and falls slower. Part of the difference is the
 wiring, which the kit's schematic netlist leaves out: on our schematic the falling edge takes 0.61 ns at tt and
 1.02 ns at ss (sizing tables). It works 0.27 to 0.29 V lower in VDDL and draws about a seventh of the kit's VDDL
 current at tt and a ninth at ss, since its input inverter is 0.5 um wide where the kit's is 2.75 and 4.75 um. The lowest VDDL stays above the 0.6 V stretch mark at
