@@ -7,6 +7,7 @@ import pytest
 
 from errorguard.benches import lsup, lsup_settled
 from errorguard.characterise import ngspice, tables
+from test_lsup import Stub as LsupStub
 
 ROOT = ngspice.ROOT
 EXTRACTED = ROOT / "build" / "extracted" / "eghv_lsup_adapt_1.spice"
@@ -16,24 +17,14 @@ DELAY, TRANSITION = 1.4, 0.19
 
 # stubs
 
-class Stub:
-    """ngspice's answer at every point: a fall of DELAY and TRANSITION ns, with the changes given by run name."""
+class Stub(LsupStub):
+    """lsup_adapt's stub runs, answering every point with a fall of DELAY and TRANSITION ns unless texts says
+    otherwise."""
 
     def __init__(self, texts=None, failing=None, logs=None):
-        self.texts, self.failing, self.logs = texts or {}, failing, logs or {}
-        self.calls = []
-
-    def __call__(self, deck, folder, names):
-        run = Path(folder).name
-        self.calls.append(run)
-        if run == self.failing:
-            raise ngspice.SimulationError(f"{folder}: ngspice exited with 1")
-        if run in self.logs:
-            Path(folder).mkdir(parents=True, exist_ok=True)
-            (Path(folder) / "ngspice.log").write_text(self.logs[run])
-        text = self.texts.get(run, f"delay = {DELAY}e-9\ntransition = {TRANSITION}e-9\nx_before = {VDD}\n"
-                                   "x_after = 1e-6\n")
-        return ngspice.parse(text, names, folder)
+        plain = f"delay = {DELAY}e-9\ntransition = {TRANSITION}e-9\nx_before = {VDD}\nx_after = 1e-6\n"
+        points = {f"fall_{row}{column}": plain for row, column in lsup_settled.POINTS}
+        super().__init__(texts=points | (texts or {}), failing=failing, logs=logs)
 
 
 def dcalc_text(changes=None, leave_out=()):
