@@ -243,6 +243,12 @@ clock gate, as [doc/characterisation.rst](doc/characterisation.rst) lists. `test
 the same cores, most of it the two rows of trials that it simulates beside the setup search, whose runs it reads
 back from the characterisation.
 
+Since each edge of a combinational arc has its own run (commit b29845b), the library's characterisation makes 1,826
+ngspice runs, 100 more than before, each simulating about half the time of the run that it replaced. The bench
+`lsup_settled` makes 25 runs at each corner. On the extracted netlist of that commit's layout, with none of its runs
+kept, it took 14 s at ss on eight cores (`python -m errorguard.benches.lsup_settled`, with signoff's settings set by
+hand).
+
 The critical charge runner's ngspice tests (`tests/test_qcrit_kit.py`, 71 runs on the extracted kit latch and ours)
 took 44 s on two cores with an empty `build/runs`, on commit ec3140b. The clock gate's judge test
 (`tests/test_qcrit_judge.py`, one bisection of 13 runs, two recorded runs and two runs of the load alone) took 52 s
