@@ -129,12 +129,12 @@ Liberty marks the cell as a level shifter (``is_level_shifter``, ``level_shifter
 second ``pg_pin`` and ``related_power_pin : VDDL`` on A, and the characteriser drives A from 0 V to VDDL, as
 signoff's ``levels = {A = [0, "vddl"]}`` does. Leakage is given for VDD and VDDL apart.
 
-The falling edge depends on how long A rested high, because NLL creeps up towards VDD for milliseconds after X
-rises, and the Liberty gives the fall from the settled state (doc/characterisation.rst). The bench ``lsup_settled``
-(``errorguard/benches/lsup_settled.py``) holds it there at each corner. It starts a falling edge of A from the
-operating point at each of the 25 table points, reads the table at the same point through OpenSTA's
-``report_dcalc``, and prints the worst error of ``cell_fall`` and of ``fall_transition``, taken over the larger of
-ngspice's value and 40 ps so that 5 % of it is never less than 2 ps. The rows ``adapt_liberty_cell_fall`` and
+The falling edge depends on how long A rested high (doc/characterisation.rst), and the Liberty gives the fall from
+the settled state. The bench ``lsup_settled`` (``errorguard/benches/lsup_settled.py``) holds it there at each
+corner. It starts a falling edge of A from the operating point at each of the 25 table points, reads the table at
+the same point through OpenSTA's ``report_dcalc``, and prints the worst error of ``cell_fall`` and of
+``fall_transition``, taken over the larger of ngspice's value and 40 ps so that 5 % of it is never less than 2 ps.
+The rows ``adapt_liberty_cell_fall`` and
 ``adapt_liberty_fall_transition`` hold both under 5 %. In signoff's spec check on the tree of the commit that made
 the Liberty settled, the worst errors were 0.09 % (tt) and 0.05 % (ss) for ``cell_fall``, and 0.28 % and 0.14 %
 for ``fall_transition``. The Liberty of commit 683e743, whose fall followed the rise by 3 ns in one run, gave

@@ -233,7 +233,7 @@ def _jobs(cell, corner, folder):
                 for row, slew in enumerate(SLEWS):
                     for column, load in enumerate(LOADS):
                         # Each input edge gets a run of its own from the operating point, because the shifter's
-                        # NLL creeps up for milliseconds after X rises, and a fall 3 ns later is 13 % faster.
+                        # NLL creeps up for milliseconds after X rises, and a fall 3 ns later is 12 % faster.
                         for edge in ("rise", "fall"):
                             deck, edges, times = arc_deck(cell, corner, pin, state, sense, output, slew, load,
                                                           (edge,))
